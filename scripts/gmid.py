@@ -1,0 +1,171 @@
+#!/usr/bin/env python3
+"""gm/ID tables of the kit's 1.8 V MOS devices at the project's three corners.
+
+Writes build/gmid/DEVICE_CORNER.csv (full sweeps) and doc/gmid.md (summary that the cells cite).
+"""
+
+import argparse
+import csv
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import kit  # noqa: E402
+
+DEVICES = {
+    "nfet_01v8": ("n", 0.15),
+    "nfet_01v8_lvt": ("n", 0.15),
+    "pfet_01v8": ("p", 0.15),
+    "pfet_01v8_lvt": ("p", 0.35),
+}
+LENGTHS = [0.5, 1.0, 2.0, 4.0, 8.0]
+WIDTH = 5.0
+GM_ID_POINTS = [5, 10, 15, 20, 25]
+VGS_STEP = 0.005
+
+
+def deck(device, corner, vds):
+    polarity, _ = DEVICES[device]
+    sign = 1 if polarity == "n" else -1
+    lines = [f"gm/ID sweep {device} {corner}", kit.header(corner)]
+    lines.append(f"vg g 0 0")
+    lines.append(f"vd d 0 {sign * vds}")
+    for index, length in enumerate(LENGTHS):
+        area = WIDTH * 0.29
+        perimeter = 2 * (WIDTH + 0.29)
+        lines.append(
+            f"xm{index} d g 0 0 sky130_fd_pr__{device} W={WIDTH} L={length} nf=1 "
+            f"ad={area:.4f} as={area:.4f} pd={perimeter:.4f} ps={perimeter:.4f}"
+        )
+    vmax = kit.CORNERS[corner]["vdd"]
+    lines.append(".control")
+    lines.append("set num_threads=1")
+    start, stop = (0, vmax) if sign > 0 else (0, -vmax)
+    step = VGS_STEP if sign > 0 else -VGS_STEP
+    saves = []
+    for index in range(len(LENGTHS)):
+        name = f"@m.xm{index}.msky130_fd_pr__{device}"
+        for quantity in ("id", "gm", "gds", "vth", "vdsat"):
+            saves.append(f"{name}[{quantity}]")
+    lines.append("save v(g) " + " ".join(saves))
+    lines.append(f"dc vg {start} {stop} {step}")
+    lines.append("wrdata sweep.txt v(g) " + " ".join(saves))
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def run(device, corner):
+    vds = kit.CORNERS[corner]["vdd"] / 2
+    with tempfile.TemporaryDirectory() as work:
+        path = Path(work) / "sweep.sp"
+        path.write_text(deck(device, corner, vds))
+        result = subprocess.run(
+            ["ngspice", "-b", str(path)], cwd=work, capture_output=True, text=True, timeout=600
+        )
+        data_file = Path(work) / "sweep.txt"
+        if result.returncode != 0 or not data_file.is_file():
+            raise RuntimeError(f"ngspice failed for {device} {corner}:\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+        data = np.loadtxt(data_file)
+    # wrdata writes (x, y) pairs; keep every second column
+    values = data[:, 1::2]
+    vgs = np.abs(values[:, 0])
+    rows = []
+    for index, length in enumerate(LENGTHS):
+        block = values[:, 1 + 5 * index : 6 + 5 * index]
+        current = np.abs(block[:, 0])
+        gm = np.abs(block[:, 1])
+        gds = np.abs(block[:, 2])
+        vth = np.abs(block[:, 3])
+        vdsat = np.abs(block[:, 4])
+        for k in range(len(vgs)):
+            if current[k] <= 1e-13:
+                continue
+            rows.append(
+                {
+                    "l_um": length,
+                    "vgs": vgs[k],
+                    "id_per_um": current[k] / WIDTH,
+                    "gm_id": gm[k] / current[k],
+                    "gm_gds": gm[k] / gds[k] if gds[k] > 0 else float("inf"),
+                    "vth": vth[k],
+                    "vdsat": vdsat[k],
+                }
+            )
+    if not rows:
+        raise RuntimeError(f"no current in sweep of {device} {corner}")
+    return rows
+
+
+def summary(rows, length, target):
+    """ID/W, VGS, gm/gds and VDSAT where gm/ID falls through target, strong side of the peak."""
+    points = [row for row in rows if row["l_um"] == length]
+    points.sort(key=lambda row: row["vgs"])
+    peak = max(range(len(points)), key=lambda k: points[k]["gm_id"])
+    if points[peak]["gm_id"] < target:
+        return None
+    for k in range(peak, len(points) - 1):
+        high, low = points[k], points[k + 1]
+        if high["gm_id"] >= target >= low["gm_id"]:
+            share = (high["gm_id"] - target) / (high["gm_id"] - low["gm_id"])
+            return {key: high[key] + share * (low[key] - high[key]) for key in ("id_per_um", "vgs", "gm_gds", "vdsat")}
+    return None
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/gmid")
+    parser.add_argument("--doc", default="doc/gmid.md")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args()
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    jobs = [(device, corner) for corner in kit.CORNERS for device in DEVICES]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        results = dict(zip(jobs, pool.map(lambda job: run(*job), jobs)))
+
+    lines = [
+        "# gm/ID tables",
+        "",
+        "Generated by scripts/gmid.py from the kit's models; do not edit by hand.",
+        f"Each device is W = {WIDTH:g} um, nf = 1, at |VDS| = VDD/2 of its corner. ID/W is in nA/um, VGS and VDSAT in V.",
+        "",
+    ]
+    for (device, corner), rows in results.items():
+        with open(out / f"{device}_{corner}.csv", "w", newline="") as handle:
+            writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+            writer.writeheader()
+            writer.writerows(rows)
+    for corner in kit.CORNERS:
+        spec = kit.CORNERS[corner]
+        lines.append(f"## {corner} ({spec['process']}, {spec['vdd']} V, {spec['temp']} C)")
+        lines.append("")
+        for device in DEVICES:
+            rows = results[(device, corner)]
+            lines.append(f"### {device}")
+            lines.append("")
+            lines.append("| L (um) | gm/ID | ID/W | VGS | VDSAT | gm/gds |")
+            lines.append("|---|---|---|---|---|---|")
+            for length in LENGTHS:
+                for target in GM_ID_POINTS:
+                    point = summary(rows, length, target)
+                    if point is None:
+                        continue
+                    lines.append(
+                        f"| {length:g} | {target} | {point['id_per_um'] * 1e9:.3g} | {point['vgs']:.3f} "
+                        f"| {point['vdsat']:.3f} | {point['gm_gds']:.0f} |"
+                    )
+            lines.append("")
+    Path(args.doc).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.doc).write_text("\n".join(lines))
+    print(f"wrote {len(results)} tables to {out} and {args.doc}")
+
+
+if __name__ == "__main__":
+    main()
