@@ -1,0 +1,273 @@
+#!/usr/bin/env python3
+"""Figures of the full-chip transients, read from the wrdata files that the decks write.
+
+Usage (as a signoff post script, from the project root):
+    python3 benches/measure.py calibrate
+    python3 benches/measure.py lowv
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+LSB_INPUT_MV = 0.15
+SETTLE_BAND = 0.005
+KICK_WINDOW_S = 0.2e-6
+FINAL_WINDOW_S = 5e-6
+CODE_BITS = ("mag4", "mag3", "mag2", "mag1", "mag0")
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# READING
+def load(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no data")
+    names = [simple_name(name) for name in lines[0].split()]
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields where the header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    columns = {name: data[:, index] for index, name in enumerate(names)}
+    if "time" not in columns:
+        raise MeasureError(f"{path} has no time column")
+    if np.any(np.diff(columns["time"]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return columns
+
+
+def simple_name(name):
+    """v(xdut.done) -> done, i(vsupply) -> i_vsupply."""
+    match = re.fullmatch(r"([vi])\((.+)\)", name)
+    if not match:
+        return name.lower()
+    kind, net = match.groups()
+    net = net.lower().split(".")[-1]
+    return net if kind == "v" else f"i_{net}"
+
+
+def need(columns, *names):
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise MeasureError("missing column(s): " + ", ".join(missing))
+    return [columns[name] for name in names]
+
+
+# WAVEFORM FIGURES
+def first_rise(time, signal, threshold):
+    """Time at which signal first crosses threshold upwards, or None."""
+    above = signal > threshold
+    if above[0]:
+        return float(time[0])
+    index = np.argmax(above)
+    if not above[index]:
+        return None
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = signal[index - 1], signal[index]
+    return float(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
+
+
+def first_fall(time, signal, threshold, after):
+    """Time at which signal first crosses threshold downwards after time `after`, or None."""
+    mask = time >= after
+    indices = np.nonzero(mask & (signal < threshold))[0]
+    if len(indices) == 0:
+        return None
+    index = indices[0]
+    if index == 0 or not mask[index - 1]:
+        return float(time[index])
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = signal[index - 1], signal[index]
+    return float(t0 + (threshold - v0) * (t1 - t0) / (v1 - v0))
+
+
+def window_mean(time, signal, start, stop):
+    """Time-weighted mean of signal over [start, stop]."""
+    if stop <= start:
+        raise MeasureError(f"empty window {start:g} to {stop:g}")
+    if start < time[0] or stop > time[-1] + 1e-15:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the run")
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    values = np.interp(grid, time, signal)
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
+    return float(area / (stop - start))
+
+
+def final_value(time, signal):
+    return window_mean(time, signal, time[-1] - FINAL_WINDOW_S, time[-1])
+
+
+def settle_time(time, signal, final, band, ready_time):
+    """Last time the signal is outside final*(1 +- band), and never before ready_time."""
+    outside = np.abs(signal - final) > band * abs(final)
+    if outside[-1]:
+        return None
+    indices = np.nonzero(outside)[0]
+    last_outside = float(time[indices[-1] + 1]) if len(indices) else float(time[0])
+    return max(last_outside, ready_time)
+
+
+def value_at(time, signal, when):
+    if when < time[0] or when > time[-1]:
+        raise MeasureError(f"time {when:g} lies outside the run")
+    return float(np.interp(when, time, signal))
+
+
+def largest_move(time, signal, start, span):
+    """Largest |signal - signal(start)| over [start, start + span]."""
+    reference = value_at(time, signal, start)
+    stop = min(start + span, time[-1])
+    mask = (time >= start) & (time <= stop)
+    values = np.concatenate(([reference], signal[mask], [value_at(time, signal, stop)]))
+    return float(np.max(np.abs(values - reference)))
+
+
+def logic_level(value, supply):
+    if value > 0.7 * supply:
+        return 1
+    if value < 0.3 * supply:
+        return 0
+    raise MeasureError(f"logic level {value:.3f} V is neither high nor low on a {supply:.3f} V supply")
+
+
+def signed_code(sign, magnitude_bits):
+    magnitude = 0
+    for bit in magnitude_bits:
+        magnitude = 2 * magnitude + bit
+    return magnitude if sign else -magnitude
+
+
+# BENCH FIGURES
+def calibrate_figures(columns, supply):
+    """Figures of one calibration run; a figure that the run does not define is left out and named in `undefined`."""
+    time, vref, done, current, pg, cal, sign = need(columns, "time", "vref", "done", "i_vsupply", "pg", "cal", "sign")
+    bits = need(columns, *CODE_BITS)
+
+    figures = {}
+    undefined = []
+    end = time[-1]
+    done_time = first_rise(time, done, supply / 2)
+    final = final_value(time, vref)
+    figures["vref_mv"] = 1e3 * final
+    figures["done"] = 1 if done_time is not None and logic_level(done[-1], supply) else 0
+    figures["code"] = signed_code(logic_level(sign[-1], supply), [logic_level(bit[-1], supply) for bit in bits])
+    if done_time is None:
+        undefined.append("idd_ua, settle_us and pg_kick_mv, because DONE never rose")
+        return figures, undefined
+
+    # the supply source's current flows into its positive node, hence the sign
+    figures["idd_ua"] = -1e6 * window_mean(time, current, done_time, end)
+    settled = settle_time(time, vref, final, SETTLE_BAND, done_time)
+    if settled is None:
+        undefined.append("settle_us, because VREF is still outside its band at the end of the run")
+    else:
+        figures["settle_us"] = 1e6 * settled
+    cal_rise = first_rise(time, cal, supply / 2)
+    cal_fall = first_fall(time, cal, supply / 2, cal_rise) if cal_rise is not None else None
+    if cal_fall is None:
+        undefined.append("pg_kick_mv, because CAL never completed a pulse")
+    else:
+        figures["pg_kick_mv"] = 1e3 * largest_move(time, pg, cal_fall, KICK_WINDOW_S)
+    return figures, undefined
+
+
+def residual_offset_mv(columns):
+    """Amplifier input offset left after trim: TA - TB with the loop closed, at the end of the run."""
+    time, tap_a, tap_b = need(columns, "time", "ta", "tb")
+    return 1e3 * (final_value(time, tap_a) - final_value(time, tap_b))
+
+
+def calibrated(figures, residual_mv):
+    """1 when the run started, DONE rose, the code ended inside its range and the offset left is within one LSB."""
+    started = figures["vref_mv"] > 300.0
+    inside = abs(figures["code"]) < 31
+    return int(started and figures["done"] == 1 and inside and abs(residual_mv) <= LSB_INPUT_MV)
+
+
+def shift_percent(vref_low, vref_nominal):
+    """Size of the change of Vref at the low supply against its own value at 1.8 V."""
+    if vref_nominal <= 0:
+        raise MeasureError(f"Vref at the nominal supply is {vref_nominal:g} mV")
+    return 100.0 * abs(vref_low - vref_nominal) / vref_nominal
+
+
+def lowv_figures(low, nominal, supply_low, supply_nominal):
+    figures = {}
+    verdicts = []
+    for label, columns, supply in (("low", low, supply_low), ("nominal", nominal, supply_nominal)):
+        result, undefined = calibrate_figures(columns, supply)
+        residual = residual_offset_mv(columns)
+        verdicts.append(calibrated(result, residual) if not undefined else 0)
+        figures[f"vref_{label}_mv"] = result["vref_mv"]
+        figures[f"residual_{label}_mv"] = residual
+        figures[f"code_{label}"] = result["code"]
+    figures["calibrated"] = int(all(verdicts))
+    figures["shift_pct"] = shift_percent(figures["vref_low_mv"], figures["vref_nominal_mv"])
+    figures["vref_mv"] = figures["vref_low_mv"]
+    return figures
+
+
+def analysis_seconds(log_text):
+    """Analysis times that ngspice reported in a run log, in order."""
+    values = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log_text)
+    return [float(value) for value in values]
+
+
+def emit(figures):
+    for name, value in figures.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            continue
+        if isinstance(value, int):
+            print(f"{name} = {value}")
+        else:
+            print(f"{name} = {value:.6g}")
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("calibrate", "lowv"):
+        print(__doc__, file=sys.stderr)
+        return 2
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    supply = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else None
+    if supply is None:
+        raise MeasureError("SIGNOFF_VDD is not set")
+    if argv[1] == "calibrate":
+        figures, undefined = calibrate_figures(load(folder / "calibrate.txt"), supply)
+        for reason in undefined:
+            print(f"measure: not printed: {reason}", file=sys.stderr)
+        log = folder / "run.log"
+        times = analysis_seconds(log.read_text()) if log.is_file() else []
+        if not times:
+            raise MeasureError("run.log reports no analysis time")
+        figures["cpu_s"] = times[-1]
+    else:
+        figures = lowv_figures(load(folder / "lowv_low.txt"), load(folder / "lowv_nominal.txt"), supply, 1.8)
+    emit(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        sys.exit(1)

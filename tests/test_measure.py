@@ -1,0 +1,189 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+SUPPLY = 1.8
+
+
+def write_run(path, columns):
+    names = list(columns)
+    header = " ".join(names)
+    data = np.column_stack([columns[name] for name in names])
+    lines = [header] + [" ".join(f"{value:.9e}" for value in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def synthetic_calibration(tau=8e-6, final=0.6012, kick=0.004, current=-26e-6, code=(1, (0, 0, 1, 0, 1))):
+    """A run whose answers are known: VREF settles exponentially, DONE rises at 52 us, PG steps at CAL's fall."""
+    time = np.linspace(0, 200e-6, 20001)
+    vref = final * (1 - np.exp(-time / tau))
+    cal = np.where((time > 42e-6) & (time < 51e-6), SUPPLY, 0.0)
+    done = np.where(time > 52e-6, SUPPLY, 0.0)
+    pg = 0.9 + np.where(time > 51e-6, kick, 0.0)
+    idd = np.full_like(time, current)
+    sign, bits = code
+    columns = {
+        "time": time,
+        "v(xdut.vref)": vref,
+        "v(done)": done,
+        "i(vsupply)": idd,
+        "v(xdut.xanalog.pg)": pg,
+        "v(xdut.cal)": cal,
+        "v(xdut.sign)": np.full_like(time, SUPPLY * sign),
+    }
+    for name, bit in zip(measure.CODE_BITS, bits):
+        columns[f"v(xdut.{name})"] = np.full_like(time, SUPPLY * bit)
+    return columns
+
+
+# READING
+def test_load_reads_names_and_values(tmp_path):
+    path = write_run(tmp_path / "run.txt", synthetic_calibration())
+    columns = measure.load(path)
+    assert set(["time", "vref", "done", "i_vsupply", "pg", "cal", "sign", "mag0"]) <= set(columns)
+    assert columns["vref"][-1] == pytest.approx(0.6012, rel=1e-6)
+
+
+def test_load_fails_on_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.load(tmp_path / "absent.txt")
+
+
+def test_load_fails_on_garbled_line(tmp_path):
+    path = write_run(tmp_path / "run.txt", synthetic_calibration())
+    text = path.read_text().splitlines()
+    text[10] = text[10].replace("e", "x", 1)
+    path.write_text("\n".join(text))
+    with pytest.raises(measure.MeasureError):
+        measure.load(path)
+
+
+def test_load_fails_on_short_line(tmp_path):
+    path = write_run(tmp_path / "run.txt", synthetic_calibration())
+    text = path.read_text().splitlines()
+    text[5] = " ".join(text[5].split()[:-1])
+    path.write_text("\n".join(text))
+    with pytest.raises(measure.MeasureError):
+        measure.load(path)
+
+
+def test_missing_column_fails(tmp_path):
+    columns = synthetic_calibration()
+    del columns["i(vsupply)"]
+    loaded = measure.load(write_run(tmp_path / "run.txt", columns))
+    with pytest.raises(measure.MeasureError):
+        measure.calibrate_figures(loaded, SUPPLY)
+
+
+# CALIBRATE FIGURES
+def test_calibrate_known_answers(tmp_path):
+    tau = 8e-6
+    loaded = measure.load(write_run(tmp_path / "run.txt", synthetic_calibration(tau=tau)))
+    figures, undefined = measure.calibrate_figures(loaded, SUPPLY)
+    assert undefined == []
+    assert figures["vref_mv"] == pytest.approx(601.2, abs=0.01)
+    assert figures["idd_ua"] == pytest.approx(26.0, rel=1e-3)
+    assert figures["code"] == 5
+    assert figures["done"] == 1
+    assert figures["pg_kick_mv"] == pytest.approx(4.0, rel=1e-3)
+    # 0.5% band of an exponential is reached at tau ln 200 = 42.4 us, before DONE at 52 us
+    assert figures["settle_us"] == pytest.approx(52.0, abs=0.05)
+
+
+def test_settle_after_done_follows_the_waveform(tmp_path):
+    tau = 15e-6
+    loaded = measure.load(write_run(tmp_path / "run.txt", synthetic_calibration(tau=tau)))
+    figures, _ = measure.calibrate_figures(loaded, SUPPLY)
+    assert figures["settle_us"] == pytest.approx(1e6 * tau * math.log(200), rel=2e-3)
+
+
+def test_negative_code_and_sign_of_current(tmp_path):
+    columns = synthetic_calibration(current=-31e-6, code=(0, (0, 1, 1, 0, 0)))
+    figures, _ = measure.calibrate_figures(measure.load(write_run(tmp_path / "run.txt", columns)), SUPPLY)
+    assert figures["code"] == -12
+    assert figures["idd_ua"] == pytest.approx(31.0, rel=1e-3)
+
+
+def test_done_never_rising_leaves_timing_figures_out(tmp_path):
+    columns = synthetic_calibration()
+    columns["v(done)"] = np.zeros_like(columns["time"])
+    figures, undefined = measure.calibrate_figures(measure.load(write_run(tmp_path / "run.txt", columns)), SUPPLY)
+    assert figures["done"] == 0
+    assert "idd_ua" not in figures and "settle_us" not in figures
+    assert undefined
+
+
+def test_undecided_logic_level_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.logic_level(0.9, SUPPLY)
+
+
+# LOW SUPPLY
+def test_shift_is_a_magnitude_in_both_orders():
+    assert measure.shift_percent(570.0, 600.0) == pytest.approx(5.0)
+    assert measure.shift_percent(630.0, 600.0) == pytest.approx(5.0)
+    assert measure.shift_percent(600.0, 594.0) == pytest.approx(100 * 6 / 594)
+
+
+def test_shift_fails_without_a_nominal_value():
+    with pytest.raises(measure.MeasureError):
+        measure.shift_percent(600.0, 0.0)
+
+
+def test_calibrated_needs_small_residual_and_code_inside_range():
+    good = {"vref_mv": 600.0, "done": 1, "code": 5}
+    assert measure.calibrated(good, 0.05) == 1
+    assert measure.calibrated(good, -0.05) == 1
+    assert measure.calibrated(good, 0.4) == 0
+    assert measure.calibrated(good, -0.4) == 0
+    assert measure.calibrated({**good, "code": 31}, 0.05) == 0
+    assert measure.calibrated({**good, "code": -31}, 0.05) == 0
+    assert measure.calibrated({**good, "done": 0}, 0.05) == 0
+    assert measure.calibrated({**good, "vref_mv": 150.0}, 0.05) == 0
+
+
+def test_lowv_figures_from_two_runs(tmp_path):
+    low = synthetic_calibration(final=0.5970)
+    nominal = synthetic_calibration(final=0.6000)
+    for columns, residual in ((low, 0.06e-3), (nominal, -0.02e-3)):
+        columns["v(xdut.xanalog.ta)"] = np.full_like(columns["time"], 0.33 + residual)
+        columns["v(xdut.xanalog.tb)"] = np.full_like(columns["time"], 0.33)
+    figures = measure.lowv_figures(
+        measure.load(write_run(tmp_path / "low.txt", low)),
+        measure.load(write_run(tmp_path / "nominal.txt", nominal)),
+        1.4,
+        1.8,
+    )
+    assert figures["shift_pct"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["residual_low_mv"] == pytest.approx(0.06, rel=1e-3)
+    assert figures["calibrated"] == 1
+
+
+def test_lowv_stuck_comparator_is_not_calibrated(tmp_path):
+    low = synthetic_calibration(code=(1, (1, 1, 1, 1, 1)))
+    nominal = synthetic_calibration(code=(1, (1, 1, 1, 1, 1)))
+    for columns in (low, nominal):
+        columns["v(xdut.xanalog.ta)"] = np.full_like(columns["time"], 0.33 + 2e-3)
+        columns["v(xdut.xanalog.tb)"] = np.full_like(columns["time"], 0.33)
+    figures = measure.lowv_figures(
+        measure.load(write_run(tmp_path / "low.txt", low)),
+        measure.load(write_run(tmp_path / "nominal.txt", nominal)),
+        1.4,
+        1.8,
+    )
+    assert figures["calibrated"] == 0
+    assert figures["shift_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+# LOG
+def test_analysis_seconds_reads_every_run():
+    log = "x\nTotal analysis time (seconds) = 12.5\ny\nTotal analysis time (seconds) = 3.25\n"
+    assert measure.analysis_seconds(log) == [12.5, 3.25]
+    assert measure.analysis_seconds("no time here") == []
