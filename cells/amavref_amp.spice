@@ -1,0 +1,118 @@
+.subckt amavref_amp VDD VSS TA TB PG X1 X2 CAL EQ
+
+* CONTROL INVERTERS
+XICAL_N CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XICAL_P CALB CAL VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIEQ_N EQB EQ VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIEQ_P EQB EQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* INPUT SELECT
+* The G1 switch is always on and only matches the G2 path.
+XSIN1 G1 VDD TA VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSIN2 G2 CALB TB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSCAL G2 CAL TA VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* BETA MULTIPLIER
+* The amplifier has its own constant-gm bias, because any load current derived from PG would
+* collapse the second stage gain. It also tracks gm1 against the DAC's 1/R current over temperature.
+XMB1 BP BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.24 uA at tt, gm/ID 15 (gm/ID table, pfet_01v8_lvt L=4, tt)
+XMB2A BN BP RSRC VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2B BN BP RSRC VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2C BN BP RSRC VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMB2D BN BP RSRC VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRB VDD RSRC VSS sky130_fd_pr__res_high_po_0p35 l=340 $ about 340 kOhm
+XMB3 BN BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB4 BP BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* BIAS START-UP
+* The weak pull-up has its gate on BN, so it starves once the bias runs and MS2 then holds KICK low.
+* It still draws 40 nA at tt and 130 nA at fast_hot.
+XMS1A WEAK BN VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMS1B KICK BN WEAK VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMS2 KICK BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMS3 BP KICK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* TAIL
+XMT1 COMMON BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight bias units, VDSAT 0.09 V (gm/ID table, pfet_01v8_lvt L=4, slow_cold)
+XMT2 COMMON BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT3 COMMON BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT4 COMMON BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT5 COMMON BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT6 COMMON BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT7 COMMON BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT8 COMMON BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* INPUT PAIR
+* The pair's n-well is on VDD, not on COMMON. Body effect lifts COMMON by about 0.2 V at fast_hot,
+* which keeps the pair saturated against the load's VGS with the taps at 0.25 V.
+XPAIR COMMON G1 G2 X1 X2 VDD amavref_pair
+
+* MIRROR LOAD
+XML1A X1 X1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gm/ID 20 (gm/ID table, nfet_01v8 L=8, tt), 160 um2 a side
+XML1B X1 X1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XML2A X2 X1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XML2B X2 X1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* SECOND STAGE
+* The load is set by a ninth-size replica of MCS whose gate is on X1, so MCS balances exactly when
+* X2 equals X1 at every corner and the second stage adds no systematic offset.
+XMCS OUT GATE VSS VSS sky130_fd_pr__nfet_01v8 W=27 L=1 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ 3.9 uA at tt, gm/ID 21 (gm/ID table, nfet_01v8 L=1, tt)
+XMREP LOAD X1 VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMLD0 LOAD LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ gm/ID 10 (gm/ID table, pfet_01v8_lvt L=8, tt), high gm/gds
+XMLD1 OUT LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMLD2 OUT LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMLD3 OUT LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMLD4 OUT LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMLD5 OUT LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMLD6 OUT LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMLD7 OUT LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMLD8 OUT LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMLD9 OUT LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=8 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* STAGE GATE SWITCH
+* In calibration the stage's gate leaves X2 and is parked on X1 rather than on VSS. X1 is where X2 will
+* be when the loop closes again, so reconnecting does not pull X2 down through the gate capacitance.
+XSGN X2 CALB GATE VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSGP X2 CAL GATE VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSGPARK GATE CAL X1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* MILLER COMPENSATION
+* Cc returns to PG, not OUT, so S_hold sits outside the Miller loop and its resistance adds no pole
+* against the mirror gates. Rz is about 220 kOhm, well above 1/gm of MCS, and its zero buys phase
+* against the core's own lag. In calibration the Cc plate is parked on X1 to keep its charge.
+XRZ PG MILLER VSS sky130_fd_pr__res_high_po_0p35 l=220
+XCC MILLER ZERO sky130_fd_pr__cap_mim_m3_1 W=25 L=25 $ 1.25 pF
+XSCN ZERO CALB X2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCP ZERO CAL X2 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCPARKN ZERO CAL X1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCPARKP ZERO CALB X1 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* OUTPUT HOLD
+XSHN OUT CALB PG VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSHP OUT CAL PG VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCHOLD PG VDD sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF
+
+* EQUALIZE
+XSEQN X1 EQ X2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSEQP X1 EQB X2 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE LOADS
+Cw_X1 X1 VSS 10f
+Cw_X2 X2 VSS 10f
+Cw_G1 G1 VSS 10f
+Cw_G2 G2 VSS 10f
+Cw_COMMON COMMON VSS 10f
+Cw_OUT OUT VSS 5f
+Cw_GATE GATE VSS 3f
+Cw_LOAD LOAD VSS 5f
+Cw_BP BP VSS 5f
+Cw_BN BN VSS 3f
+Cw_RSRC RSRC VSS 3f
+Cw_KICK KICK VSS 2f
+Cw_WEAK WEAK VSS 2f
+Cw_MILLER MILLER VSS 3f
+Cw_ZERO ZERO VSS 3f
+Cw_CALB CALB VSS 2f
+Cw_EQB EQB VSS 2f
+
+.ends amavref_amp

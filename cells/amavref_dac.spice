@@ -1,0 +1,120 @@
+.subckt amavref_dac VDD VSS PG CAL SIGN MAG4 MAG3 MAG2 MAG1 MAG0 X1 X2
+
+* CONTROL INVERTERS
+XISIGN_N SIGNB SIGN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XISIGN_P SIGNB SIGN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIMAG4_N MAG4B MAG4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIMAG4_P MAG4B MAG4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIMAG3_N MAG3B MAG3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIMAG3_P MAG3B MAG3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIMAG2_N MAG2B MAG2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIMAG2_P MAG2B MAG2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIMAG1_N MAG1B MAG1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIMAG1_P MAG1B MAG1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIMAG0_N MAG0B MAG0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIMAG0_P MAG0B MAG0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XICAL_N CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XICAL_P CALB CAL VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* CORE CURRENT COPY
+* A twenty-second of a core branch at the mirror's density, with 22 times its degeneration.
+XRCOPY VDD SOURCE VSS sky130_fd_pr__res_high_po_0p35 l=980
+XMCOPY BIAS PG SOURCE VDD sky130_fd_pr__pfet_01v8_lvt W=9 L=4 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* LADDER REFERENCE
+XMREFA BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ladder unit, weak inversion, L=16 keeps DIBL off the split
+XMREFB BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMREFC BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* M-2M LADDER
+* Every unit shares BIAS and every branch ends saturated, so each node splits its current in half
+* at any inversion level. The ladder carries a third of the copy, 32 LSB in all.
+XML4A MID4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML4B BRANCH4 BIAS MID4 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSTEP2 STEP2 BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML3A MID3 BIAS STEP2 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML3B BRANCH3 BIAS MID3 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSTEP3 STEP3 BIAS STEP2 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML2A MID2 BIAS STEP3 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML2B BRANCH2 BIAS MID2 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSTEP4 STEP4 BIAS STEP3 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML1A MID1 BIAS STEP4 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML1B BRANCH1 BIAS MID1 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSTEP5 STEP5 BIAS STEP4 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML0A MID0 BIAS STEP5 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML0B BRANCH0 BIAS MID0 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSTEP6 STEP6 BIAS STEP5 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLHA MIDH BIAS STEP6 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLHB BRANCHH BIAS MIDH VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLTA MIDT BIAS STEP6 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLTB VDD BIAS MIDT VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* MAGNITUDE STEERING
+XSON4 BRANCH4 MAG4 POLE4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSOFF4 BRANCH4 MAG4B VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSX1_4 POLE4 SIGN X1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSX2_4 POLE4 SIGNB X2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+XSON3 BRANCH3 MAG3 POLE3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSOFF3 BRANCH3 MAG3B VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSX1_3 POLE3 SIGN X1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSX2_3 POLE3 SIGNB X2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+XSON2 BRANCH2 MAG2 POLE2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSOFF2 BRANCH2 MAG2B VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSX1_2 POLE2 SIGN X1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSX2_2 POLE2 SIGNB X2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+XSON1 BRANCH1 MAG1 POLE1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSOFF1 BRANCH1 MAG1B VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSX1_1 POLE1 SIGN X1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSX2_1 POLE1 SIGNB X2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+XSON0 BRANCH0 MAG0 POLE0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSOFF0 BRANCH0 MAG0B VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSX1_0 POLE0 SIGN X1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSX2_0 POLE0 SIGNB X2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* HALF LSB
+* Steered like the magnitude but on only while CAL is low, so the truncating search rounds.
+XSONH BRANCHH CALB POLEH VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSOFFH BRANCHH CAL VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSX1_H POLEH SIGN X1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSX2_H POLEH SIGNB X2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* WIRE LOADS
+Cw_SIGNB SIGNB VSS 2f
+Cw_CALB CALB VSS 2f
+Cw_SOURCE SOURCE VSS 2f
+Cw_BIAS BIAS VSS 5f
+Cw_STEP2 STEP2 VSS 2f
+Cw_STEP3 STEP3 VSS 2f
+Cw_STEP4 STEP4 VSS 2f
+Cw_STEP5 STEP5 VSS 2f
+Cw_STEP6 STEP6 VSS 2f
+Cw_MIDT MIDT VSS 2f
+Cw_MAG4B MAG4B VSS 2f
+Cw_MAG3B MAG3B VSS 2f
+Cw_MAG2B MAG2B VSS 2f
+Cw_MAG1B MAG1B VSS 2f
+Cw_MAG0B MAG0B VSS 2f
+Cw_MID4 MID4 VSS 2f
+Cw_BRANCH4 BRANCH4 VSS 2f
+Cw_POLE4 POLE4 VSS 2f
+Cw_MID3 MID3 VSS 2f
+Cw_BRANCH3 BRANCH3 VSS 2f
+Cw_POLE3 POLE3 VSS 2f
+Cw_MID2 MID2 VSS 2f
+Cw_BRANCH2 BRANCH2 VSS 2f
+Cw_POLE2 POLE2 VSS 2f
+Cw_MID1 MID1 VSS 2f
+Cw_BRANCH1 BRANCH1 VSS 2f
+Cw_POLE1 POLE1 VSS 2f
+Cw_MID0 MID0 VSS 2f
+Cw_BRANCH0 BRANCH0 VSS 2f
+Cw_POLE0 POLE0 VSS 2f
+Cw_MIDH MIDH VSS 2f
+Cw_BRANCHH BRANCHH VSS 2f
+Cw_POLEH POLEH VSS 2f
+
+.ends amavref_dac
