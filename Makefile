@@ -1,0 +1,36 @@
+PYTHON ?= python3
+CONFIG := signoff/amavref.toml
+CORNER ?= tt
+
+.PHONY: setup build rtl gmid test calibrate signoff clean
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+build: rtl build/sky130_fd_sc_hd_buffers.spice
+
+rtl: build/amavref_seq
+
+# kit standard cells that the chip testbench instantiates, copied out of the kit at build time
+build/sky130_fd_sc_hd_buffers.spice: $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+	mkdir -p build
+	awk '/^\.subckt sky130_fd_sc_hd__buf_1 /,/^\.ends/' $< > $@
+
+build/amavref_seq: rtl/amavref_seq.sv rtl/amavref_seq_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ rtl/amavref_seq_cosim.sv rtl/amavref_seq.sv
+
+gmid: setup
+	$(PYTHON) scripts/gmid.py
+
+test: setup build
+	$(PYTHON) -m pytest -q tests
+
+calibrate: setup build
+	signoff sim $(CONFIG) calibrate --corner $(CORNER)
+
+signoff: setup build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,28 @@
+Amavref calibration at the low supply and again at 1.8 V
+.include cells/amavref_amp.spice
+.include cells/amavref_analog.spice
+.include benches/amavref_top.spice
+.include benches/stimulus.spice
+
+* RESET
+.param rreset=1k
+vreset reset_source 0 pwl(0 0 {ramp} 0 {ramp + tedge} {vdd})
+rreset reset_source rst_n {rreset}
+
+xdut vdd 0 vref clk rst_n done amavref
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vref) v(done) i(vsupply) v(xdut.xanalog.pg) v(xdut.cal) v(xdut.sign) v(xdut.mag4) v(xdut.mag3) v(xdut.mag2) v(xdut.mag1) v(xdut.mag0) v(xdut.xanalog.ta) v(xdut.xanalog.tb)
+tran 100n 200u
+wrdata lowv_low.txt v(vref) v(done) i(vsupply) v(xdut.xanalog.pg) v(xdut.cal) v(xdut.sign) v(xdut.mag4) v(xdut.mag3) v(xdut.mag2) v(xdut.mag1) v(xdut.mag0) v(xdut.xanalog.ta) v(xdut.xanalog.tb)
+
+* same mismatch sample at 1.8 V
+alterparam vdd=1.8
+reset
+tran 100n 200u
+wrdata lowv_nominal.txt v(vref) v(done) i(vsupply) v(xdut.xanalog.pg) v(xdut.cal) v(xdut.sign) v(xdut.mag4) v(xdut.mag3) v(xdut.mag2) v(xdut.mag1) v(xdut.mag0) v(xdut.xanalog.ta) v(xdut.xanalog.tb)
+.endc
+.end

@@ -1,0 +1,70 @@
+.subckt amavref_comp VDD VSS INP INN STROBE CMP RDY
+
+* STROBE COMPLEMENT
+XMsp STROBE_B STROBE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsn STROBE_B STROBE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* TAIL
+* Kept weak so that integration outlasts the STROBE edge. A wide short tail decided
+* during the edge and gave inverted decisions at fast_hot with the inputs at 0.35 V.
+XM0 TAIL STROBE_B VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* INPUT PAIR
+* gm/ID 10 needs VSG 0.76 V, inside the 0.8 V above a 0.6 V input (gm/ID table, pfet_01v8_lvt L=0.5, slow_cold)
+* 5 um2 each for 4.9 mV VT sigma
+XM1 D1 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM2 D2 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* REGENERATIVE LATCH
+* The lower gate of the PMOS pair wins, so OUT2 rises when INP > INN.
+* 4 um2 lvt and 2 um2 nfet keep the latch share of the offset small at a 0.35 V input
+XM3 OUT1 OUT2 D1 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM4 OUT2 OUT1 D2 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM5 OUT1 OUT2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM6 OUT2 OUT1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* RESET
+* minimum switches, outputs and pair drains discharged while STROBE is low
+XM7 OUT1 STROBE_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM8 OUT2 STROBE_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM9 D1 STROBE_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM10 D2 STROBE_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* OUTPUT INVERTERS
+XMip1 SET_B OUT2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMin1 SET_B OUT2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMip2 RESET_B OUT1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMin2 RESET_B OUT1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* SR LATCH
+XMlp1 CMP SET_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlp2 CMP CMP_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMln1 CMP SET_B LATCH_A VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMln2 LATCH_A CMP_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlp3 CMP_B RESET_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlp4 CMP_B CMP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMln3 CMP_B RESET_B LATCH_B VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMln4 LATCH_B CMP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* READY
+* high once either side has regenerated past its inverter
+XMrp1 RDY SET_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrp2 RDY RESET_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrn1 RDY SET_B READY_A VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrn2 READY_A RESET_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE LOADS
+Cw_strobe_b STROBE_B VSS 4f
+Cw_tail TAIL VSS 3f
+Cw_d1 D1 VSS 2f
+Cw_d2 D2 VSS 2f
+Cw_out1 OUT1 VSS 3f
+Cw_out2 OUT2 VSS 3f
+Cw_set_b SET_B VSS 3f
+Cw_reset_b RESET_B VSS 3f
+Cw_cmp_b CMP_B VSS 2f
+Cw_latch_a LATCH_A VSS 1f
+Cw_latch_b LATCH_B VSS 1f
+Cw_ready_a READY_A VSS 1f
+
+.ends amavref_comp

@@ -1,0 +1,106 @@
+// Power-up SAR sequencer that trims the Amavref amplifier offset.
+module amavref_seq (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       cmp,
+  output logic       cal,
+  output logic       strobe,
+  output logic       sign,
+  output logic [4:0] mag,
+  output logic       done
+);
+
+  typedef enum logic [2:0] {
+    WAIT,
+    SETTLE,
+    SIGN_TEST,
+    BIT_TEST,
+    FINISHED
+  } state_t;
+
+  localparam int WAIT_CYCLES   = 32;
+  localparam int SETTLE_CYCLES = 2;
+
+  logic [1:0] reset_sync;
+  logic       run;
+  state_t     state;
+  logic [4:0] count;               // wait and settle cycles, then bit index
+  logic       strobing;
+  logic       strobe_rise_toggle;  // negedge side of the strobe pair
+  logic       strobe_fall_toggle;  // posedge side of the strobe pair
+
+  // RESET RELEASE
+  // Reset is asserted asynchronously and released two edges later, so no
+  // state register leaves reset on the edge that rst_n happens to race.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign run = reset_sync[1];
+
+  // SEARCH
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      state <= WAIT;
+      count <= '0;
+      cal   <= 1'b0;
+      sign  <= 1'b0;
+      mag   <= '0;
+      done  <= 1'b0;
+    end else if (run) begin
+      case (state)
+        WAIT:
+          if (count == 5'(WAIT_CYCLES - 1)) begin
+            state <= SETTLE;
+            count <= '0;
+            cal   <= 1'b1;
+          end else begin
+            count <= count + 5'd1;
+          end
+
+        SETTLE:
+          if (count == 5'(SETTLE_CYCLES - 1)) begin
+            state <= SIGN_TEST;
+          end else begin
+            count <= count + 5'd1;
+          end
+
+        SIGN_TEST: begin
+          sign  <= cmp;
+          mag   <= 5'b10000;
+          count <= 5'd4;
+          state <= BIT_TEST;
+        end
+
+        BIT_TEST: begin
+          if (cmp != sign) mag[count[2:0]] <= 1'b0;
+          if (count == 5'd0) begin
+            cal   <= 1'b0;
+            done  <= 1'b1;
+            state <= FINISHED;
+          end else begin
+            mag[count[2:0] - 3'd1] <= 1'b1;
+            count <= count - 5'd1;
+          end
+        end
+
+        default: ;
+      endcase
+    end
+
+  // STROBE
+  // Each edge of strobe comes from exactly one flop changing, so the XOR
+  // cannot glitch and clk never passes through logic.
+  assign strobing = (state == SETTLE) || (state == SIGN_TEST) || (state == BIT_TEST);
+
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n)        strobe_rise_toggle <= 1'b0;
+    else if (strobing) strobe_rise_toggle <= ~strobe_rise_toggle;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) strobe_fall_toggle <= 1'b0;
+    else        strobe_fall_toggle <= strobe_rise_toggle;
+
+  assign strobe = strobe_rise_toggle ^ strobe_fall_toggle;
+
+endmodule
