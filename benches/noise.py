@@ -24,22 +24,36 @@ class BenchError(RuntimeError):
     pass
 
 
-def includes():
-    return "\n".join(
-        f".include {ROOT / name}"
-        for name in ("cells/amavref_amp.spice", "cells/amavref_analog.spice", "benches/amavref_top.spice")
-    )
+def includes(netlist):
+    """Leaf cells that signoff did not put in the netlist, then the levels above them."""
+    given = Path(netlist).read_text().lower()
+    names = [f"cells/{leaf}.spice" for leaf in LEAVES if f".subckt {leaf} " not in given]
+    names += ["cells/amavref_amp.spice", "cells/amavref_analog.spice"]
+    return "\n".join(f".include {ROOT / name}" for name in names)
 
 
-def calibration_deck(header, netlist):
+def chip_top(folder):
+    """The chip testbench with the sequencer's path filled in, as signoff does for decks."""
+    text = (ROOT / "benches/amavref_top.spice").read_text().replace("$ROOT", str(ROOT))
+    text = text.replace(".include build/", f".include {ROOT}/build/")
+    path = folder / "amavref_top.spice"
+    path.write_text(text)
+    return path
+
+
+def calibration_deck(header, netlist, folder):
     """The calibrate deck, stopped after DONE, with its includes made absolute."""
-    lines = [f"Amavref calibration for the noise bench", f".include {header}", f".include {netlist}"]
+    lines = ["Amavref calibration for the noise bench", f".include {header}", f".include {netlist}", includes(netlist)]
     for line in (ROOT / "benches/calibrate.sp").read_text().splitlines()[1:]:
         match = re.match(r"\.include\s+(\S+)", line)
-        if match:
+        if match and match.group(1).startswith("cells/"):
+            continue
+        if match and match.group(1) == "benches/amavref_top.spice":
+            line = f".include {chip_top(folder)}"
+        elif match:
             line = f".include {ROOT / match.group(1)}"
         elif line.startswith("tran "):
-            line = f"tran 20n {CALIBRATION_STOP}"
+            line = f"tran 100n {CALIBRATION_STOP}"
         elif line.startswith("wrdata calibrate.txt"):
             line = line.replace("calibrate.txt", "calibration.txt")
         lines.append(line)
@@ -55,7 +69,7 @@ def noise_deck(header, netlist, sign, magnitude):
     return f"""Amavref output noise with the code held
 .include {header}
 .include {netlist}
-{includes()}
+{includes(netlist)}
 
 * SUPPLY AND HELD CODE
 vsupply vdd 0 dc {{vdd}} ac 1
@@ -80,7 +94,8 @@ wrdata spectrum.txt all
 """
 
 
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
+SPICEINIT = f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n"
+LEAVES = ("amavref_core", "amavref_pair", "amavref_startup", "amavref_dac", "amavref_comp")
 
 
 def run(deck_text, name, folder):
@@ -115,7 +130,7 @@ def main():
     except KeyError as error:
         raise BenchError(f"{error.args[0]} is not set") from None
 
-    run(calibration_deck(header, netlist), "calibration.sp", folder)
+    run(calibration_deck(header, netlist, folder), "calibration.sp", folder)
     figures, undefined = measure.calibrate_figures(measure.load(folder / "calibration.txt"), supply)
     if figures["done"] != 1:
         raise BenchError("DONE did not rise in the calibration transient")

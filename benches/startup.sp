@@ -31,14 +31,20 @@ tran 100n 40u
 
 * started: VREF well above the parked state and the amplifier's inputs balanced
 meas tran vref_end find v(vref) at=40u
-meas tran taps_end find v(xdut.xanalog.ta,xdut.xanalog.tb) at=40u
+meas tran taps_end_a find v(xdut.xanalog.ta) at=40u
+meas tran taps_end_b find v(xdut.xanalog.tb) at=40u
+let taps_end = taps_end_a - taps_end_b
 meas tran vref_plus_end find v(vref_plus) at=40u
-meas tran taps_plus_end find v(xplus.ta,xplus.tb) at=40u
+meas tran taps_plus_end_a find v(xplus.ta) at=40u
+meas tran taps_plus_end_b find v(xplus.tb) at=40u
+let taps_plus_end = taps_plus_end_a - taps_plus_end_b
 meas tran vref_minus_end find v(vref_minus) at=40u
-meas tran taps_minus_end find v(xminus.ta,xminus.tb) at=40u
-let started = (vref_end > 0.5) * (abs(taps_end) < 10m)
-let started_code_plus31 = (vref_plus_end > 0.5) * (abs(taps_plus_end) < 10m)
-let started_code_minus31 = (vref_minus_end > 0.5) * (abs(taps_minus_end) < 10m)
+meas tran taps_minus_end_a find v(xminus.ta) at=40u
+meas tran taps_minus_end_b find v(xminus.tb) at=40u
+let taps_minus_end = taps_minus_end_a - taps_minus_end_b
+let started = (vref_end gt 0.5) * (abs(taps_end) lt 0.01)
+let started_code_plus31 = (vref_plus_end gt 0.5) * (abs(taps_plus_end) lt 0.01)
+let started_code_minus31 = (vref_minus_end gt 0.5) * (abs(taps_minus_end) lt 0.01)
 let vref_mv = vref_end * 1000
 echo "started = $&started"
 echo "started_code_plus31 = $&started_code_plus31"
