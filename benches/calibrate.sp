@@ -4,6 +4,11 @@ Amavref calibration from power-up
 .include benches/amavref_top.spice
 .include benches/stimulus.spice
 
+* SUPPLY RAMP
+.param rsource=10
+vsupply supply_source 0 pwl(0 0 {ramp} {vdd})
+rsupply supply_source vdd {rsource}
+
 * RESET
 .param rreset=1k
 vreset reset_source 0 pwl(0 0 {ramp} 0 {ramp + tedge} {vdd})

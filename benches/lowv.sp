@@ -1,28 +1,30 @@
-Amavref calibration at the low supply and again at 1.8 V
+Amavref calibration at the low supply, then a power cycle to 1.8 V
 .include cells/amavref_amp.spice
 .include cells/amavref_analog.spice
 .include benches/amavref_top.spice
 .include benches/stimulus.spice
 
-* RESET
+* SUPPLY WITH A POWER CYCLE
+* One transient holds both runs, so the mismatch sample is the same at both supplies. The sequencer
+* runs in a co-simulator that cannot be restarted after an ngspice reset, so alterparam is not used.
+.param rsource=10 run=200u off=20u nominal=1.8
+vsupply supply_source 0 pwl(0 0 {ramp} {vdd} {run} {vdd} {run + ramp} 0 {run + ramp + off} 0 {run + 2*ramp + off} {nominal})
+rsupply supply_source vdd {rsource}
+
+* RESET AT EACH POWER-UP
 .param rreset=1k
-vreset reset_source 0 pwl(0 0 {ramp} 0 {ramp + tedge} {vdd})
+vreset reset_source 0 pwl(0 0 {ramp} 0 {ramp + tedge} {vdd} {run} {vdd} {run + tedge} 0 {run + 2*ramp + off} 0 {run + 2*ramp + off + tedge} {vdd})
 rreset reset_source rst_n {rreset}
 
 xdut vdd 0 vref clk rst_n done amavref
 
 .control
 set num_threads=1
+save v(vdd) v(vref) v(done) i(vsupply) v(xdut.xanalog.pg) v(xdut.cal) v(xdut.sign) v(xdut.mag4) v(xdut.mag3) v(xdut.mag2) v(xdut.mag1) v(xdut.mag0) v(xdut.xanalog.ta) v(xdut.xanalog.tb)
+tran 100n 430u
+rusage time
 set wr_singlescale
 set wr_vecnames
-save v(vref) v(done) i(vsupply) v(xdut.xanalog.pg) v(xdut.cal) v(xdut.sign) v(xdut.mag4) v(xdut.mag3) v(xdut.mag2) v(xdut.mag1) v(xdut.mag0) v(xdut.xanalog.ta) v(xdut.xanalog.tb)
-tran 100n 200u
-wrdata lowv_low.txt v(vref) v(done) i(vsupply) v(xdut.xanalog.pg) v(xdut.cal) v(xdut.sign) v(xdut.mag4) v(xdut.mag3) v(xdut.mag2) v(xdut.mag1) v(xdut.mag0) v(xdut.xanalog.ta) v(xdut.xanalog.tb)
-
-* same mismatch sample at 1.8 V
-alterparam vdd=1.8
-reset
-tran 100n 200u
-wrdata lowv_nominal.txt v(vref) v(done) i(vsupply) v(xdut.xanalog.pg) v(xdut.cal) v(xdut.sign) v(xdut.mag4) v(xdut.mag3) v(xdut.mag2) v(xdut.mag1) v(xdut.mag0) v(xdut.xanalog.ta) v(xdut.xanalog.tb)
+wrdata lowv.txt v(vdd) v(vref) v(done) i(vsupply) v(xdut.xanalog.pg) v(xdut.cal) v(xdut.sign) v(xdut.mag4) v(xdut.mag3) v(xdut.mag2) v(xdut.mag1) v(xdut.mag0) v(xdut.xanalog.ta) v(xdut.xanalog.tb)
 .endc
 .end

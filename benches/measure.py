@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 LSB_INPUT_MV = 0.15
+NOMINAL_SUPPLY = 1.8
 SETTLE_BAND = 0.005
 KICK_WINDOW_S = 0.2e-6
 FINAL_WINDOW_S = 5e-6
@@ -226,6 +227,29 @@ def lowv_figures(low, nominal, supply_low, supply_nominal):
     return figures
 
 
+def split_power_cycle(columns, supply_low):
+    """The run at the low supply and the run after the power cycle, each with time from its own ramp."""
+    time, supply = need(columns, "time", "vdd")
+    powered = np.nonzero(supply > 0.999 * supply_low)[0]
+    if len(powered) == 0:
+        raise MeasureError("the supply never reached its low value")
+    first_up = powered[0]
+    falling = np.nonzero(supply[first_up:] < 0.995 * supply_low)[0]
+    if len(falling) == 0:
+        raise MeasureError("the supply never powered down")
+    end_first = first_up + falling[0]
+    off = np.nonzero(supply[end_first:] < 0.05)[0]
+    if len(off) == 0:
+        raise MeasureError("the supply never reached 0 V in the power cycle")
+    start_second = end_first + off[-1]
+    if time[-1] - time[start_second] < 2 * FINAL_WINDOW_S:
+        raise MeasureError("the run after the power cycle is too short")
+    first = {name: values[:end_first] for name, values in columns.items()}
+    second = {name: values[start_second:].copy() for name, values in columns.items()}
+    second["time"] = second["time"] - time[start_second]
+    return first, second
+
+
 def analysis_seconds(log_text):
     """Analysis times that ngspice reported in a run log, in order."""
     values = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log_text)
@@ -260,7 +284,8 @@ def main(argv):
             raise MeasureError("run.log reports no analysis time")
         figures["cpu_s"] = times[-1]
     else:
-        figures = lowv_figures(load(folder / "lowv_low.txt"), load(folder / "lowv_nominal.txt"), supply, 1.8)
+        low, nominal = split_power_cycle(load(folder / "lowv.txt"), supply)
+        figures = lowv_figures(low, nominal, supply, NOMINAL_SUPPLY)
     emit(figures)
     return 0
 

@@ -4,6 +4,11 @@ Amavref start-up on the supply ramp, reset held
 .include benches/amavref_top.spice
 .include benches/stimulus.spice
 
+* SUPPLY RAMP
+.param rsource=10
+vsupply supply_source 0 pwl(0 0 {ramp} {vdd})
+rsupply supply_source vdd {rsource}
+
 * FULL CHIP, RESET HELD
 rreset rst_n 0 1k
 xdut vdd 0 vref clk rst_n done amavref

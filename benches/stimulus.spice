@@ -1,11 +1,6 @@
-* SUPPLY RAMP
-.param ramp=10u rsource=10
-vsupply supply_source 0 pwl(0 0 {ramp} {vdd})
-rsupply supply_source vdd {rsource}
-
 * BENCH CLOCK
 * The clock starts after the ramp so that CLK never rises above VDD.
-.param tclock=1u tedge=5n rclock=1k
+.param ramp=10u tclock=1u tedge=5n rclock=1k
 vclock clock_source 0 pulse(0 {vdd} {ramp + tclock/2} {tedge} {tedge} {tclock/2 - tedge} {tclock})
 rclock clock_source clk {rclock}
 

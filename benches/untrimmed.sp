@@ -4,6 +4,11 @@ Amavref with reset held, code 0
 .include benches/amavref_top.spice
 .include benches/stimulus.spice
 
+* SUPPLY RAMP
+.param rsource=10
+vsupply supply_source 0 pwl(0 0 {ramp} {vdd})
+rsupply supply_source vdd {rsource}
+
 * RESET HELD
 rreset rst_n 0 1k
 

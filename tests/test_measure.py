@@ -187,3 +187,23 @@ def test_analysis_seconds_reads_every_run():
     log = "x\nTotal analysis time (seconds) = 12.5\ny\nTotal analysis time (seconds) = 3.25\n"
     assert measure.analysis_seconds(log) == [12.5, 3.25]
     assert measure.analysis_seconds("no time here") == []
+
+
+# POWER CYCLE
+def test_split_power_cycle_returns_both_runs():
+    time = np.linspace(0, 430e-6, 43001)
+    supply = np.interp(time, [0, 10e-6, 200e-6, 210e-6, 220e-6, 230e-6, 430e-6], [0, 1.4, 1.4, 0, 0, 1.8, 1.8])
+    vref = np.where(time < 215e-6, 0.597, 0.600)
+    first, second = measure.split_power_cycle({"time": time, "vdd": supply, "vref": vref}, 1.4)
+    assert first["time"][-1] == pytest.approx(200e-6, abs=0.1e-6)
+    assert second["time"][0] == pytest.approx(0.0)
+    assert second["vdd"][-1] == pytest.approx(1.8)
+    assert second["time"][-1] == pytest.approx(210e-6, abs=0.1e-6)
+    assert np.all(first["vref"] == pytest.approx(0.597))
+
+
+def test_split_power_cycle_fails_without_a_power_down():
+    time = np.linspace(0, 430e-6, 4301)
+    supply = np.interp(time, [0, 10e-6, 430e-6], [0, 1.4, 1.4])
+    with pytest.raises(measure.MeasureError):
+        measure.split_power_cycle({"time": time, "vdd": supply}, 1.4)
