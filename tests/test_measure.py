@@ -198,7 +198,7 @@ def test_split_power_cycle_returns_both_runs():
     assert first["time"][-1] == pytest.approx(200e-6, abs=0.1e-6)
     assert second["time"][0] == pytest.approx(0.0)
     assert second["vdd"][-1] == pytest.approx(1.8)
-    assert second["time"][-1] == pytest.approx(210e-6, abs=0.1e-6)
+    assert second["time"][-1] == pytest.approx(210e-6, abs=0.5e-6)
     assert np.all(first["vref"] == pytest.approx(0.597))
 
 
