@@ -3,8 +3,6 @@
 * CONTROL INVERTERS
 XICAL_N CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XICAL_P CALB CAL VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIEQ_N EQB EQ VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIEQ_P EQB EQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * INPUT SELECT
 * The G1 switch is always on and only matches the G2 path.
@@ -72,29 +70,40 @@ XMLD9 OUT LOAD VDD VDD sky130_fd_pr__pfet_01v8_lvt W=6 L=8 nf=1 ad=1.74 as=1.74 
 * STAGE GATE SWITCH
 * In calibration the stage's gate leaves X2 and is parked on X1 rather than on VSS. X1 is where X2 will
 * be when the loop closes again, so reconnecting does not pull X2 down through the gate capacitance.
-XSGN X2 CALB GATE VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSGN X2 CALB GATE VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSGP X2 CAL GATE VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSGPARK GATE CAL X1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * MILLER COMPENSATION
 * Cc returns to PG, not OUT, so S_hold sits outside the Miller loop and its resistance adds no pole
 * against the mirror gates. Rz is about 220 kOhm, well above 1/gm of MCS, and its zero buys phase
-* against the core's own lag. In calibration the Cc plate is parked on X1 to keep its charge.
+* against the core's own lag. In calibration the Cc plate floats and keeps its charge. Parked on X1 it
+* tripled the X1 time constant that the equalize hold has to wait out.
 XRZ PG MILLER VSS sky130_fd_pr__res_high_po_0p35 l=220
 XCC MILLER ZERO sky130_fd_pr__cap_mim_m3_1 W=25 L=25 $ 1.25 pF
-XSCN ZERO CALB X2 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSCN ZERO CALB X2 VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSCP ZERO CAL X2 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSCPARKN ZERO CAL X1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSCPARKP ZERO CALB X1 VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT HOLD
-XSHN OUT CALB PG VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSHN OUT CALB PG VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSHP OUT CAL PG VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCHOLD PG VDD sky130_fd_pr__cap_mim_m3_1 W=32 L=32 $ 2 pF
 
+* EQUALIZE HOLD
+* EQ is set at once but released about 100 ns after RDY falls (140 ns at slow_cold). RDY falls at the CLK edge that resets
+* the comparator and changes the DAC code, and X1/X2 must stay shorted until the charge that both
+* inject has settled on the slow X1 node, or X2 integrates the mirror's transient imbalance.
+XHOLDN HOLD EQ VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XHOLDP RAMP EQ VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XHOLDR RAMP HOLD VSS sky130_fd_pr__res_high_po_0p35 l=270 $ 270 kOhm, RC about 150 ns with XHOLDC, robust to the corners
+XHOLDC HOLD VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ 0.55 pF
+XIEQ_N EQD HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIEQ_P EQD HOLD VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
 * EQUALIZE
-XSEQN X1 EQ X2 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSEQP X1 EQB X2 VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* One NMOS switch with a sharp gate edge, so its channel charge splits about evenly between X1 and X2
+* and the mirror returns X2 to its start. A PMOS switch would be off at these levels anyway.
+XSEQ X1 EQD X2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
 Cw_X1 X1 VSS 10f
@@ -113,6 +122,8 @@ Cw_WEAK WEAK VSS 2f
 Cw_MILLER MILLER VSS 3f
 Cw_ZERO ZERO VSS 3f
 Cw_CALB CALB VSS 2f
-Cw_EQB EQB VSS 2f
+Cw_EQD EQD VSS 2f
+Cw_HOLD HOLD VSS 2f
+Cw_RAMP RAMP VSS 2f
 
 .ends amavref_amp

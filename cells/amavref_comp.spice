@@ -4,16 +4,26 @@
 XMsp STROBE_B STROBE VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsn STROBE_B STROBE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* PREAMPLIFIER
+* The latch is driven from a resistor-loaded preamplifier, not from X1/X2. The latch's reset throws
+* about 30 fC onto its gates, and on the unequal X1/X2 loads that charge became an integration error.
+XRPB PBIAS VSS VSS sky130_fd_pr__res_high_po_0p35 l=2000 $ 0.6 uA at tt
+XMPB PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP0 PCOM PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the bias, weak inversion for 0.2 V headroom at slow_cold
+XMP1 PRE1 INP PCOM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, 4 um2 for 5.5 mV VT sigma
+XMP2 PRE2 INN PCOM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRL1 PRE1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=600 $ output near 0.3 V
+XRL2 PRE2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=600
+
 * TAIL
 * Kept weak so that integration outlasts the STROBE edge. A wide short tail decided
-* during the edge and gave inverted decisions at fast_hot with the inputs at 0.35 V.
+* during the edge and gave inverted decisions at fast_hot.
 XM0 TAIL STROBE_B VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT PAIR
-* gm/ID 10 needs VSG 0.76 V, inside the 0.8 V above a 0.6 V input (gm/ID table, pfet_01v8_lvt L=0.5, slow_cold)
-* 5 um2 each for 4.9 mV VT sigma
-XM1 D1 INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XM2 D2 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Gates crossed because the preamplifier inverts. 2 um2 each, its offset divided by the preamplifier gain
+XM1 D1 PRE2 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 D2 PRE1 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * REGENERATIVE LATCH
 * The lower gate of the PMOS pair wins, so OUT2 rises when INP > INN.
@@ -55,6 +65,10 @@ XMrn2 READY_A RESET_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as
 
 * WIRE LOADS
 Cw_strobe_b STROBE_B VSS 4f
+Cw_pbias PBIAS VSS 2f
+Cw_pcom PCOM VSS 3f
+Cw_pre1 PRE1 VSS 3f
+Cw_pre2 PRE2 VSS 3f
 Cw_tail TAIL VSS 3f
 Cw_d1 D1 VSS 2f
 Cw_d2 D2 VSS 2f

@@ -50,37 +50,26 @@ XMLTA MIDT BIAS STEP6 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 
 XMLTB VDD BIAS MIDT VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * MAGNITUDE STEERING
-XSON4 BRANCH4 MAG4 POLE4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSON4 BRANCH4 MAG4 POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSOFF4 BRANCH4 MAG4B VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSX1_4 POLE4 SIGN X1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSX2_4 POLE4 SIGNB X2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-XSON3 BRANCH3 MAG3 POLE3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSON3 BRANCH3 MAG3 POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSOFF3 BRANCH3 MAG3B VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSX1_3 POLE3 SIGN X1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSX2_3 POLE3 SIGNB X2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-XSON2 BRANCH2 MAG2 POLE2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSON2 BRANCH2 MAG2 POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSOFF2 BRANCH2 MAG2B VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSX1_2 POLE2 SIGN X1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSX2_2 POLE2 SIGNB X2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-XSON1 BRANCH1 MAG1 POLE1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSON1 BRANCH1 MAG1 POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSOFF1 BRANCH1 MAG1B VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSX1_1 POLE1 SIGN X1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSX2_1 POLE1 SIGNB X2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-XSON0 BRANCH0 MAG0 POLE0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSON0 BRANCH0 MAG0 POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSOFF0 BRANCH0 MAG0B VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSX1_0 POLE0 SIGN X1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSX2_0 POLE0 SIGNB X2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * HALF LSB
-* Steered like the magnitude but on only while CAL is low, so the truncating search rounds.
-XSONH BRANCHH CALB POLEH VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* On only while CAL is low, so the truncating search rounds.
+XSONH BRANCHH CALB POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSOFFH BRANCHH CAL VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSX1_H POLEH SIGN X1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSX2_H POLEH SIGNB X2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* SIGN STEERING
+* The magnitude and the half LSB share one pole, so only these two switches load X1 and X2.
+XSX1 POLE SIGN X1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSX2 POLE SIGNB X2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WIRE LOADS
 Cw_SIGNB SIGNB VSS 2f
@@ -100,21 +89,16 @@ Cw_MAG1B MAG1B VSS 2f
 Cw_MAG0B MAG0B VSS 2f
 Cw_MID4 MID4 VSS 2f
 Cw_BRANCH4 BRANCH4 VSS 2f
-Cw_POLE4 POLE4 VSS 2f
 Cw_MID3 MID3 VSS 2f
 Cw_BRANCH3 BRANCH3 VSS 2f
-Cw_POLE3 POLE3 VSS 2f
 Cw_MID2 MID2 VSS 2f
 Cw_BRANCH2 BRANCH2 VSS 2f
-Cw_POLE2 POLE2 VSS 2f
 Cw_MID1 MID1 VSS 2f
 Cw_BRANCH1 BRANCH1 VSS 2f
-Cw_POLE1 POLE1 VSS 2f
 Cw_MID0 MID0 VSS 2f
 Cw_BRANCH0 BRANCH0 VSS 2f
-Cw_POLE0 POLE0 VSS 2f
 Cw_MIDH MIDH VSS 2f
+Cw_POLE POLE VSS 3f
 Cw_BRANCHH BRANCHH VSS 2f
-Cw_POLEH POLEH VSS 2f
 
 .ends amavref_dac
