@@ -29,3 +29,47 @@ amplifier standing in for amavref_amp in the bench only.
 - A high-gain VCVS standing in for the amplifier found a false operating point at fast_hot (PG at
   -1400 V). The stand-in's output is limited with tanh.
 - ngspice instance names are case-insensitive, so XRA_1 and XRa_1 collided.
+
+## Amplifier
+- A second-stage load copied from PG would have degenerated the second stage to a gain near 1,
+  because OUT drives PG. The amplifier has its own beta-multiplier bias, which also keeps gm1 flat
+  against the DAC's 1/R current over temperature.
+- First-stage gain at fast_hot was 78.9 dB, set by the pair's gds. The pair went from L = 4 to L = 6.
+- The pair's drain headroom at fast_hot was thin with the taps at 0.25 V. Its n-well is on VDD, and
+  the body effect lifts the common source by about 0.2 V.
+- S_hold's resistance formed a pole with the 12 pF on PG. Cc returns to PG instead of OUT, so S_hold
+  sits outside the Miller loop.
+- The bias start-up's pull-up with its gate on VSS fought the running bias (tail at four times its
+  value). Its gate moved to BN, with two L = 20 devices in series.
+- With the stage gate parked on VSS in calibration, the PG kick on leaving calibration was 69 mV.
+  Parking it on X1 brought it to 18 to 31 mV, and lvt NMOS switches (below) to 3 to 4 mV at tt and
+  fast_hot.
+- At slow_cold (PG 0.64 V, VDD 1.4 V) the standard NMOS of each transmission gate was off and its
+  PMOS barely on. S_hold, the stage-gate and the Cc switches use nfet_01v8_lvt.
+
+## Calibration
+- The first full-chip run ended at code -31 at tt with no mismatch. The StrongARM's reset threw
+  about 30 fC onto each input, and because X1 is the low-impedance diode node and X2 is not, X2 ran
+  up by 280 mV in every integration. The latch now sits behind a small resistor-loaded PMOS
+  preamplifier (gain about 4), which nothing kicks back through.
+- RDY falls on the same clock edge that resets the comparator and changes the DAC code, which
+  injects charge into X2 (17 to 21 mV). EQ is released about 100 ns after RDY falls (140 ns at
+  slow_cold) by an RC delay in the amplifier.
+- The EQ transmission gate was almost off at slow_cold and its PMOS let go late, so its charge landed
+  on one side. EQ is a single nfet_01v8_lvt.
+- Parking Cc on X1 in calibration tripled the X1 time constant that the EQ hold must wait out. The
+  Cc plate floats in calibration and keeps its charge.
+- The DAC had a pole node per bit, each with two sign switches on X1 and X2. One shared pole and
+  one pair of sign switches leave two switches on each node.
+
+## Sequencer and chip testbench
+- With two adc_bridge thresholds, every clock edge that fell between two timepoints passed an
+  unknown state, and Verilog counts both 1-x and x-0 as an edge. The sequencer saw doubled edges,
+  entered calibration after 25 cycles and lost its strobes. The bridge has one threshold at VDD/2.
+- A pfet_01v8_lvt at L = 0.15 gave "could not find a valid modelname": its minimum L is 0.35 um.
+- A wide, short comparator tail decided during the 2 ns STROBE edge and inverted both signs at
+  fast_hot with 0.35 V inputs. A weak tail (W/L 1/1) moves the decision after the edge.
+- The d_cosim instance cannot be restarted after an ngspice reset (the co-simulator reports 0 ports),
+  so the lowv bench runs both supplies in one transient with a power cycle between them.
+- A 200 us chip transient took 48 s at tt with reltol = 1e-4. Each clock edge costs about 20
+  timepoints because of the pulse source's breakpoints. reltol = 1e-3 halves the time.
