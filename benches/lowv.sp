@@ -13,7 +13,7 @@ rsupply supply_source vdd {rsource}
 
 * RESET AT EACH POWER-UP
 .param rreset=1k
-vreset reset_source 0 pwl(0 0 {ramp} 0 {ramp + tedge} {vdd} {run} {vdd} {run + tedge} 0 {run + 2*ramp + off} 0 {run + 2*ramp + off + tedge} {vdd})
+vreset reset_source 0 pwl(0 0 {ramp} 0 {ramp + tedge} {vdd} {run + ramp} {vdd} {run + ramp + tedge} 0 {run + 2*ramp + off} 0 {run + 2*ramp + off + tedge} {vdd})
 rreset reset_source rst_n {rreset}
 
 xdut vdd 0 vref clk rst_n done amavref

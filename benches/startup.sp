@@ -34,22 +34,28 @@ set num_threads=1
 save v(vref) v(vref_plus) v(vref_minus) v(xdut.xanalog.ta) v(xdut.xanalog.tb) v(xplus.ta) v(xplus.tb) v(xminus.ta) v(xminus.tb)
 tran 100n 40u
 
-* started: VREF well above the parked state and the amplifier's inputs balanced
-meas tran vref_end find v(vref) at=40u
-meas tran taps_end_a find v(xdut.xanalog.ta) at=40u
-meas tran taps_end_b find v(xdut.xanalog.tb) at=40u
-let taps_end = taps_end_a - taps_end_b
-meas tran vref_plus_end find v(vref_plus) at=40u
-meas tran taps_plus_end_a find v(xplus.ta) at=40u
-meas tran taps_plus_end_b find v(xplus.tb) at=40u
-let taps_plus_end = taps_plus_end_a - taps_plus_end_b
-meas tran vref_minus_end find v(vref_minus) at=40u
-meas tran taps_minus_end_a find v(xminus.ta) at=40u
-meas tran taps_minus_end_b find v(xminus.tb) at=40u
-let taps_minus_end = taps_minus_end_a - taps_minus_end_b
-let started = (vref_end gt 0.5) * (abs(taps_end) lt 0.01)
-let started_code_plus31 = (vref_plus_end gt 0.5) * (abs(taps_plus_end) lt 0.01)
-let started_code_minus31 = (vref_minus_end gt 0.5) * (abs(taps_minus_end) lt 0.01)
+* SETTLED WINDOW
+* Each instance must hold VREF within 2% and its taps within the DAC's full scale over the last
+* 10 us. A single sample at the end can land on a start-up and amplifier cycle that looks settled.
+let taps = v(xdut.xanalog.ta) - v(xdut.xanalog.tb)
+let taps_plus = v(xplus.ta) - v(xplus.tb)
+let taps_minus = v(xminus.ta) - v(xminus.tb)
+meas tran vref_low min v(vref) from=30u to=40u
+meas tran vref_high max v(vref) from=30u to=40u
+meas tran taps_low min taps from=30u to=40u
+meas tran taps_high max taps from=30u to=40u
+meas tran vref_plus_low min v(vref_plus) from=30u to=40u
+meas tran vref_plus_high max v(vref_plus) from=30u to=40u
+meas tran taps_plus_low min taps_plus from=30u to=40u
+meas tran taps_plus_high max taps_plus from=30u to=40u
+meas tran vref_minus_low min v(vref_minus) from=30u to=40u
+meas tran vref_minus_high max v(vref_minus) from=30u to=40u
+meas tran taps_minus_low min taps_minus from=30u to=40u
+meas tran taps_minus_high max taps_minus from=30u to=40u
+let started = (vref_low gt 0.5) * ((vref_high - vref_low) lt 0.012) * (taps_low gt -0.007) * (taps_high lt 0.007)
+let started_code_plus31 = (vref_plus_low gt 0.5) * ((vref_plus_high - vref_plus_low) lt 0.012) * (taps_plus_low gt -0.007) * (taps_plus_high lt 0.007)
+let started_code_minus31 = (vref_minus_low gt 0.5) * ((vref_minus_high - vref_minus_low) lt 0.012) * (taps_minus_low gt -0.007) * (taps_minus_high lt 0.007)
+let vref_end = v(vref)[length(v(vref)) - 1]
 let vref_mv = vref_end * 1000
 echo "started = $&started"
 echo "started_code_plus31 = $&started_code_plus31"

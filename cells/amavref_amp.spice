@@ -23,11 +23,12 @@ XMB3 BN BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 
 XMB4 BP BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * BIAS START-UP
-* The weak pull-up has its gate on BN, so it starves once the bias runs and MS2 then holds KICK low.
-* It still draws 40 nA at tt and 130 nA at fast_hot.
-XMS1A WEAK BN VDD VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMS1B KICK BN WEAK VDD sky130_fd_pr__pfet_01v8 W=0.5 L=20 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
-XMS2 KICK BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The pull-up is lvt so that it conducts from VDD - BN of about 0.5 V. A pfet_01v8 here needed
+* about 1 V, so the bias started only near 1.75 V at tt and tens of us late at slow_cold. MS2 is four
+* times MB3, which holds KICK low once the bias runs at every corner. The pull-up then draws
+* 0.3 uA at tt and 0.7 uA at fast_hot.
+XMS1 KICK BN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS2 KICK BN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMS3 BP KICK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * TAIL
@@ -118,7 +119,6 @@ Cw_BP BP VSS 5f
 Cw_BN BN VSS 3f
 Cw_RSRC RSRC VSS 3f
 Cw_KICK KICK VSS 2f
-Cw_WEAK WEAK VSS 2f
 Cw_MILLER MILLER VSS 3f
 Cw_ZERO ZERO VSS 3f
 Cw_CALB CALB VSS 2f
