@@ -25,6 +25,19 @@ amplifier standing in for amavref_amp in the bench only.
 - At fast_hot the core starts by leakage alone (VREF passes 300 mV at 7.0 us without the start-up),
   so only tt and slow_cold show that the start-up is needed.
 
+- With the DAC held at -31 (about 4.7 mV of offset towards less current) the analog top at tt
+  cycled between 0.15 and 0.69 V instead of settling, and slow_cold failed at code 0 too. The cycle
+  was large-signal: the amplifier's bias started late (below), the amplifier then drove PG to
+  0.06 V, X2 wound to its rail, the overshoot turned the core off, and the start-up's unlimited
+  pull-down slewed PG past its release point in 50 ns, faster than its sense node could follow.
+  The pull-down has a 46 kOhm source resistor, so it sinks 8 to 14 uA, still above the amplifier's
+  output pull-up.
+- The amplifier's bias start-up used a pfet_01v8 pull-up gated by BN, which conducts only once
+  VDD - BN exceeds about 1 V. The bias started at 1.76 V at tt and about 29 us into the run at
+  slow_cold. An lvt pull-up and an MS2 four times MB3 start it at 0.65 to 1.0 V.
+- A start-up criterion read at one instant (40 us) passed an instance in such a cycle. The bench
+  now requires VREF within 2% and TA - TB within 7 mV over the last 10 us.
+
 ## Testbenches
 - A high-gain VCVS standing in for the amplifier found a false operating point at fast_hot (PG at
   -1400 V). The stand-in's output is limited with tanh.
