@@ -33,6 +33,7 @@ cload_minus vref_minus 0 2p
 set num_threads=1
 save v(vref) v(vref_plus) v(vref_minus) v(xdut.xanalog.ta) v(xdut.xanalog.tb) v(xplus.ta) v(xplus.tb) v(xminus.ta) v(xminus.tb)
 tran 100n 40u
+rusage time
 
 * SETTLED WINDOW
 * Each instance must hold VREF within 2% and its taps within the DAC's full scale over the last

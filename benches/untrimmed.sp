@@ -18,6 +18,7 @@ xdut vdd 0 vref clk rst_n done amavref
 set num_threads=1
 save v(vref)
 tran 100n 40u
+rusage time
 meas tran vref_end find v(vref) at=40u
 let vref_mv = vref_end * 1000
 echo "vref_mv = $&vref_mv"

@@ -11,7 +11,7 @@ PATTERN = re.compile(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 
 def main(argv):
     root = Path(argv[1] if len(argv) > 1 else "build/signoff/amavref/spec")
-    logs = sorted(root.glob("*/*/run.log"))
+    logs = sorted(root.glob("*/*/run.log")) + sorted(root.glob("*/*/*.sp.log"))
     if not logs:
         print(f"cpu_report: no run logs under {root}", file=sys.stderr)
         return 1

@@ -33,7 +33,49 @@ clock cycle from a StrongARM comparator on the first-stage outputs. The code the
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run of `signoff run signoff/amavref.toml` on 2026-12-25, at
+commit 5758e75, and every one is measured on the schematic (transistors with junction areas and
+estimated wire loads, no layout extracted yet). Mismatch rows use 40 fixed-seed samples. Rows whose
+bench is not built yet read "not measured" and stand in signoff/pending.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Vref after calibration, typical corner | at least 594, at most 606 | 599.43 | mV | tt | 599.43 | 599.43 | met on the schematic |
+| Vref after calibration, every corner | at least 588, at most 612 | 597.76 | mV | fast_hot | 597.76 | 599.6 | met on the schematic |
+| Vref after calibration, 40 mismatch runs, 1.8 V, 27 C, mean and 3 sigma | at least 588, at most 612 | 593.38 | mV | tt, 3sigma of 40 samples | 593.38 | 606.59 | met on the schematic |
+| Vref before calibration (reset held, code 0), 40 mismatch runs, mean and 3 sigma | no limit | 577.78 | mV | tt, 3sigma of 40 samples | 577.78 | 623.15 | measured on the schematic (stretch) |
+| Temperature coefficient, box method, -20 to 85 C, code found at 27 C (extracted core) | at most 60 |  | ppm/C |  |  |  | not measured |
+| Temperature coefficient across mismatch runs (model) | at most 80 |  | ppm/C |  |  |  | not measured (stretch) |
+| Start-up and calibration at 1.4 V, slow, -20 C, every one of 40 mismatch runs | at least 1 | 0 |  | slow_cold sample 3 | 0 | 1 | missed on the schematic |
+| Vref at 1.4 V against its own value at 1.8 V, slow, -20 C, 40 mismatch runs | at most 1 | 0.8174 | % | slow_cold sample 19 | 0.012988 | 0.8174 | met on the schematic |
+| PSRR at 1 kHz (extracted core) | at least 40 |  | dB |  |  |  | not measured |
+| Supply current after calibration | at most 40 | 24.422 | uA | tt | 24.422 | 24.422 | met on the schematic |
+| Supply ramp start to Vref within 0.5% with calibration done | at most 150 | 52.175 | us | slow_cold | 51.972 | 52.175 | met on the schematic |
+| Output noise at 10 kHz, estimated from .noise with the code held | at most 1 | 1.1073 | uV/rtHz | fast_hot | 1.0829 | 1.1073 | missed on the schematic (stretch) |
+| Phase margin of the reference loop, code held | at least 45 |  | deg |  |  |  | not measured |
+| Gain margin of the reference loop, code held | at least 10 |  | dB |  |  |  | not measured |
+| The core and its amplifier start from zero on a 10 us supply ramp, reset held | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Model against the circuit, Vref from -20 to 85 C, largest difference | at most 0.5 |  | mV |  |  |  | not measured |
+| SAR sequencer, self-checking bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
+| SAR sequencer reset test in Icarus, outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
+| SAR sequencer through the stock OpenROAD flow, routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+
+The same run also printed these figures of the calibrate bench (nominal sample at each corner):
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Vref after calibration (mV) | 599.43 | 599.60 | 597.76 |
+| Code found | 0 | 0 | 0 |
+| Supply current after calibration (uA) | 24.4 | 19.0 | 31.0 |
+| Ramp start to settled and done (us) | 51.98 | 52.18 | 51.97 |
+| PG move on leaving calibration (mV) | 3.8 | 3.6 | 3.5 |
+| Analysis time of the transient (s) | 36.4 | 25.0 | 31.9 |
+
+Across the 40 tt samples the code found spans -10 to +10 and the PG move reaches 15 mV. In the
+40 lowv samples every run started, DONE rose and every code stayed inside its range, but the
+amplifier offset left after trim exceeds one LSB in 26 runs, so only 14 count as calibrated.
 
 ## Getting started
 
