@@ -191,6 +191,21 @@ def calibrate_figures(columns, supply):
     return figures, undefined
 
 
+def offset_before_calibration_mv(columns, supply):
+    """Amplifier input offset with code 0: TA - TB with the loop closed, over the 5 us before CAL rises."""
+    time, tap_a, tap_b, cal = need(columns, "time", "ta", "tb", "cal")
+    cal_rise = first_rise(time, cal, supply / 2)
+    if cal_rise is None:
+        raise MeasureError("CAL never rose")
+    return 1e3 * (window_mean(time, tap_a, cal_rise - 5.5e-6, cal_rise - 0.5e-6)
+                  - window_mean(time, tap_b, cal_rise - 5.5e-6, cal_rise - 0.5e-6))
+
+
+def expected_code(offset_mv):
+    """Code that a rounding search finds for an offset: TA above TB gives SIGN = 1, a positive code."""
+    return int(math.copysign(min(math.floor(abs(offset_mv) / LSB_INPUT_MV + 0.5), 31), offset_mv))
+
+
 def residual_offset_mv(columns):
     """Amplifier input offset left after trim: TA - TB with the loop closed, at the end of the run."""
     time, tap_a, tap_b = need(columns, "time", "ta", "tb")
@@ -275,7 +290,12 @@ def main(argv):
     if supply is None:
         raise MeasureError("SIGNOFF_VDD is not set")
     if argv[1] == "calibrate":
-        figures, undefined = calibrate_figures(load(folder / "calibrate.txt"), supply)
+        columns = load(folder / "calibrate.txt")
+        figures, undefined = calibrate_figures(columns, supply)
+        offset = offset_before_calibration_mv(columns, supply)
+        figures["offset_before_mv"] = offset
+        figures["code_expected"] = expected_code(offset)
+        figures["residual_mv"] = residual_offset_mv(columns)
         for reason in undefined:
             print(f"measure: not printed: {reason}", file=sys.stderr)
         log = folder / "run.log"

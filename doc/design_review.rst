@@ -41,8 +41,8 @@ is in the project now.
      - One bit per cycle on both edges. The rising edge registers CMP and applies the next code,
        STROBE rises at the falling edge, and the comparator's ready signal starts EQ only after it
        has decided.
-     - calibrate bench prints the code found; logic bench (not built); planted late-CMP fault (not
-       built)
+     - calibrate bench prints the code found against the code expected from the offset before
+       calibration; logic bench (not built); planted late-CMP fault (not built)
      - partly
    * - DR4
      - A 15 mV/V line sensitivity and one code step of 2.65 mV spend 1.45% between 1.4 V and 1.8 V.
@@ -79,7 +79,7 @@ is in the project now.
      - About 180 full-chip transients, 80 at slow_cold, take 95 minutes on 2 cores at 60 s each.
      - medium
      - Each full-chip transient under 25 s of one core at slow_cold, the untrimmed deck ends at 40 us.
-     - calibrate prints cpu_s; .ci/run prints each bench's analysis time
+     - calibrate prints cpu_s; .ci/run prints each bench's longest analysis time
      - yes
    * - R1
      - A signed shift_pct passes any fall of Vref at 1.4 V (a drop to 570 mV prints -5%, under the

@@ -207,3 +207,25 @@ def test_split_power_cycle_fails_without_a_power_down():
     supply = np.interp(time, [0, 10e-6, 430e-6], [0, 1.4, 1.4])
     with pytest.raises(measure.MeasureError):
         measure.split_power_cycle({"time": time, "vdd": supply}, 1.4)
+
+
+# CODE AGAINST THE OFFSET BEFORE CALIBRATION
+def test_expected_code_rounds_and_keeps_the_sign():
+    assert measure.expected_code(0.795) == 5
+    assert measure.expected_code(0.83) == 6
+    assert measure.expected_code(-1.905) == -13
+    assert measure.expected_code(0.05) == 0
+    assert measure.expected_code(9.0) == 31
+    assert measure.expected_code(-9.0) == -31
+
+
+def test_offset_before_calibration_reads_the_window_before_cal():
+    columns = synthetic_calibration()
+    time = columns["time"]
+    # offset of +0.8 mV before CAL rises at 42 us, and a different value afterwards
+    columns["ta"] = np.where(time < 42e-6, 0.3308, 0.3300)
+    columns["tb"] = np.full_like(time, 0.3300)
+    columns = {measure.simple_name(name): values for name, values in columns.items()}
+    assert measure.offset_before_calibration_mv(columns, SUPPLY) == pytest.approx(0.8, abs=1e-6)
+    columns["ta"], columns["tb"] = columns["tb"], columns["ta"]
+    assert measure.offset_before_calibration_mv(columns, SUPPLY) == pytest.approx(-0.8, abs=1e-6)
