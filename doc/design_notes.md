@@ -86,3 +86,13 @@ amplifier standing in for amavref_amp in the bench only.
   so the lowv bench runs both supplies in one transient with a power cycle between them.
 - A 200 us chip transient took 48 s at tt with reltol = 1e-4. Each clock edge costs about 20
   timepoints because of the pulse source's breakpoints. reltol = 1e-3 halves the time.
+
+## Calibration accuracy at the low supply
+The lowv_calibrated row needs the amplifier offset left after trim within one LSB (0.15 mV) in
+every one of 40 samples at slow_cold, at 1.4 V and again at 1.8 V. We record each attempt here.
+
+- Attempt 1 (the design as first joined, signoff run of 2026-12-25 at commit 5758e75): 14 of 40
+  samples calibrated. Every run started, DONE rose and every code stayed inside its range, but the
+  offset left reached 0.58 mV at 1.4 V and 0.42 mV at 1.8 V, with a sigma of about 0.25 mV. The
+  comparator offset (4 to 6 mV sigma) over an integrate gain of 30 to 50 and DAC steps about
+  0.5 LSB off account for most of it.
