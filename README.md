@@ -23,7 +23,7 @@ clock cycle from a StrongARM comparator on the first-stage outputs. The code the
         +------------------------------------------------------------------+
              ^ DAC current into X1/X2          | X1, X2 (first-stage outputs)
         +-----------+                    +------------+
-        | trim DAC  |                    | comparator |  StrongARM, SR latch, ready
+        | trim DAC  |                    | comparator |  preamp, StrongARM, SR latch, ready
         +-----------+                    +------------+
              ^ SIGN, MAG[4:0]                  | CMP
         +------------------------------------------------+
