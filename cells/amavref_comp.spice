@@ -10,10 +10,22 @@ XMsn STROBE_B STROBE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 
 XRPB PBIAS VSS VSS sky130_fd_pr__res_high_po_0p35 l=2000 $ 0.6 uA at tt
 XMPB PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP0 PCOM PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the bias, weak inversion for 0.2 V headroom at slow_cold
-XMP1 PRE1 INP PCOM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, 4 um2 for 5.5 mV VT sigma
+XMP1 PRE1 INP PCOM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, kept small for X2's capacitance since its offset is stored
 XMP2 PRE2 INN PCOM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRL1 PRE1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=600 $ output near 0.3 V
-XRL2 PRE2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=600
+XRL1 PRE1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=960 $ 0.26 to 0.63 V over the corners, gain 4.4 at slow_cold
+XRL2 PRE2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=960
+
+* OFFSET STORAGE
+* The latch sees the preamplifier through series capacitors. While RDY is high, X1 and X2 are shorted
+* by EQ and both latch gates are tied to PRE1, so each capacitor stores its side's offset and the
+* preamplifier's offset never reaches the latch. The STROBE switch opens before the latch resets,
+* because the reset pulls PRE1 and PRE2 about 0.4 V down through the capacitors.
+XCS1 PRE1 LATCH1 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ about 100 fF, three times the latch gate
+XCS2 PRE2 LATCH2 sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XSZ1 LATCH1 STROBE STORE1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, equal on both sides so the injected charge is common mode
+XSR1 STORE1 RDY PRE1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSZ2 LATCH2 STROBE STORE2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSR2 STORE2 RDY PRE1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * TAIL
 * Kept weak so that integration outlasts the STROBE edge. A wide short tail decided
@@ -21,17 +33,17 @@ XRL2 PRE2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=600
 XM0 TAIL STROBE_B VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT PAIR
-* Gates crossed because the preamplifier inverts. 2 um2 each, its offset divided by the preamplifier gain
-XM1 D1 PRE2 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 D2 PRE1 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Gates crossed because the preamplifier inverts. 4 um2 each, its offset divided by the preamplifier gain
+XM1 D1 LATCH2 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 D2 LATCH1 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * REGENERATIVE LATCH
 * The lower gate of the PMOS pair wins, so OUT2 rises when INP > INN.
-* 4 um2 lvt and 2 um2 nfet keep the latch share of the offset small at a 0.35 V input
-XM3 OUT1 OUT2 D1 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM4 OUT2 OUT1 D2 VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM5 OUT1 OUT2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM6 OUT2 OUT1 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 8 um2 lvt and 4 um2 nfet keep the latch share of the offset small, since only it is left after storage
+XM3 OUT1 OUT2 D1 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4 OUT2 OUT1 D2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM5 OUT1 OUT2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6 OUT2 OUT1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * RESET
 * minimum switches, outputs and pair drains discharged while STROBE is low
@@ -70,6 +82,10 @@ Cw_pcom PCOM VSS 3f
 Cw_pre1 PRE1 VSS 3f
 Cw_pre2 PRE2 VSS 3f
 Cw_tail TAIL VSS 3f
+Cw_latch1 LATCH1 VSS 2f
+Cw_latch2 LATCH2 VSS 2f
+Cw_store1 STORE1 VSS 1f
+Cw_store2 STORE2 VSS 1f
 Cw_d1 D1 VSS 2f
 Cw_d2 D2 VSS 2f
 Cw_out1 OUT1 VSS 3f

@@ -49,27 +49,37 @@ XMLHB BRANCHH BIAS MIDH VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.1
 XMLTA MIDT BIAS STEP6 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLTB VDD BIAS MIDT VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* PARKING LEVEL
+* Off branches sink from PARK, an NMOS diode near the density of the amplifier's mirror load, so a
+* branch node moves only a few mV when its bit turns on. Parked on VDD the node swung 0.1 to 0.5 V and
+* threw 0.4 to 0.9 fC into X1 or X2 at every trial code (3 to 4 fC at 1.8 V), about one LSB of charge.
+XRPARK VDD PARKSOURCE VSS sky130_fd_pr__res_high_po_0p35 l=980
+XMPARK PARK PG PARKSOURCE VDD sky130_fd_pr__pfet_01v8_lvt W=9 L=4 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same copy as XMCOPY, about three times the ladder current
+XMPARKD PARK PARK VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one square, so PARK sits within about 20 mV of X1
+
 * MAGNITUDE STEERING
 XSON4 BRANCH4 MAG4 POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSOFF4 BRANCH4 MAG4B VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSOFF4 BRANCH4 MAG4B PARK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSON3 BRANCH3 MAG3 POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSOFF3 BRANCH3 MAG3B VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSOFF3 BRANCH3 MAG3B PARK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSON2 BRANCH2 MAG2 POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSOFF2 BRANCH2 MAG2B VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSOFF2 BRANCH2 MAG2B PARK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSON1 BRANCH1 MAG1 POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSOFF1 BRANCH1 MAG1B VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSOFF1 BRANCH1 MAG1B PARK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSON0 BRANCH0 MAG0 POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSOFF0 BRANCH0 MAG0B VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSOFF0 BRANCH0 MAG0B PARK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * HALF LSB
 * On only while CAL is low, so the truncating search rounds.
 XSONH BRANCHH CALB POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSOFFH BRANCHH CAL VDD VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSOFFH BRANCHH CAL PARK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * SIGN STEERING
-* The magnitude and the half LSB share one pole, so only these two switches load X1 and X2.
-XSX1 POLE SIGN X1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSX2 POLE SIGNB X2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The magnitude and the half LSB share one pole, so only these two switches load X1 and X2. They are
+* lvt. Standard devices dropped 85 mV at slow_cold, and after every code change POLE then took 100 to
+* 300 ns to settle while the DAC current fell short.
+XSX1 POLE SIGN X1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSX2 POLE SIGNB X2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS
 Cw_SIGNB SIGNB VSS 2f
@@ -100,5 +110,7 @@ Cw_BRANCH0 BRANCH0 VSS 2f
 Cw_MIDH MIDH VSS 2f
 Cw_POLE POLE VSS 3f
 Cw_BRANCHH BRANCHH VSS 2f
+Cw_PARK PARK VSS 3f
+Cw_PARKSOURCE PARKSOURCE VSS 2f
 
 .ends amavref_dac
