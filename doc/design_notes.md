@@ -96,3 +96,20 @@ every one of 40 samples at slow_cold, at 1.4 V and again at 1.8 V. We record eac
   offset left reached 0.58 mV at 1.4 V and 0.42 mV at 1.8 V, with a sigma of about 0.25 mV. The
   comparator offset (4 to 6 mV sigma) over an integrate gain of 30 to 50 and DAC steps about
   0.5 LSB off account for most of it.
+- Attempt 2 (commit after 5758e75 that stores the comparator offset): measured on the first 8
+  lowv samples at slow_cold, the residual sigma fell from 0.25 to 0.12 mV at 1.4 V and from 0.17 to
+  0.11 mV at 1.8 V, and 6 of 8 samples calibrated against 4 before. The changes:
+  - The comparator's 4 um2 preamplifier pair gave 6.8 mV of offset sigma, about one LSB after the
+    integrate gain of 45. The latch now sees the preamplifier through two 100 fF MIM capacitors,
+    with its gates tied to PRE1 while STROBE and RDY are high (EQ has X1 and X2 shorted then), so
+    the preamplifier's offset is stored. 2.2 mV sigma is left.
+  - The storage switch must open before the latch resets, because the reset pulls PRE1 and PRE2
+    down by about 0.4 V through the capacitors. Opening it on a delayed RDY gave a 17 mV offset.
+  - DAC branches parked on VDD put 0.4 to 0.9 fC into X1/X2 with every trial code (3 to 4 fC at
+    1.8 V, where one LSB integrates about 0.8 fC). They now park on a node 5 to 10 mV below X1,
+    a diode fed with a copy of the core current, and inject 0.01 to 0.13 fC.
+  - The standard NMOS sign switches dropped 85 mV, so every new trial current started short for
+    100 to 300 ns. lvt sign switches settle in under 50 ns.
+  - Still open: the stored-offset comparator shows about 1.5 mV of hysteresis towards its last
+    decision, and up to 0.45 LSB of offset differs between calibration and normal mode (the
+    second stage's replica is the suspect). Together they fail sample 6.
