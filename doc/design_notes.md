@@ -96,7 +96,7 @@ every one of 40 samples at slow_cold, at 1.4 V and again at 1.8 V. We record eac
   offset left reached 0.58 mV at 1.4 V and 0.42 mV at 1.8 V, with a sigma of about 0.25 mV. The
   comparator offset (4 to 6 mV sigma) over an integrate gain of 30 to 50 and DAC steps about
   0.5 LSB off account for most of it.
-- Attempt 2 (commit after 5758e75 that stores the comparator offset): measured on the first 8
+- Attempt 2 (commit 1fe4142): measured on the first 8
   lowv samples at slow_cold, the residual sigma fell from 0.25 to 0.12 mV at 1.4 V and from 0.17 to
   0.11 mV at 1.8 V, and 6 of 8 samples calibrated against 4 before. The changes:
   - The comparator's 4 um2 preamplifier pair gave 6.8 mV of offset sigma, about one LSB after the
