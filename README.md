@@ -33,25 +33,26 @@ clock cycle from a StrongARM comparator on the first-stage outputs. The code the
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/amavref.toml` on 2026-12-25, at
-commit 5758e75, and every one is measured on the schematic (transistors with junction areas and
-estimated wire loads, no layout extracted yet). Mismatch rows use 40 fixed-seed samples. Rows whose
-bench is not built yet read "not measured" and stand in signoff/pending.
+All figures below come from one run of `.ci/run` (which runs `signoff run signoff/amavref.toml`)
+in a clean clone on 2026-12-25, at commit 1fe4142, and every one is measured on the schematic
+(transistors with junction areas and estimated wire loads, no layout extracted yet). Mismatch rows
+use 40 fixed-seed samples. Rows whose bench is not built yet read "not measured" and stand in
+signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Vref after calibration, typical corner | at least 594, at most 606 | 599.43 | mV | tt | 599.43 | 599.43 | met on the schematic |
-| Vref after calibration, every corner | at least 588, at most 612 | 597.76 | mV | fast_hot | 597.76 | 599.6 | met on the schematic |
-| Vref after calibration, 40 mismatch runs, 1.8 V, 27 C, mean and 3 sigma | at least 588, at most 612 | 593.38 | mV | tt, 3sigma of 40 samples | 593.38 | 606.59 | met on the schematic |
-| Vref before calibration (reset held, code 0), 40 mismatch runs, mean and 3 sigma | no limit | 577.78 | mV | tt, 3sigma of 40 samples | 577.78 | 623.15 | measured on the schematic (stretch) |
+| Vref after calibration, typical corner | at least 594, at most 606 | 599.4 | mV | tt | 599.4 | 599.4 | met on the schematic |
+| Vref after calibration, every corner | at least 588, at most 612 | 597.72 | mV | fast_hot | 597.72 | 601.64 | met on the schematic |
+| Vref after calibration, 40 mismatch runs, 1.8 V, 27 C, mean and 3 sigma | at least 588, at most 612 | 593.61 | mV | tt, 3sigma of 40 samples | 593.61 | 605.61 | met on the schematic |
+| Vref before calibration (reset held, code 0), 40 mismatch runs, mean and 3 sigma | no limit | 577.79 | mV | tt, 3sigma of 40 samples | 577.79 | 623.15 | measured on the schematic (stretch) |
 | Temperature coefficient, box method, -20 to 85 C, code found at 27 C (extracted core) | at most 60 |  | ppm/C |  |  |  | not measured |
 | Temperature coefficient across mismatch runs (model) | at most 80 |  | ppm/C |  |  |  | not measured (stretch) |
-| Start-up and calibration at 1.4 V, slow, -20 C, every one of 40 mismatch runs | at least 1 | 0 |  | slow_cold sample 3 | 0 | 1 | missed on the schematic |
-| Vref at 1.4 V against its own value at 1.8 V, slow, -20 C, 40 mismatch runs | at most 1 | 0.8174 | % | slow_cold sample 19 | 0.012988 | 0.8174 | met on the schematic |
+| Start-up and calibration at 1.4 V, slow, -20 C, every one of 40 mismatch runs | at least 1 | 0 |  | slow_cold sample 6 | 0 | 1 | missed on the schematic |
+| Vref at 1.4 V against its own value at 1.8 V, slow, -20 C, 40 mismatch runs | at most 1 | 0.64046 | % | slow_cold sample 24 | 0.005855 | 0.64046 | met on the schematic |
 | PSRR at 1 kHz (extracted core) | at least 40 |  | dB |  |  |  | not measured |
-| Supply current after calibration | at most 40 | 24.422 | uA | tt | 24.422 | 24.422 | met on the schematic |
-| Supply ramp start to Vref within 0.5% with calibration done | at most 150 | 52.175 | us | slow_cold | 51.972 | 52.175 | met on the schematic |
-| Output noise at 10 kHz, estimated from .noise with the code held | at most 1 | 1.1073 | uV/rtHz | fast_hot | 1.0829 | 1.1073 | missed on the schematic (stretch) |
+| Supply current after calibration | at most 40 | 24.569 | uA | tt | 24.569 | 24.569 | met on the schematic |
+| Supply ramp start to Vref within 0.5% with calibration done | at most 150 | 51.983 | us | tt | 51.895 | 51.983 | met on the schematic |
+| Output noise at 10 kHz, estimated from .noise with the code held | at most 1 | 1.1072 | uV/rtHz | fast_hot | 1.0829 | 1.1072 | missed on the schematic (stretch) |
 | Phase margin of the reference loop, code held | at least 45 |  | deg |  |  |  | not measured |
 | Gain margin of the reference loop, code held | at least 10 |  | dB |  |  |  | not measured |
 | The core and its amplifier start from zero on a 10 us supply ramp, reset held | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
@@ -66,16 +67,19 @@ The same run also printed these figures of the calibrate bench (nominal sample a
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Vref after calibration (mV) | 599.43 | 599.60 | 597.76 |
-| Code found | 0 | 0 | 0 |
-| Supply current after calibration (uA) | 24.4 | 19.0 | 31.0 |
-| Ramp start to settled and done (us) | 51.98 | 52.18 | 51.97 |
-| PG move on leaving calibration (mV) | 3.8 | 3.6 | 3.5 |
-| Analysis time of the transient (s) | 36.4 | 25.0 | 31.9 |
+| Vref after calibration (mV) | 599.40 | 601.64 | 597.72 |
+| Code found (code called for by the offset before calibration) | 0 (0) | 0 (0) | 0 (0) |
+| Amplifier offset left after trim (mV) | 0.063 | -0.112 | 0.056 |
+| Supply current after calibration (uA) | 24.6 | 19.2 | 31.2 |
+| Ramp start to settled and done (us) | 51.98 | 51.90 | 51.91 |
+| PG move on leaving calibration (mV) | 2.1 | 3.3 | 2.4 |
+| Analysis time of the transient (s) | 36.3 | 28.5 | 33.5 |
 
-Across the 40 tt samples the code found spans -10 to +10 and the PG move reaches 15 mV. In the
-40 lowv samples every run started, DONE rose and every code stayed inside its range, but the
-amplifier offset left after trim exceeds one LSB in 26 runs, so only 14 count as calibrated.
+The analysis times were taken while other simulations shared the machine. Across the 40 tt samples
+the code found spans -10 to +9, the offset left after trim stays within 0.21 mV and the PG move
+reaches 16 mV. In the 40 lowv samples every run started, DONE rose and every code stayed inside its
+range, but the offset left after trim exceeds one LSB (0.15 mV) in 12 runs, by up to 0.32 mV at
+1.4 V and 0.17 mV at 1.8 V, so 28 count as calibrated.
 
 ## Getting started
 
