@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/amavref.toml
 CORNER ?= tt
+SAMPLES ?= 0
 
 .PHONY: setup build rtl gmid test calibrate signoff clean
 
@@ -27,7 +28,7 @@ test: setup build
 	$(PYTHON) -m pytest -q tests
 
 calibrate: setup build
-	signoff sim $(CONFIG) calibrate --corner $(CORNER)
+	signoff sim $(CONFIG) calibrate --corner $(CORNER) --samples $(SAMPLES)
 
 signoff: setup build
 	signoff run $(CONFIG)

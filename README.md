@@ -87,7 +87,7 @@ Two commands do all the set-up in a fresh clone. The first runs the calibration 
 typical corner and prints its figures, the second runs the tests:
 
 ```
-make calibrate
+make calibrate          # CORNER=slow_cold or SAMPLES=40 to change the run
 make test
 ```
 
