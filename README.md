@@ -115,7 +115,7 @@ registries and runs the whole check.
 
 | Folder | Holds |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit per block |
+| cells/ | one SPICE subcircuit per block |
 | rtl/ | the sequencer and its co-simulation wrapper |
 | benches/ | ngspice decks, the chip testbench, and the measurement scripts |
 | signoff/ | the configuration, the locked limits copy and the pending list |
