@@ -7,25 +7,40 @@ XMsn STROBE_B STROBE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 
 * PREAMPLIFIER
 * The latch is driven from a resistor-loaded preamplifier, not from X1/X2. The latch's reset throws
 * about 30 fC onto its gates, and on the unequal X1/X2 loads that charge became an integration error.
+* Two stages, because the latch's own offset is not stored and is divided only by their gain. One
+* stage has a gain of 4.4 at slow_cold and 1.4 V, which left 1 to 3 mV of offset at X1/X2 and a
+* window of inverted decisions at fast_hot; two stages leave under 1 mV.
 XRPB PBIAS VSS VSS sky130_fd_pr__res_high_po_0p35 l=2000 $ 0.6 uA at tt
 XMPB PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP0 PCOM PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the bias, weak inversion for 0.2 V headroom at slow_cold
-XMP1 PRE1 INP PCOM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, kept small for X2's capacitance since its offset is stored
-XMP2 PRE2 INN PCOM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRL1 PRE1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=960 $ 0.26 to 0.63 V over the corners, gain 4.4 at slow_cold
-XRL2 PRE2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=960
+XMP1 MID1 INP PCOM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, kept small for X2's capacitance since its offset is stored
+XMP2 MID2 INN PCOM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRL1 MID1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=960 $ 0.26 to 0.63 V over the corners, gain 4.4 at slow_cold
+XRL2 MID2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=960
+* The second stage is the first again, its gates crossed so that PRE2 - PRE1 keeps its sign.
+* Its input pair sits at MID, 0.26 V at slow_cold and 1.4 V, which leaves its tail 0.4 V.
+XMQ0 QCOM PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMP0
+XMQ1 PRE1 MID2 QCOM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMP1; its offset is stored too
+XMQ2 PRE2 MID1 QCOM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRQ1 PRE1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=960 $ as XRL1
+XRQ2 PRE2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=960
+XMPR LREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMPB, half the tail: one side's current
+XRLR LREF VSS VSS sky130_fd_pr__res_high_po_0p35 l=960 $ as XRQ1, so LREF tracks the PRE level over the corners
 
 * OFFSET STORAGE
 * The latch sees the preamplifier through series capacitors. While RDY is high, X1 and X2 are shorted
-* by EQ and both latch gates are tied to PRE1, so each capacitor stores its side's offset and the
+* by EQ and both latch gates are tied to LREF, so each capacitor stores its side's output and the
 * preamplifier's offset never reaches the latch. The STROBE switch opens before the latch resets,
 * because the reset pulls PRE1 and PRE2 about 0.4 V down through the capacitors.
+* LREF is a replica of one preamplifier output, so the latch gates rest where PRE1 and PRE2 rest. Tied
+* to PRE1 instead, the latch's kick at each decision landed on PRE1 alone and was still 2 to 14 mV
+* of PRE2 - PRE1 when storage ended, a 1.5 mV offset at X1/X2 that followed the last decision.
 XCS1 PRE1 LATCH1 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ about 100 fF, three times the latch gate
 XCS2 PRE2 LATCH2 sky130_fd_pr__cap_mim_m3_1 W=7 L=7
 XSZ1 LATCH1 STROBE STORE1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, equal on both sides so the injected charge is common mode
-XSR1 STORE1 RDY PRE1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSR1 STORE1 RDY LREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSZ2 LATCH2 STROBE STORE2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSR2 STORE2 RDY PRE1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSR2 STORE2 RDY LREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * TAIL
 * Kept weak so that integration outlasts the STROBE edge. A wide short tail decided
@@ -81,6 +96,10 @@ Cw_pbias PBIAS VSS 2f
 Cw_pcom PCOM VSS 3f
 Cw_pre1 PRE1 VSS 3f
 Cw_pre2 PRE2 VSS 3f
+Cw_mid1 MID1 VSS 2f
+Cw_mid2 MID2 VSS 2f
+Cw_qcom QCOM VSS 2f
+Cw_lref LREF VSS 3f
 Cw_tail TAIL VSS 3f
 Cw_latch1 LATCH1 VSS 2f
 Cw_latch2 LATCH2 VSS 2f
