@@ -22,32 +22,37 @@ XRCOPY VDD SOURCE VSS sky130_fd_pr__res_high_po_0p35 l=980
 XMCOPY BIAS PG SOURCE VDD sky130_fd_pr__pfet_01v8_lvt W=9 L=4 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * LADDER REFERENCE
-XMREFA BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ ladder unit, weak inversion, L=16 keeps DIBL off the split
-XMREFB BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMREFC BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The units are W=2 L=8. At W=4 L=16 the ladder's low end took 70 us after the supply ramp to reach its
+* current: its nodes are pulled far above their operating point while BIAS rises, and the LSB and
+* half-LSB branches, at 1 to 2 nA, discharge them slowly. At slow_cold and 1.4 V the LSB branch carried
+* 18% of its current when calibration began, and the MSB 96%. A quarter of the area settles within
+* 35 us, at twice the mismatch: the MSB step has a sigma of 0.29 LSB against 0.14 (30 DC samples).
+XMREFA BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, weak inversion, 16 um2: settles inside the 32-cycle wait (see LADDER REFERENCE)
+XMREFB BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMREFC BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * M-2M LADDER
 * Every unit shares BIAS and every branch ends saturated, so each node splits its current in half
 * at any inversion level. The ladder carries a third of the copy, 32 LSB in all.
-XML4A MID4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML4B BRANCH4 BIAS MID4 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSTEP2 STEP2 BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML3A MID3 BIAS STEP2 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML3B BRANCH3 BIAS MID3 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSTEP3 STEP3 BIAS STEP2 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML2A MID2 BIAS STEP3 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML2B BRANCH2 BIAS MID2 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSTEP4 STEP4 BIAS STEP3 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML1A MID1 BIAS STEP4 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML1B BRANCH1 BIAS MID1 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSTEP5 STEP5 BIAS STEP4 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML0A MID0 BIAS STEP5 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XML0B BRANCH0 BIAS MID0 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMSTEP6 STEP6 BIAS STEP5 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLHA MIDH BIAS STEP6 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLHB BRANCHH BIAS MIDH VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLTA MIDT BIAS STEP6 VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMLTB VDD BIAS MIDT VSS sky130_fd_pr__nfet_01v8 W=4 L=16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML4A MID4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML4B BRANCH4 BIAS MID4 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSTEP2 STEP2 BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML3A MID3 BIAS STEP2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML3B BRANCH3 BIAS MID3 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSTEP3 STEP3 BIAS STEP2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML2A MID2 BIAS STEP3 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML2B BRANCH2 BIAS MID2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSTEP4 STEP4 BIAS STEP3 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML1A MID1 BIAS STEP4 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML1B BRANCH1 BIAS MID1 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSTEP5 STEP5 BIAS STEP4 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML0A MID0 BIAS STEP5 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML0B BRANCH0 BIAS MID0 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSTEP6 STEP6 BIAS STEP5 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLHA MIDH BIAS STEP6 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLHB BRANCHH BIAS MIDH VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLTA MIDT BIAS STEP6 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLTB VDD BIAS MIDT VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PARKING LEVEL
 * Off branches sink from PARK, an NMOS diode near the density of the amplifier's mirror load, so a
