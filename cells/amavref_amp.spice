@@ -104,7 +104,11 @@ XIEQ_P EQD HOLD VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.
 * EQUALIZE
 * One NMOS switch with a sharp gate edge, so its channel charge splits about evenly between X1 and X2
 * and the mirror returns X2 to its start. A PMOS switch would be off at these levels anyway.
-XSEQ X1 EQD X2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Minimum width. At W = 1 the release put X2 2 to 4 mV off X1 (-3.4 mV at slow_cold and 1.4 V, +2.4 mV
+* at fast_hot and 1.8 V), the mirror returned it only over about 150 ns, and the codes found at 1.8 V
+* came out a third of an LSB low. At W = 0.42 the on-resistance, some tens of kOhm against about
+* 150 fF at X2, still shorts the pair in about 10 ns (estimate).
+XSEQ X1 EQD X2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * WIRE LOADS
 Cw_X1 X1 VSS 10f
