@@ -64,7 +64,8 @@ amplifier standing in for amavref_amp in the bench only.
 - The first full-chip run ended at code -31 at tt with no mismatch. The StrongARM's reset threw
   about 30 fC onto each input, and because X1 is the low-impedance diode node and X2 is not, X2 ran
   up by 280 mV in every integration. The latch now sits behind a small resistor-loaded PMOS
-  preamplifier (gain about 4), which nothing kicks back through.
+  preamplifier, which nothing kicks back through (one stage of gain about 4 at first, two stages
+  since attempt 3 under Calibration accuracy at the low supply).
 - RDY falls on the same clock edge that resets the comparator and changes the DAC code, which
   injects charge into X2 (17 to 21 mV). EQ is released about 100 ns after RDY falls (140 ns at
   slow_cold) by an RC delay in the amplifier.
@@ -115,3 +116,39 @@ every one of 40 samples at slow_cold, at 1.4 V and again at 1.8 V. We record eac
     second stage's replica is the suspect). Together they fail sample 6.
   - In the clean-clone CI run of this commit, 28 of 40 samples calibrated. The offset left after
     trim reached 0.32 mV at 1.4 V and 0.17 mV at 1.8 V.
+- Attempt 3 (commits 34af868, 5c97905 and the equalize commit after them): each step was measured
+  with `signoff sim` on the 40 lowv samples at slow_cold. The offset left after trim was first
+  compared, sample by sample, with DC operating points of the analog top at held codes (the code the
+  search should have found) and with the X1/X2 waveforms of the decisions.
+  - At slow_cold and 1.4 V one step of the DAC is 0.17 mV at the amplifier input (0.21 mV in
+    sample 6), not 0.15 mV, so rounding alone leaves up to 0.085 to 0.105 mV and only about
+    0.05 mV is left for every decision error.
+  - The comparator, alone on a bench with its input stepped around zero after a forced 1 and after a
+    forced 0, tripped at +1 to +2 mV at X1/X2 with 0.25 to 0.75 mV of hysteresis, also with no
+    mismatch. While
+    RDY was high both latch gates were tied to PRE1, so the latch's kick at each decision landed on
+    PRE1 alone, and 2 to 14 mV of PRE2 - PRE1 was still left when storage ended. The latch gates
+    now rest on LREF, a replica of one preamplifier output: trip point within 0.25 mV of zero, 0.25
+    mV of hysteresis (tt at 1.8 V and slow_cold at 1.4 V). 32 of 40 calibrated (working tree, not
+    committed alone).
+  - With mismatch (three seeds) the comparator still tripped 0.7 to more than 3 mV from zero, the
+    latch's own offset over a preamplifier gain of 4.4 (slow_cold, 1.4 V), and at fast_hot its
+    decisions inverted within 1 mV of zero. A second preamplifier stage leaves about 1 mV or less
+    and no inverted window, with 0.5 to 0.8 mV of hysteresis at slow_cold. 35 of 40 (commit
+    34af868).
+  - The trim DAC had not settled when calibration began. After the supply ramp the ladder's nodes
+    are pulled far above their operating point while its bias rises, and the low end, at 1 to 2 nA,
+    discharges them slowly. In a block bench of the DAC at slow_cold and 1.4 V, 45 us after the
+    start of the ramp (the first decision), code +1 (one LSB and the half LSB) gave 18% of its final
+    current and code +16 gave 96%, and the half LSB alone settled about 70 us after the ramp. Ladder
+    units of W=2 L=8 in place of W=4 L=16 reach 99.8% 35 us after the start of the ramp, at twice
+    the mismatch (MSB step sigma 0.29 against 0.14 LSB in 30 DC samples). The new dac_settle bench holds this (2.47 LSB before,
+    0.0002 LSB after). 36 of 40 (commit 5c97905); all four misses were at 1.8 V, 0.16 to 0.20 mV
+    high, and the offset left at 1.8 V averaged +0.047 mV.
+  - The equalize switch's release put X2 2 to 4 mV off X1, which the mirror returns only over about
+    150 ns; the charge grows with the gate swing, hence the bias at 1.8 V. The switch is now of
+    minimum width (W = 1 to 0.42).
+  - With the minimum-width switch all 40 samples calibrated: the offset left after trim stays within
+    0.117 mV at 1.4 V and 0.114 mV at 1.8 V (sigma 0.063 and 0.050 mV), and the shift between the
+    supplies within 0.30% (signoff sim of the equalize commit). The clean-clone CI run is named in
+    the README.
