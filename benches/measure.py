@@ -201,9 +201,16 @@ def offset_before_calibration_mv(columns, supply):
                   - window_mean(time, tap_b, cal_rise - 5.5e-6, cal_rise - 0.5e-6))
 
 
-def expected_code(offset_mv):
-    """Code that a rounding search finds for an offset: TA above TB gives SIGN = 1, a positive code."""
-    return int(math.copysign(min(math.floor(abs(offset_mv) / LSB_INPUT_MV + 0.5), 31), offset_mv))
+def expected_code(offset_before_mv):
+    """Code that the search should find, from the offset measured before calibration.
+
+    That offset is read at the reset code -0, whose half LSB raises TA - TB by half a step, so the
+    amplifier's own offset is half an LSB lower. The search takes the sign of that offset (TA above
+    TB gives SIGN = 1, a positive code) and truncates its size to whole LSBs; the half LSB of the
+    final code then rounds.
+    """
+    offset_mv = offset_before_mv - 0.5 * LSB_INPUT_MV
+    return int(math.copysign(min(math.floor(abs(offset_mv) / LSB_INPUT_MV), 31), offset_mv))
 
 
 def residual_offset_mv(columns):

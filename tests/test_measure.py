@@ -210,11 +210,13 @@ def test_split_power_cycle_fails_without_a_power_down():
 
 
 # CODE AGAINST THE OFFSET BEFORE CALIBRATION
-def test_expected_code_rounds_and_keeps_the_sign():
-    assert measure.expected_code(0.795) == 5
-    assert measure.expected_code(0.83) == 6
+def test_expected_code_removes_the_reset_half_lsb_and_keeps_the_sign():
+    # offset before = own offset + 0.075 mV; the search truncates the own offset to whole LSBs
+    assert measure.expected_code(0.795) == 4
+    assert measure.expected_code(0.83) == 5
     assert measure.expected_code(-1.905) == -13
     assert measure.expected_code(0.05) == 0
+    assert measure.expected_code(0.075) == 0
     assert measure.expected_code(9.0) == 31
     assert measure.expected_code(-9.0) == -31
 
