@@ -34,25 +34,26 @@ clock cycle from a StrongARM comparator on the first-stage outputs. The code the
 ## Results
 
 All figures below come from one run of `.ci/run` (which runs `signoff run signoff/amavref.toml`)
-in a clean clone on 2026-12-25, at commit 1fe4142, and every one is measured on the schematic
+in a clean clone on 2026-12-25, at commit 2a17a1c, and every one is measured on the schematic
 (transistors with junction areas and estimated wire loads, no layout extracted yet). Mismatch rows
 use 40 fixed-seed samples. Rows whose bench is not built yet read "not measured" and stand in
-signoff/pending.
+signoff/pending. The last row is the project's own (signoff/amavref.toml): the trim DAC must have
+settled when the sequencer decides its bits.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Vref after calibration, typical corner | at least 594, at most 606 | 599.4 | mV | tt | 599.4 | 599.4 | met on the schematic |
-| Vref after calibration, every corner | at least 588, at most 612 | 597.72 | mV | fast_hot | 597.72 | 601.64 | met on the schematic |
-| Vref after calibration, 40 mismatch runs, 1.8 V, 27 C, mean and 3 sigma | at least 588, at most 612 | 593.61 | mV | tt, 3sigma of 40 samples | 593.61 | 605.61 | met on the schematic |
-| Vref before calibration (reset held, code 0), 40 mismatch runs, mean and 3 sigma | no limit | 577.79 | mV | tt, 3sigma of 40 samples | 577.79 | 623.15 | measured on the schematic (stretch) |
+| Vref after calibration, typical corner | at least 594, at most 606 | 599.39 | mV | tt | 599.39 | 599.39 | met on the schematic |
+| Vref after calibration, every corner | at least 588, at most 612 | 597.72 | mV | fast_hot | 597.72 | 599.59 | met on the schematic |
+| Vref after calibration, 40 mismatch runs, 1.8 V, 27 C, mean and 3 sigma | at least 588, at most 612 | 594.37 | mV | tt, 3sigma of 40 samples | 594.37 | 605.29 | met on the schematic |
+| Vref before calibration (reset held, code 0), 40 mismatch runs, mean and 3 sigma | no limit | 576.99 | mV | tt, 3sigma of 40 samples | 576.99 | 622.31 | measured on the schematic (stretch) |
 | Temperature coefficient, box method, -20 to 85 C, code found at 27 C (extracted core) | at most 60 |  | ppm/C |  |  |  | not measured |
 | Temperature coefficient across mismatch runs (model) | at most 80 |  | ppm/C |  |  |  | not measured (stretch) |
-| Start-up and calibration at 1.4 V, slow, -20 C, every one of 40 mismatch runs | at least 1 | 0 |  | slow_cold sample 6 | 0 | 1 | missed on the schematic |
-| Vref at 1.4 V against its own value at 1.8 V, slow, -20 C, 40 mismatch runs | at most 1 | 0.64046 | % | slow_cold sample 24 | 0.005855 | 0.64046 | met on the schematic |
+| Start-up and calibration at 1.4 V, slow, -20 C, every one of 40 mismatch runs | at least 1 | 1 |  | slow_cold sample 1 | 1 | 1 | met on the schematic |
+| Vref at 1.4 V against its own value at 1.8 V, slow, -20 C, 40 mismatch runs | at most 1 | 0.30162 | % | slow_cold sample 34 | 0.0069547 | 0.30162 | met on the schematic |
 | PSRR at 1 kHz (extracted core) | at least 40 |  | dB |  |  |  | not measured |
-| Supply current after calibration | at most 40 | 24.569 | uA | tt | 24.569 | 24.569 | met on the schematic |
-| Supply ramp start to Vref within 0.5% with calibration done | at most 150 | 51.983 | us | tt | 51.895 | 51.983 | met on the schematic |
-| Output noise at 10 kHz, estimated from .noise with the code held | at most 1 | 1.1072 | uV/rtHz | fast_hot | 1.0829 | 1.1072 | missed on the schematic (stretch) |
+| Supply current after calibration | at most 40 | 26.194 | uA | tt | 26.194 | 26.194 | met on the schematic |
+| Supply ramp start to Vref within 0.5% with calibration done | at most 150 | 52.048 | us | slow_cold | 51.846 | 52.048 | met on the schematic |
+| Output noise at 10 kHz, estimated from .noise with the code held | at most 1 | 1.1065 | uV/rtHz | fast_hot | 1.0822 | 1.1065 | missed on the schematic (stretch) |
 | Phase margin of the reference loop, code held | at least 45 |  | deg |  |  |  | not measured |
 | Gain margin of the reference loop, code held | at least 10 |  | dB |  |  |  | not measured |
 | The core and its amplifier start from zero on a 10 us supply ramp, reset held | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
@@ -62,24 +63,27 @@ signoff/pending.
 | SAR sequencer through the stock OpenROAD flow, routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Change of the amplifier offset at code +3 from the calibration's decisions (43 to 51 us) to 150 us | at most 0.2 | 0.0001707 | LSB | slow_cold | 3.2473e-06 | 0.0001707 | met on the schematic |
 
 The same run also printed these figures of the calibrate bench (nominal sample at each corner):
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Vref after calibration (mV) | 599.40 | 601.64 | 597.72 |
-| Code found (code called for by the offset before calibration) | 0 (0) | 0 (0) | 0 (0) |
-| Amplifier offset left after trim (mV) | 0.063 | -0.112 | 0.056 |
-| Supply current after calibration (uA) | 24.6 | 19.2 | 31.2 |
-| Ramp start to settled and done (us) | 51.98 | 51.90 | 51.91 |
-| PG move on leaving calibration (mV) | 2.1 | 3.3 | 2.4 |
-| Analysis time of the transient (s) | 36.3 | 28.5 | 33.5 |
+| Vref after calibration (mV) | 599.39 | 599.59 | 597.72 |
+| Code found | 0 | 0 | 0 |
+| Amplifier offset left after trim (mV) | 0.064 | 0.075 | 0.056 |
+| Supply current after calibration (uA) | 26.2 | 20.0 | 33.4 |
+| Ramp start to settled and done (us) | 51.92 | 52.05 | 51.85 |
+| PG move on leaving calibration (mV) | 2.3 | 3.6 | 2.6 |
+| Analysis time of the transient (s) | 98.8 | 71.1 | 81.2 |
 
-The analysis times were taken while other simulations shared the machine. Across the 40 tt samples
-the code found spans -10 to +9, the offset left after trim stays within 0.21 mV and the PG move
-reaches 16 mV. In the 40 lowv samples every run started, DONE rose and every code stayed inside its
-range, but the offset left after trim exceeds one LSB (0.15 mV) in 12 runs, by up to 0.32 mV at
-1.4 V and 0.17 mV at 1.8 V, so 28 count as calibrated.
+The analysis times were taken while eight simulations shared the machine's eight cores; the
+calibrate transient at slow_cold alone took 44.1 s (`signoff sim`, commit 045be11). That run's
+figure code_expected read one code high at slow_cold, because it did not remove the half LSB that
+the reset code carries; the formula was corrected after it. Across the 40 tt samples the code found
+spans -10 to +9, the offset left after trim stays within 0.11 mV and the PG move reaches 16.7 mV.
+In the 40 lowv samples every run calibrated: the offset left after trim stays within 0.117 mV at
+1.4 V and 0.114 mV at 1.8 V, against one LSB (0.15 mV).
 
 ## Getting started
 

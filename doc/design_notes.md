@@ -150,5 +150,5 @@ every one of 40 samples at slow_cold, at 1.4 V and again at 1.8 V. We record eac
     minimum width (W = 1 to 0.42).
   - With the minimum-width switch all 40 samples calibrated: the offset left after trim stays within
     0.117 mV at 1.4 V and 0.114 mV at 1.8 V (sigma 0.063 and 0.050 mV), and the shift between the
-    supplies within 0.30% (signoff sim of the equalize commit). The clean-clone CI run is named in
-    the README.
+    supplies within 0.30% (signoff sim of the equalize commit). The clean-clone .ci/run at commit
+    2a17a1c gave the same figures, and lowv_calibrated is met on the schematic.
