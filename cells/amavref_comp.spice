@@ -9,21 +9,21 @@ XMsn STROBE_B STROBE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 
 * about 30 fC onto its gates, and on the unequal X1/X2 loads that charge became an integration error.
 * Two stages, because the latch's own offset is not stored and is divided only by their gain. One
 * stage has a gain of 4.4 at slow_cold and 1.4 V, which left 1 to 3 mV of offset at X1/X2 and a
-* window of inverted decisions at fast_hot; two stages leave under 1 mV.
+* window of inverted decisions at fast_hot; two stages leave about 1 mV or less (three mismatch seeds).
 XRPB PBIAS VSS VSS sky130_fd_pr__res_high_po_0p35 l=2000 $ 0.6 uA at tt
 XMPB PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP0 PCOM PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the bias, weak inversion for 0.2 V headroom at slow_cold
 XMP1 MID1 INP PCOM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, kept small for X2's capacitance since its offset is stored
-XMP2 MID2 INN PCOM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2 MID2 INN PCOM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMP1, its match
 XRL1 MID1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=960 $ 0.26 to 0.63 V over the corners, gain 4.4 at slow_cold
-XRL2 MID2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=960
+XRL2 MID2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=960 $ as XRL1
 * The second stage is the first again, its gates crossed so that PRE2 - PRE1 keeps its sign.
 * Its input pair sits at MID, 0.26 V at slow_cold and 1.4 V, which leaves its tail 0.4 V.
 XMQ0 QCOM PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMP0
 XMQ1 PRE1 MID2 QCOM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMP1; its offset is stored too
-XMQ2 PRE2 MID1 QCOM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMQ2 PRE2 MID1 QCOM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMQ1, its match
 XRQ1 PRE1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=960 $ as XRL1
-XRQ2 PRE2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=960
+XRQ2 PRE2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=960 $ as XRQ1
 XMPR LREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMPB, half the tail: one side's current
 XRLR LREF VSS VSS sky130_fd_pr__res_high_po_0p35 l=960 $ as XRQ1, so LREF tracks the PRE level over the corners
 
@@ -36,11 +36,11 @@ XRLR LREF VSS VSS sky130_fd_pr__res_high_po_0p35 l=960 $ as XRQ1, so LREF tracks
 * to PRE1 instead, the latch's kick at each decision landed on PRE1 alone and was still 2 to 14 mV
 * of PRE2 - PRE1 when storage ended, a 1.5 mV offset at X1/X2 that followed the last decision.
 XCS1 PRE1 LATCH1 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ about 100 fF, three times the latch gate
-XCS2 PRE2 LATCH2 sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XCS2 PRE2 LATCH2 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ as XCS1
 XSZ1 LATCH1 STROBE STORE1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, equal on both sides so the injected charge is common mode
-XSR1 STORE1 RDY LREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSZ2 LATCH2 STROBE STORE2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSR2 STORE2 RDY LREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSR1 STORE1 RDY LREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XSZ1
+XSZ2 LATCH2 STROBE STORE2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XSZ1
+XSR2 STORE2 RDY LREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XSZ1
 
 * TAIL
 * Kept weak so that integration outlasts the STROBE edge. A wide short tail decided
@@ -50,15 +50,15 @@ XM0 TAIL STROBE_B VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.
 * INPUT PAIR
 * Gates crossed because the preamplifier inverts. 4 um2 each, its offset divided by the preamplifier gain
 XM1 D1 LATCH2 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2 D2 LATCH1 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2 D2 LATCH1 TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XM1, its match
 
 * REGENERATIVE LATCH
 * The lower gate of the PMOS pair wins, so OUT2 rises when INP > INN.
 * 8 um2 lvt and 4 um2 nfet keep the latch share of the offset small, since only it is left after storage
 XM3 OUT1 OUT2 D1 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM4 OUT2 OUT1 D2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM4 OUT2 OUT1 D2 VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XM3, its match
 XM5 OUT1 OUT2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM6 OUT2 OUT1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM6 OUT2 OUT1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XM5, its match
 
 * RESET
 * minimum switches, outputs and pair drains discharged while STROBE is low

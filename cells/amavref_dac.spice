@@ -24,67 +24,68 @@ XMCOPY BIAS PG SOURCE VDD sky130_fd_pr__pfet_01v8_lvt W=9 L=4 nf=1 ad=2.61 as=2.
 * LADDER REFERENCE
 * The units are W=2 L=8. At W=4 L=16 the ladder's low end took 70 us after the supply ramp to reach its
 * current: its nodes are pulled far above their operating point while BIAS rises, and the LSB and
-* half-LSB branches, at 1 to 2 nA, discharge them slowly. At slow_cold and 1.4 V the LSB branch carried
-* 18% of its current when calibration began, and the MSB 96%. A quarter of the area settles within
-* 35 us, at twice the mismatch: the MSB step has a sigma of 0.29 LSB against 0.14 (30 DC samples).
+* half-LSB branches, at 1 to 2 nA, discharge them slowly. In a block bench at slow_cold and 1.4 V, 45 us
+* after the ramp began (the first decision), code +1 gave 18% of its final current and code +16 96%.
+* A quarter of the area reaches 99.8% 35 us after the ramp began, at twice the mismatch: the MSB step
+* has a sigma of 0.29 LSB against 0.14 (30 DC samples).
 XMREFA BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, weak inversion, 16 um2: settles inside the 32-cycle wait (see LADDER REFERENCE)
-XMREFB BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMREFC BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMREFB BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMREFA
+XMREFC BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMREFA
 
 * M-2M LADDER
 * Every unit shares BIAS and every branch ends saturated, so each node splits its current in half
 * at any inversion level. The ladder carries a third of the copy, 32 LSB in all.
-XML4A MID4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML4B BRANCH4 BIAS MID4 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSTEP2 STEP2 BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML3A MID3 BIAS STEP2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML3B BRANCH3 BIAS MID3 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSTEP3 STEP3 BIAS STEP2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML2A MID2 BIAS STEP3 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML2B BRANCH2 BIAS MID2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSTEP4 STEP4 BIAS STEP3 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML1A MID1 BIAS STEP4 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML1B BRANCH1 BIAS MID1 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSTEP5 STEP5 BIAS STEP4 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML0A MID0 BIAS STEP5 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML0B BRANCH0 BIAS MID0 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMSTEP6 STEP6 BIAS STEP5 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLHA MIDH BIAS STEP6 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLHB BRANCHH BIAS MIDH VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLTA MIDT BIAS STEP6 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLTB VDD BIAS MIDT VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML4A MID4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA
+XML4B BRANCH4 BIAS MID4 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA
+XMSTEP2 STEP2 BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA
+XML3A MID3 BIAS STEP2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA
+XML3B BRANCH3 BIAS MID3 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA
+XMSTEP3 STEP3 BIAS STEP2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA
+XML2A MID2 BIAS STEP3 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA
+XML2B BRANCH2 BIAS MID2 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA
+XMSTEP4 STEP4 BIAS STEP3 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA
+XML1A MID1 BIAS STEP4 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA
+XML1B BRANCH1 BIAS MID1 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA
+XMSTEP5 STEP5 BIAS STEP4 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA
+XML0A MID0 BIAS STEP5 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA
+XML0B BRANCH0 BIAS MID0 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA
+XMSTEP6 STEP6 BIAS STEP5 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA
+XMLHA MIDH BIAS STEP6 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA
+XMLHB BRANCHH BIAS MIDH VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA
+XMLTA MIDT BIAS STEP6 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA
+XMLTB VDD BIAS MIDT VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA
 
 * PARKING LEVEL
 * Off branches sink from PARK, an NMOS diode near the density of the amplifier's mirror load, so a
 * branch node moves only a few mV when its bit turns on. Parked on VDD the node swung 0.1 to 0.5 V and
 * threw 0.4 to 0.9 fC into X1 or X2 at every trial code (3 to 4 fC at 1.8 V), about one LSB of charge.
-XRPARK VDD PARKSOURCE VSS sky130_fd_pr__res_high_po_0p35 l=980
+XRPARK VDD PARKSOURCE VSS sky130_fd_pr__res_high_po_0p35 l=980 $ as XRCOPY, so XMPARK copies the core current as XMCOPY does
 XMPARK PARK PG PARKSOURCE VDD sky130_fd_pr__pfet_01v8_lvt W=9 L=4 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same copy as XMCOPY, about three times the ladder current
 XMPARKD PARK PARK VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one square, so PARK sits within about 20 mV of X1
 
 * MAGNITUDE STEERING
-XSON4 BRANCH4 MAG4 POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSOFF4 BRANCH4 MAG4B PARK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSON3 BRANCH3 MAG3 POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSOFF3 BRANCH3 MAG3B PARK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSON2 BRANCH2 MAG2 POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSOFF2 BRANCH2 MAG2B PARK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSON1 BRANCH1 MAG1 POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSOFF1 BRANCH1 MAG1B PARK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSON0 BRANCH0 MAG0 POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSOFF0 BRANCH0 MAG0B PARK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSON4 BRANCH4 MAG4 POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: it carries nA and its charge lands on X1/X2
+XSOFF4 BRANCH4 MAG4B PARK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, as its XSON twin
+XSON3 BRANCH3 MAG3 POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: it carries nA and its charge lands on X1/X2
+XSOFF3 BRANCH3 MAG3B PARK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, as its XSON twin
+XSON2 BRANCH2 MAG2 POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: it carries nA and its charge lands on X1/X2
+XSOFF2 BRANCH2 MAG2B PARK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, as its XSON twin
+XSON1 BRANCH1 MAG1 POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: it carries nA and its charge lands on X1/X2
+XSOFF1 BRANCH1 MAG1B PARK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, as its XSON twin
+XSON0 BRANCH0 MAG0 POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: it carries nA and its charge lands on X1/X2
+XSOFF0 BRANCH0 MAG0B PARK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, as its XSON twin
 
 * HALF LSB
 * On only while CAL is low, so the truncating search rounds.
-XSONH BRANCHH CALB POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSOFFH BRANCHH CAL PARK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSONH BRANCHH CALB POLE VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum: it carries nA and its charge lands on X1/X2
+XSOFFH BRANCHH CAL PARK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, as its XSON twin
 
 * SIGN STEERING
 * The magnitude and the half LSB share one pole, so only these two switches load X1 and X2. They are
 * lvt. Standard devices dropped 85 mV at slow_cold, and after every code change POLE then took 100 to
 * 300 ns to settle while the DAC current fell short.
-XSX1 POLE SIGN X1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSX2 POLE SIGNB X2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSX1 POLE SIGN X1 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ W=1: under about 1 mV drop at the full-scale 70 nA (estimate)
+XSX2 POLE SIGNB X2 VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XSX1
 
 * WIRE LOADS
 Cw_SIGNB SIGNB VSS 2f
