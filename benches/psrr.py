@@ -28,6 +28,9 @@ vsupply vdd 0 dc {{vdd}} ac 1
 
 {tops}
 
+* OUTPUT IMPEDANCE PROBE
+iprobe 0 vref_found dc 0 ac 0
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -37,6 +40,10 @@ op
 wrdata point.txt {points}
 ac dec 20 {BAND[0]:g} {BAND[1]:g}
 wrdata rejection.txt {outputs}
+alter @vsupply[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 20 {BAND[0]:g} {BAND[1]:g}
+wrdata impedance.txt v(vref_found)
 foreach supply {" ".join(SUPPLIES)}
   alter vsupply dc = $supply
   op
@@ -93,6 +100,17 @@ def line_mv_per_v(supply, vref_mv, span=SUPPLY_RANGE):
     return float((vref_mv.max() - vref_mv.min()) / (supply.max() - supply.min()))
 
 
+def impedance_kohm(frequency, impedance, at):
+    """|Z| at one frequency from the probe's 1 A, interpolated in log frequency."""
+    frequency = np.real(np.asarray(frequency))
+    if at < frequency.min() * (1 - 1e-9) or at > frequency.max() * (1 + 1e-9):
+        raise BenchError(f"the impedance run does not reach {at:g} Hz")
+    magnitude = np.abs(np.asarray(impedance))
+    if np.any(magnitude <= 0):
+        raise BenchError("the output impedance is zero at some frequency")
+    return float(10 ** np.interp(np.log10(at), np.log10(frequency), np.log10(magnitude))) / 1e3
+
+
 def supply_figures(frequency, gains, supply, vref_mv, found):
     """gains and vref_mv are keyed by code label: found, zero, plus31, minus31."""
     for label in ("found", "zero", "plus31", "minus31"):
@@ -139,6 +157,10 @@ def bench():
         {code.label: held_code.column(rejection, f"v(vref_{code.label})") for code in codes}, wanted, codes)
 
     figures = supply_figures(frequency, gains, supply, vref_line, found)
+    impedance = held_code.read_columns(folder / "impedance.txt")
+    for at, name in ((BAND[0], "vref_rout_10hz_kohm"), (FREQUENCY, "vref_rout_1khz_kohm")):
+        figures[name] = impedance_kohm(held_code.column(impedance, "frequency"),
+                                       held_code.column(impedance, "v(vref_found)"), at)
     figures["vref_mv"] = float(vref_point["found"][0])
     return held_code.finish(figures, env, calibration_seconds, log)
 

@@ -126,3 +126,17 @@ def test_line_point_at_a_wrong_supply_fails(tmp_path):
         (tmp_path / f"line_{value}").write_text(f" vdd v(vdd) v(vref_found)\n 1.8 1.8 0.6\n")
     with pytest.raises(held_code.BenchError):
         psrr.read_line(tmp_path)
+
+
+def test_output_impedance_of_an_rc():
+    impedance = 120e3 / (1 + 1j * 2 * np.pi * FREQUENCY * 120e3 * 2e-12)
+    assert psrr.impedance_kohm(FREQUENCY, impedance, 10.0) == pytest.approx(120.0, rel=1e-3)
+    pole = 1 / (2 * np.pi * 120e3 * 2e-12)
+    assert psrr.impedance_kohm(FREQUENCY, impedance, pole) == pytest.approx(120.0 / np.sqrt(2), rel=2e-2)
+
+
+def test_output_impedance_outside_the_run_or_zero_fails():
+    with pytest.raises(held_code.BenchError):
+        psrr.impedance_kohm(FREQUENCY[FREQUENCY > 100], np.ones(np.sum(FREQUENCY > 100)), 10.0)
+    with pytest.raises(held_code.BenchError):
+        psrr.impedance_kohm(FREQUENCY, np.zeros_like(FREQUENCY), 10.0)

@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import held_code  # noqa: E402
+import measure  # noqa: E402
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
+# A sweep keeps the rest of its corner
+AT_SUPPLY = {"tt": "tt, 1.8 V", "slow_cold": "ss, high R, 1.4 V", "fast_hot": "ff, low R, 1.95 V"}
+AT_TEMPERATURE = {"tt": "tt, 27 C", "slow_cold": "ss, high R, -20 C", "fast_hot": "ff, low R, 85 C"}
+SIZE = (6.4, 3.6)
+
+
+class PlotError(RuntimeError):
+    pass
+
+
+def folder(run, bench, corner):
+    path = run / "spec" / bench / corner
+    if not path.is_dir():
+        raise PlotError(f"{path} is missing")
+    return path
+
+
+def numbered(path, prefix):
+    """Files named PREFIX_VALUE, sorted by value."""
+    found = []
+    for item in path.glob(f"{prefix}_*"):
+        try:
+            found.append((float(item.name[len(prefix) + 1:]), item))
+        except ValueError:
+            continue
+    if not found:
+        raise PlotError(f"{path} holds no {prefix}_* files")
+    return sorted(found)
+
+
+def save(figure, out, name):
+    figure.tight_layout()
+    path = out / name
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+# CURVES
+def vref_temperature(run, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        points = numbered(folder(run, "tc", corner), "sweep")
+        temperature = [value for value, _ in points]
+        vref = [1e3 * float(held_code.read_columns(path)["v(vref_found)"][0]) for _, path in points]
+        axes.plot(temperature, vref, "o-", color=COLOURS[corner], label=AT_SUPPLY[corner], markersize=3)
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("VREF (mV)")
+    axes.set_title("VREF with the code found at 27 C held (extracted core and pair)")
+    axes.grid(alpha=0.3)
+    axes.legend()
+    save(figure, out, "vref_temperature.png")
+
+
+def vref_supply(run, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        points = numbered(folder(run, "psrr", corner), "line")
+        supply = [value for value, _ in points]
+        vref = [1e3 * float(held_code.read_columns(path)["v(vref_found)"][0]) for _, path in points]
+        axes.plot(supply, vref, "o-", color=COLOURS[corner], label=AT_TEMPERATURE[corner], markersize=3)
+    axes.set_xlabel("VDD (V)")
+    axes.set_ylabel("VREF (mV)")
+    axes.set_title("VREF against supply, code found held (extracted core and pair)")
+    axes.grid(alpha=0.3)
+    axes.legend()
+    save(figure, out, "vref_supply.png")
+
+
+def psrr(run, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        columns = held_code.read_columns(folder(run, "psrr", corner) / "rejection.txt")
+        frequency = np.real(columns["frequency"])
+        axes.semilogx(frequency, -20 * np.log10(np.abs(columns["v(vref_found)"])), color=COLOURS[corner],
+                      label=f"{corner}, code found")
+        axes.semilogx(frequency, -20 * np.log10(np.abs(columns["v(vref_plus31)"])), color=COLOURS[corner],
+                      linestyle="--", linewidth=0.8, label=f"{corner}, code +31")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("PSRR (dB)")
+    axes.set_title("Supply rejection at VREF, 2 pF load (extracted core and pair)")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7, ncol=2)
+    save(figure, out, "psrr.png")
+
+
+def noise(run, out, model_spectrum=None):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        columns = held_code.read_columns(folder(run, "noise", corner) / "spectrum.txt")
+        axes.loglog(np.real(columns["frequency"]), 1e9 * np.real(columns["onoise_spectrum"]), "o-",
+                    color=COLOURS[corner], markersize=3, label=f"{corner}, .noise")
+    if model_spectrum is not None:
+        frequency, density = model_spectrum
+        axes.loglog(frequency, 1e9 * density, color="black", linewidth=0.8, label="tt, model")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("noise at VREF (nV/rtHz)")
+    axes.set_title("Output noise, code held (.noise on the extracted core and pair)")
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(fontsize=7)
+    save(figure, out, "noise.png")
+
+
+def calibration(run, out):
+    columns = measure.load(folder(run, "calibrate", "tt") / "calibrate.txt")
+    time = 1e6 * columns["time"]
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    upper.plot(time, columns["vdd"], color="tab:gray", label="VDD")
+    upper.plot(time, columns["cal"], color="tab:orange", label="CAL")
+    upper.plot(time, columns["done"], color="tab:purple", label="DONE")
+    upper.set_ylabel("V")
+    upper.legend(fontsize=7, loc="right")
+    upper.grid(alpha=0.3)
+    lower.plot(time, 1e3 * columns["vref"], color="tab:blue")
+    lower.set_ylim(560, 640)
+    lower.set_ylabel("VREF (mV)")
+    lower.set_xlabel("time (us)")
+    lower.grid(alpha=0.3)
+    upper.set_title("Power-up and calibration at tt, 10 us ramp (schematic blocks, extracted core and pair)",
+                    fontsize=9)
+    save(figure, out, "calibration.png")
+
+
+# SPREAD
+def sample_values(run, bench, log_name, figure_name):
+    values = []
+    for path in sorted((run / "spec" / bench).glob("tt_sample_*")):
+        log = path / log_name
+        if not log.is_file():
+            raise PlotError(f"{log} is missing")
+        found = re.findall(rf"^{figure_name}\s*=\s*([-0-9.eE+]+)", log.read_text(), re.MULTILINE)
+        if not found:
+            raise PlotError(f"{log} prints no {figure_name}")
+        values.append(float(found[-1]))
+    if not values:
+        raise PlotError(f"{run / 'spec' / bench} holds no mismatch samples")
+    return np.array(values)
+
+
+def spread(run, out):
+    trimmed = sample_values(run, "calibrate", "post.log", "vref_mv")
+    untrimmed = sample_values(run, "untrimmed", "run.log", "vref_mv")
+    figure, axes = plt.subplots(figsize=SIZE)
+    bins = np.arange(570, 631, 1.0)
+    axes.hist(untrimmed, bins=bins, color="tab:gray", alpha=0.7, label=f"reset held, code 0 ({len(untrimmed)} runs)")
+    axes.hist(trimmed, bins=bins, color="tab:blue", alpha=0.8, label=f"after calibration ({len(trimmed)} runs)")
+    axes.set_xlabel("VREF (mV)")
+    axes.set_ylabel("runs")
+    axes.set_title("VREF over mismatch at tt, 1.8 V, 27 C")
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    save(figure, out, "spread.png")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--run", type=Path, default=ROOT / "build/signoff/amavref",
+                        help="signoff's run folder of signoff/amavref.toml")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc/plots")
+    arguments = parser.parse_args(argv)
+    arguments.out.mkdir(parents=True, exist_ok=True)
+    try:
+        vref_temperature(arguments.run, arguments.out)
+        vref_supply(arguments.run, arguments.out)
+        psrr(arguments.run, arguments.out)
+        noise(arguments.run, arguments.out)
+        calibration(arguments.run, arguments.out)
+        spread(arguments.run, arguments.out)
+    except (PlotError, held_code.BenchError, measure.MeasureError, KeyError) as error:
+        print(f"datasheet_plots: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
