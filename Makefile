@@ -3,7 +3,7 @@ CONFIG := signoff/amavref.toml
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: setup build rtl layout pictures gmid test calibrate crossings signoff clean
+.PHONY: setup build rtl layout pictures gmid test calibrate crossings signoff datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -39,6 +39,12 @@ build/layout/amavref_core.gds build/layout/amavref_pair.gds &: layout/amavref_la
 pictures: layout
 	klayout -zz -r layout/render.py -rd gds=build/layout/amavref_core.gds -rd png=doc/amavref_core.png
 	klayout -zz -r layout/render.py -rd gds=build/layout/amavref_pair.gds -rd png=doc/amavref_pair.png
+
+# datasheet table and curves from the last sign-off run in build/signoff/amavref, committed
+datasheet: setup layout
+	@test -n "$(RUN_LABEL)" || { echo "make datasheet RUN_LABEL='which run this is'" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/amavref --out doc/plots
+	$(PYTHON) scripts/datasheet_table.py --run build/signoff/amavref --layout build/layout --label "$(RUN_LABEL)"
 
 gmid: setup
 	$(PYTHON) scripts/gmid.py
