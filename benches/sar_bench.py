@@ -60,7 +60,7 @@ def trim_step_uv():
 # OUTPUT
 CODE = r"[+-]\d+|[01xz]{6}"
 LINES = {
-    "plan": re.compile(r"plan cases=(\d+) checks=(\d+) lsb_uv=(\S+) half_lsb_uv=(\S+)"),
+    "plan": re.compile(r"plan cases=(\d+) checks=(\d+) lsb_uv=(\d+\.\d+) half_lsb_uv=(\d+\.\d+)"),
     "case": re.compile(
         rf"case (\d+) (sweep|stuck|reset) offset_uv=(-?\d+\.\d+) code=({CODE}) expected=({CODE})"
         r" checks=(\d+) failed=(\d+)"),
@@ -107,6 +107,8 @@ def parse(text, plan):
         elif keyword == "plan":
             if planned or cases or int(match.group(1)) != plan.cases or int(match.group(2)) != plan.checks:
                 raise BenchError(f"line {number} plans {match.group(1)} cases, where one plan of {plan.cases} was due")
+            if abs(float(match.group(3)) - plan.lsb_uv) > 1e-3 or abs(float(match.group(4)) - plan.half_lsb_uv) > 1e-3:
+                raise BenchError(f"the bench took an LSB of {match.group(3)} uV and a half LSB of {match.group(4)} uV")
             planned = True
         elif keyword == "end":
             end = [int(group) for group in match.groups()]
