@@ -3,7 +3,7 @@ CONFIG := signoff/amavref.toml
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: setup build rtl layout pictures gmid test calibrate crossings signoff clean
+.PHONY: setup build rtl layout pictures gmid test calibrate crossings flow signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -52,6 +52,10 @@ calibrate: setup build
 # each block's shortest bench at the crossings of the ranges, once and outside CI
 crossings: setup build
 	$(PYTHON) scripts/crossings.py
+
+# the sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	flow/flow.sh build/flow
 
 signoff: setup build
 	signoff run $(CONFIG)
