@@ -3,7 +3,7 @@ CONFIG := signoff/amavref.toml
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: setup build rtl layout pictures gmid test calibrate crossings flow signoff datasheet clean
+.PHONY: setup build rtl layout pictures gmid test calibrate crossings flow sequencer-picture signoff datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -39,6 +39,13 @@ build/layout/amavref_core.gds build/layout/amavref_pair.gds &: layout/amavref_la
 pictures: layout
 	klayout -zz -r layout/render.py -rd gds=build/layout/amavref_core.gds -rd png=doc/amavref_core.png
 	klayout -zz -r layout/render.py -rd gds=build/layout/amavref_pair.gds -rd png=doc/amavref_pair.png
+
+# the routed sequencer, after make flow
+SEQUENCER_GDS := build/flow/results/sky130hd/amavref_seq/base/6_final.gds
+sequencer-picture:
+	@test -f $(SEQUENCER_GDS) || { echo "run make flow first" >&2; exit 1; }
+	klayout -zz -r layout/render.py -rd gds=$(SEQUENCER_GDS) -rd png=doc/amavref_seq.png -rd width=600 -rd texts=false \
+		-rd lyp=$(FLOW_HOME)/platforms/sky130hd/sky130hd.lyp
 
 # datasheet table and curves from the last sign-off run in build/signoff/amavref, committed
 datasheet: setup layout
