@@ -213,6 +213,21 @@ crossing, so no case was added as a row.
 - A 200 us chip transient took 48 s at tt with reltol = 1e-4. Each clock edge costs about 20
   timepoints because of the pulse source's breakpoints. reltol = 1e-3 halves the time.
 
+## Sequencer testbench and flow
+- In Icarus 13, `$isunknown` of a concatenation that holds a wire returned 1 with every bit known.
+  The trim-loop model then answered X, and every calibration of the first sweep ended at an unknown
+  code (sar_bench, first run of rtl/tb/amavref_seq_tb.sv). The bits now pass through a function
+  argument before the test.
+- Releasing RST_N exactly on a rising clock edge is a race in zero-delay simulation, which moved the
+  CAL edge by one cycle at random. The testbench releases reset 1 ps before or after an edge, or
+  mid-phase, and never on it.
+- The flow's worst setup slack (96.6 ns at the slow corner, sar_flow at commit 108cdd9) is the
+  100 ns bound on the reset release, not a clocked path. The tightest figure is hold at the fast
+  corner, 0.126 ns on the synchroniser's two flops, above the 0.1 ns margin given to the flow.
+- Synthesis places a conb_1 tie cell for the synchroniser's first stage. The closing notes of signoff
+  report that this cell can break npc.2 in a GDS DRC that the router's own check does not see. No
+  GDS DRC of the sequencer is run here.
+
 ## Calibration accuracy at the low supply
 The lowv_calibrated row needs the amplifier offset left after trim within one LSB (0.15 mV) in
 every one of 40 samples at slow_cold, at 1.4 V and again at 1.8 V. We record each attempt here.
