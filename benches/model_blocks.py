@@ -1,0 +1,360 @@
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import amavref_model as model  # noqa: E402
+import held_code  # noqa: E402
+from held_code import BenchError  # noqa: E402
+
+TEMPERATURES = (-20, -10, 0, 10, 20, 27, 35, 50, 60, 70, 85)
+
+# PNP CURRENT SWEEP
+# Each emitter group of the core gets the same total current, so the 1 and 8 device groups are read
+# at equal total current and their VEB difference at the core's own currents follows from the fits.
+EMITTER_CURRENTS = (0.2e-6, 12e-6, 0.1e-6)
+
+# MIRROR SWEEP
+MIRROR_GATE = (1.25, 0.35, 0.0025)  # VDD - PG from, to, step
+MIRROR_DRAINS = (0.50, 0.65, 0.80)
+UNIT_VOLTAGE = 0.6
+
+# AMPLIFIER POINTS
+# Each operating point is repeated with PG and TA moved by these steps, which give the amplifier's
+# output (gain) and common-mode terms at the core's own levels.
+GATE_STEP = 0.02
+COMMON_STEP = 0.02
+TRIM_CODES = (("plus16", 16, 1), ("minus16", 16, 0), ("plus0", 0, 1), ("minus0", 0, 0))
+# Every operating point of the amplifier block costs about 0.5 s in source stepping, so the slopes
+# and the trim codes are read at three temperatures and the code found at all of them.
+STEP_TEMPERATURES = (-20, 27, 85)
+
+
+# NETLIST
+@dataclass(frozen=True)
+class Device:
+    name: str
+    nodes: tuple
+    model: str
+    line: str
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$", 1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def core_devices(netlist_text, cell="amavref_core"):
+    """The core's devices with lower-case nets; capacitors are left out, since every block bench is DC."""
+    body = held_code.subckt_body(netlist_text, cell)
+    if body is None:
+        raise BenchError(f"the netlist holds no subcircuit {cell}")
+    devices = []
+    for line in logical_lines(body)[1:-1]:
+        fields = line.split()
+        if fields[0][0].lower() != "x":
+            continue
+        positional = [field for field in fields[1:] if "=" not in field]
+        devices.append(Device(fields[0].lower(), tuple(node.lower() for node in positional[:-1]),
+                              positional[-1].lower(), line))
+    if not devices:
+        raise BenchError(f"the subcircuit {cell} holds no devices")
+    ports = tuple(port.lower() for port in logical_lines(body)[0].split()[2:])
+    return devices, ports
+
+
+def resistor_strings(devices, ports=()):
+    """Series strings of resistor units between nets that are not inner string nodes, with their
+    unit counts. A unit with both ends on one net is a dummy and is left out."""
+    resistors = [device for device in devices if "res_" in device.model and device.nodes[0] != device.nodes[1]]
+    touching = {}
+    for device in resistors:
+        for node in device.nodes[:2]:
+            touching.setdefault(node, []).append(device)
+    other = {node for device in devices if "res_" not in device.model for node in device.nodes} | set(ports)
+    inner = {node for node, units in touching.items() if len(units) == 2 and node not in other
+             and not node.startswith(("vdd", "vss"))}
+    strings = []
+    seen = set()
+    for start in sorted(set(touching) - inner):
+        for first in touching[start]:
+            if first.name in seen:
+                continue
+            units, node, device = [], start, first
+            while True:
+                seen.add(device.name)
+                units.append(device)
+                node = device.nodes[1] if device.nodes[0] == node else device.nodes[0]
+                if node not in inner:
+                    break
+                device = next(unit for unit in touching[node] if unit is not device)
+            strings.append((start, node, units))
+    return strings
+
+
+def string_units(strings, one, two):
+    found = [units for start, end, units in strings if {start, end} == {one, two}]
+    if len(found) != 1:
+        raise BenchError(f"the core has {len(found)} resistor strings from {one} to {two}, not one")
+    return found[0]
+
+
+@dataclass(frozen=True)
+class CoreStructure:
+    counts: dict
+    pnp_groups: dict
+    mirror_lines: list
+    unit_line: str
+
+
+def core_structure(devices, ports):
+    """Unit counts, PNP groups by emitter and the mirror with its degeneration, read from the netlist."""
+    strings = resistor_strings(devices, ports)
+    counts = {
+        "divider_a_top": len(string_units(strings, "a", "ta")),
+        "divider_a_bottom": len(string_units(strings, "ta", "vss")),
+        "divider_b_top": len(string_units(strings, "b", "tb")),
+        "divider_b_bottom": len(string_units(strings, "tb", "vss")),
+        "r1": len(string_units(strings, "b", "emitter2")),
+        "r3": len(string_units(strings, "vref", "vss")),
+    }
+    degeneration = []
+    for index in (1, 2, 3):
+        units = string_units(strings, "vdd", f"source{index}")
+        counts[f"degeneration{index}"] = len(units)
+        degeneration += units
+
+    groups = {}
+    for device in devices:
+        if "pnp" in device.model:
+            collector, base, emitter = device.nodes[:3]
+            if collector != "vss" or base != "vss":
+                raise BenchError(f"PNP {device.name} has its base or collector off VSS")
+            groups.setdefault(emitter, []).append(device)
+    if set(groups) != {"a", "emitter2"}:
+        raise BenchError(f"the PNP emitters sit on {sorted(groups)}, not on a and emitter2")
+    transistors = [device for device in devices if "fet" in device.model and device.nodes[1] == "pg"]
+    if not transistors:
+        raise BenchError("the core has no transistor gated by PG")
+    mirror = [device.line for device in transistors + degeneration]
+    return CoreStructure(counts, {net: [device.line for device in group] for net, group in groups.items()},
+                         mirror, string_units(strings, "vref", "vss")[0].line)
+
+
+def renamed(line, mapping, prefix):
+    """A device line with its instance name prefixed and its nets mapped (unmapped nets prefixed)."""
+    fields = line.split()
+    positional = [index for index, field in enumerate(fields[1:], start=1) if "=" not in field]
+    for index in positional[:-1]:
+        net = fields[index].lower()
+        fields[index] = mapping.get(net, f"{prefix}_{net}")
+    fields[0] = f"{fields[0][0]}{prefix}_{fields[0][1:]}"
+    return " ".join(fields)
+
+
+# DEVICE DECK
+def devices_deck(env, structure):
+    """PNP groups, one resistor unit and the mirror at each temperature, from the netlist's own lines."""
+    lines = [
+        "Amavref model blocks: PNP groups, resistor unit and mirror",
+        f".include {env['header']}",
+        "",
+        "* PNP GROUPS",
+        "imaster 0 sense dc 1u",
+        "vsense sense 0 dc 0",
+    ]
+    for net, group in sorted(structure.pnp_groups.items()):
+        lines.append(f"f{net} 0 e_{net} vsense 1")
+        lines += [renamed(line, {"vss": "0", net: f"e_{net}"}, f"q{net}") for line in group]
+
+    lines += ["", "* RESISTOR UNIT", f"vunit unit_top 0 dc {UNIT_VOLTAGE}"]
+    lines.append(unit_line(structure.unit_line))
+
+    lines += ["", "* MIRROR", "vdd vdd 0 dc {vdd}", "vpg pg 0 dc 1.0"]
+    for level, drain in enumerate(MIRROR_DRAINS):
+        mapping = {"vdd": "vdd", "pg": "pg", "vss": "0"}
+        for net in ("a", "b", "vref"):
+            mapping[net] = f"d{level}_{net}"
+            lines.append(f"vd{level}_{net} d{level}_{net} 0 dc {drain}")
+        lines += [renamed(line, mapping, f"m{level}") for line in structure.mirror_lines]
+
+    pnp_vectors = " ".join(f"v(e_{net})" for net in sorted(structure.pnp_groups))
+    mirror_vectors = " ".join(f"i(vd{level}_{net})" for level in range(len(MIRROR_DRAINS)) for net in ("a", "b", "vref"))
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for temperature in TEMPERATURES:
+        lines += [
+            f"option temp={temperature}",
+            f"dc imaster {EMITTER_CURRENTS[0]:g} {EMITTER_CURRENTS[1]:g} {EMITTER_CURRENTS[2]:g}",
+            f"wrdata pnp_{temperature} i(vsense) {pnp_vectors}",
+            f"dc vpg {env['supply'] - MIRROR_GATE[0]:.4f} {env['supply'] - MIRROR_GATE[1]:.4f} {MIRROR_GATE[2]:g}",
+            f"wrdata mirror_{temperature} v(pg) i(vunit) {mirror_vectors}",
+        ]
+    lines += ["rusage time", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def unit_line(line):
+    """One unit of the R3 string between unit_top and ground, body on ground."""
+    fields = line.split()
+    positional = [index for index, field in enumerate(fields[1:], start=1) if "=" not in field]
+    fields[0] = "xunit"
+    for index, net in zip(positional[:-1], ("unit_top", "0", "0")):
+        fields[index] = net
+    return " ".join(fields)
+
+
+def read_devices(folder, structure, log):
+    held_code_temperatures(log, "the device blocks")
+    pnp, mirror, unit = {}, {}, {}
+    for temperature in TEMPERATURES:
+        columns = held_code.read_columns(Path(folder) / f"pnp_{temperature}")
+        current = held_code.column(columns, "i(vsense)")
+        pnp[temperature] = {net: (current, held_code.column(columns, f"v(e_{net})")) for net in structure.pnp_groups}
+
+        columns = held_code.read_columns(Path(folder) / f"mirror_{temperature}")
+        unit_current = -held_code.column(columns, "i(vunit)")
+        if np.any(unit_current <= 0):
+            raise BenchError(f"the resistor unit carries no current at {temperature} C")
+        unit[temperature] = float(np.median(UNIT_VOLTAGE / unit_current))
+        gate = held_code.column(columns, "v(pg)")
+        currents = np.array([[held_code.column(columns, f"i(vd{level}_{net})") for net in ("a", "b", "vref")]
+                             for level in range(len(MIRROR_DRAINS))])
+        mirror[temperature] = (gate, currents)
+    return model.fit_devices(TEMPERATURES, pnp, unit, mirror, MIRROR_DRAINS, structure.counts,
+                             {net: len(group) for net, group in structure.pnp_groups.items()})
+
+
+def held_code_temperatures(log, what):
+    ran = sorted(set(held_code.analysis_temperatures(log)))
+    if ran != sorted(float(value) for value in TEMPERATURES):
+        raise BenchError(f"{what} ran at {ran} C, not at {list(TEMPERATURES)} C")
+
+
+# AMPLIFIER DECK
+def amplifier_instance(name, code, gate_offset=0.0, common_offset=0.0):
+    """The analog top's amplifier, DAC, comparator and start-up, with TB closing a DC loop that holds
+    PG at the core's level. The loop is the bench's own and sets only the operating point."""
+    bits = [(code.magnitude >> shift) & 1 for shift in (4, 3, 2, 1, 0)]
+    pins = " ".join(f"{'vdd' if bit else '0'}" for bit in bits)
+    sign = "vdd" if code.sign else "0"
+    return "\n".join([
+        f"* {name.upper()}, CODE {code.value:+d} (SIGN = {code.sign})",
+        f"vta_{name} ta_{name} ta_level dc {common_offset:g}",
+        f"vpg_{name} pgset_{name} pg_level dc {gate_offset:g}",
+        f"etb_{name} tb_{name} ta_{name} pgset_{name} pg_{name} 1",
+        f"xamp_{name} vdd 0 ta_{name} tb_{name} pg_{name} x1_{name} x2_{name} 0 rdy_{name} amavref_amp",
+        f"xdac_{name} vdd 0 pg_{name} 0 {sign} {pins} x1_{name} x2_{name} amavref_dac",
+        f"xcomp_{name} vdd 0 x1_{name} x2_{name} 0 cmp_{name} rdy_{name} amavref_comp",
+        f"xstartup_{name} vdd 0 pg_{name} amavref_startup",
+    ])
+
+
+def found_instances(found):
+    return [("found", found, 0.0, 0.0)]
+
+
+def step_instances(found, with_slopes=True):
+    instances = []
+    if with_slopes:
+        instances += [("gate", found, GATE_STEP, 0.0), ("common", found, 0.0, COMMON_STEP)]
+    for label, magnitude, sign in TRIM_CODES:
+        instances.append((label, held_code.Code(sign, magnitude, label), 0.0, 0.0))
+    return instances
+
+
+def amplifier_deck(env, points, instances, prefix):
+    """points: by temperature, the core's TA and PG levels."""
+    vectors = " ".join(f"v(ta_{name}) v(tb_{name}) v(pg_{name})" for name, *_ in instances)
+    lines = [
+        "Amavref model blocks: amplifier offset, gain and trim step",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        held_code.includes(env["netlist"]),
+        "",
+        ".options gminsteps=0",
+        "vsupply vdd 0 dc {vdd}",
+        "vtalevel ta_level 0 dc 0.35",
+        "vpglevel pg_level 0 dc 1.0",
+        "",
+    ]
+    lines += [amplifier_instance(name, code, gate, common) + "\n" for name, code, gate, common in instances]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for temperature in sorted(points):
+        ta, pg = points[temperature]
+        lines += [
+            f"option temp={temperature}",
+            f"alter vtalevel dc = {ta:.9f}",
+            f"alter vpglevel dc = {pg:.9f}",
+            "op",
+            f"wrdata {prefix}_{temperature} {vectors}",
+        ]
+    lines += ["rusage time", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_amplifier(folder, points, instances, log, prefix):
+    ran = sorted(set(held_code.analysis_temperatures(log)))
+    if ran != sorted(float(value) for value in points):
+        raise BenchError(f"the amplifier block ran at {ran} C, not at {sorted(points)} C")
+    result = {}
+    for temperature in sorted(points):
+        columns = held_code.read_columns(Path(folder) / f"{prefix}_{temperature}")
+        values = {}
+        for name, *_ in instances:
+            ta = float(np.real(held_code.column(columns, f"v(ta_{name})"))[0])
+            tb = float(np.real(held_code.column(columns, f"v(tb_{name})"))[0])
+            pg = float(np.real(held_code.column(columns, f"v(pg_{name})"))[0])
+            if abs(ta - tb) > 0.02:
+                raise BenchError(f"amplifier {name} at {temperature} C needs {1e3 * (ta - tb):.1f} mV at its"
+                                 " input, so it is not at its operating point")
+            values[name] = (ta, tb, pg)
+        result[temperature] = values
+    return result
+
+
+# RUNS
+def run_devices(env):
+    text = Path(env["netlist"]).read_text()
+    structure = core_structure(*core_devices(text))
+    log = held_code.run(devices_deck(env, structure), "devices.sp", env["folder"])
+    return structure, read_devices(env["folder"], structure, log), held_code.analysis_seconds(log)
+
+
+def run_amplifier_points(env, points, instances, prefix):
+    log = held_code.run(amplifier_deck(env, points, instances, prefix), f"{prefix}.sp", env["folder"])
+    return read_amplifier(env["folder"], points, instances, log, prefix), held_code.analysis_seconds(log)
+
+
+def run_amplifier(env, points, found):
+    """The code found at every temperature, the slopes and trim codes at STEP_TEMPERATURES."""
+    readings, seconds = run_amplifier_points(env, points, found_instances(found), "amplifier")
+    steps = {temperature: points[temperature] for temperature in STEP_TEMPERATURES}
+    stepped, more = run_amplifier_points(env, steps, step_instances(found), "amplifier_steps")
+    for temperature, values in stepped.items():
+        readings[temperature].update(values)
+    return readings, seconds + more
+
+
+def dac_step_bench(env, point=None):
+    """The trim LSB and the half LSB at the amplifier's input (uV) at 27 C from the DAC-step block alone.
+
+    point is the core's (TA, PG) at 27 C. Without it, the typical point of the model bench is used,
+    which suits the typical corner only.
+    """
+    point = point or model.TYPICAL_POINT
+    instances = step_instances(held_code.Code(0, 0, "found", found=True), with_slopes=False)
+    readings, _ = run_amplifier_points(env, {27: point}, instances, "dac_step")
+    return model.trim_lsb_uv(model.fit_trim(readings[27]))

@@ -1,0 +1,376 @@
+import math
+import re
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+ROOM = 27.0
+COLD, HOT = -20.0, 85.0
+PNP_REFERENCE = 30.0  # the kit's tref of the PNP model
+PNP_XTI = 5.0  # the kit's XTI, which scales with the IS mismatch draw
+
+# The typical corner's TA and PG at 27 C (model bench at tt), for the DAC-step block run on its own
+TYPICAL_POINT = (0.35097, 1.04886)
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def thermal_voltage(temperature):
+    return BOLTZMANN * (np.asarray(temperature, dtype=float) + KELVIN) / CHARGE
+
+
+# FITTED PARAMETERS
+@dataclass
+class Pnp:
+    """One emitter group: VEB against ln(I / 1 uA) and back, a cubic at each temperature."""
+    devices: int
+    voltage: dict  # temperature: coefficients of VEB(x)
+    log_current: dict  # temperature: coefficients of x(VEB)
+    slope: dict  # temperature: n VT at 1 uA a device, in V
+    residual_uv: float
+
+
+@dataclass
+class Mirror:
+    gate: dict  # temperature: PG grid
+    currents: dict  # temperature: [drain level][branch][gate]
+    drains: tuple
+
+
+@dataclass
+class Amplifier:
+    """Input TA - TB that holds PG at each temperature, at the code found, with its slopes."""
+    point: dict  # temperature: (TA, PG) of the bench
+    input: dict  # temperature: TA - TB at the code found
+    per_gate: dict  # temperature: d(TA - TB)/dPG, the inverse of the DC gain
+    per_common: dict  # temperature: d(TA - TB)/dTA
+    found: tuple = (0, 0)  # sign and magnitude of the code found
+    trim: dict = field(default_factory=dict)  # temperature: Trim
+
+
+@dataclass
+class Trim:
+    offset: float  # V, the amplifier's own offset at code 0 without the half LSB
+    lsb: float  # V at the input
+    half: float  # V at the input
+
+
+@dataclass
+class Parameters:
+    temperatures: tuple
+    counts: dict
+    unit: dict  # temperature: Ohm
+    unit_fit: tuple  # R at 27 C, tc1, tc2
+    pnp: dict  # emitter net: Pnp
+    mirror: Mirror
+    amplifier: Amplifier = None
+
+    def tap(self, side):
+        top, bottom = self.counts[f"divider_{side}_top"], self.counts[f"divider_{side}_bottom"]
+        return bottom / (top + bottom)
+
+    def divider(self, side, temperature):
+        return (self.counts[f"divider_{side}_top"] + self.counts[f"divider_{side}_bottom"]) * self.unit[temperature]
+
+
+# FITS
+def fit_pnp(devices, readings):
+    """readings: temperature: (emitter current, VEB) over the sweep."""
+    voltage, log_current, slope = {}, {}, {}
+    worst = 0.0
+    for temperature, (current, veb) in readings.items():
+        current, veb = np.asarray(current, dtype=float), np.asarray(veb, dtype=float)
+        if current.size < 8 or np.any(current <= 0) or np.any(np.diff(veb) <= 0):
+            raise ModelError(f"the PNP sweep at {temperature} C is not a rising VEB against current")
+        x = np.log(current / 1e-6)
+        voltage[temperature] = np.polyfit(x, veb, 3)
+        log_current[temperature] = np.polyfit(veb, x, 3)
+        worst = max(worst, float(np.max(np.abs(np.polyval(voltage[temperature], x) - veb))))
+        slope[temperature] = float(np.polyval(np.polyder(voltage[temperature]), math.log(devices)))
+    return Pnp(devices, voltage, log_current, slope, 1e6 * worst)
+
+
+def fit_devices(temperatures, pnp, unit, mirror, drains, counts, group_sizes):
+    for temperature in temperatures:
+        if temperature not in pnp or temperature not in unit or temperature not in mirror:
+            raise ModelError(f"a device block has no result at {temperature} C")
+    delta = np.asarray(temperatures, dtype=float) - ROOM
+    values = np.array([unit[temperature] for temperature in temperatures])
+    tc2, tc1, r27 = np.polyfit(delta, values, 2)
+    groups = {net: fit_pnp(group_sizes[net], {t: pnp[t][net] for t in temperatures}) for net in group_sizes}
+    for temperature in temperatures:
+        gate, currents = mirror[temperature]
+        if np.any(np.diff(gate) <= 0) or currents.shape != (len(drains), 3, gate.size):
+            raise ModelError(f"the mirror sweep at {temperature} C is garbled")
+        if np.any(currents <= 0):
+            raise ModelError(f"a mirror branch carries no current at {temperature} C")
+    return Parameters(
+        tuple(temperatures), dict(counts), dict(unit), (r27, tc1 / r27, tc2 / r27), groups,
+        Mirror({t: mirror[t][0] for t in temperatures}, {t: mirror[t][1] for t in temperatures}, tuple(drains)),
+    )
+
+
+def fit_trim(readings):
+    """Offset, LSB and half LSB at the input from codes +16, -16, +0 and -0 of one temperature.
+
+    readings: label: (TA, TB, PG). A code of sign s and magnitude m needs TA - TB of
+    offset - s (m + 1/2) LSB, with s = +1 for SIGN = 1, because every code carries its half LSB.
+    """
+    need = {"plus16", "minus16", "plus0", "minus0"}
+    if not need <= set(readings):
+        raise ModelError(f"the trim readings lack {sorted(need - set(readings))}")
+    vin = {label: readings[label][0] - readings[label][1] for label in need}
+    lsb = (vin["minus16"] - vin["plus16"]) / 33
+    half = (vin["minus0"] - vin["plus0"]) / 2
+    if lsb <= 0 or half <= 0:
+        raise ModelError("a positive code does not lower TA - TB: the trim has the wrong sign")
+    offset = (vin["plus0"] + vin["minus0"]) / 2
+    return Trim(offset, lsb, half)
+
+
+def fit_amplifier(readings, steps, found):
+    """readings: temperature: label: (TA, TB, PG). The code found is read at every temperature; the
+    gate and common steps and the trim codes at some, and are carried to the others by a quadratic."""
+    gate_step, common_step = steps
+    amplifier = Amplifier({}, {}, {}, {}, found)
+    stepped = {}
+    for temperature, values in readings.items():
+        ta, tb, pg = values["found"]
+        amplifier.point[temperature] = (ta, pg)
+        amplifier.input[temperature] = ta - tb
+        if "gate" not in values:
+            continue
+        g_ta, g_tb, g_pg = values["gate"]
+        c_ta, c_tb, c_pg = values["common"]
+        if abs(g_pg - pg) < 0.5 * gate_step or abs(c_ta - ta) < 0.5 * common_step:
+            raise ModelError(f"the amplifier's stepped points at {temperature} C did not move")
+        trim = fit_trim(values)
+        stepped[temperature] = (((g_ta - g_tb) - (ta - tb)) / (g_pg - pg), ((c_ta - c_tb) - (ta - tb)) / (c_ta - ta),
+                                trim.offset, trim.lsb, trim.half)
+    if len(stepped) < 3:
+        raise ModelError(f"the amplifier's slopes and trim were read at {len(stepped)} temperatures, not 3 or more")
+    known = sorted(stepped)
+    for temperature in readings:
+        values = [np.polyval(np.polyfit(known, [stepped[t][index] for t in known], 2), temperature)
+                  for index in range(5)]
+        amplifier.per_gate[temperature], amplifier.per_common[temperature] = values[0], values[1]
+        amplifier.trim[temperature] = Trim(*values[2:])
+    return amplifier
+
+
+# EXPORT FOR THE SEQUENCER BENCH
+def trim_lsb_uv(trim):
+    """(LSB, half LSB) at the amplifier's input in uV, from a fitted Trim."""
+    return 1e6 * trim.lsb, 1e6 * trim.half
+
+
+# DEVICE LAWS
+def resistor_unit(parameters, temperature):
+    return parameters.unit[temperature]
+
+
+def emitter_voltage(pnp, current, temperature, shift=0.0):
+    """VEB of a group at its total emitter current; shift is a mismatch move of VEB."""
+    x = np.log(np.maximum(current, 1e-12) / 1e-6)
+    return np.polyval(pnp.voltage[temperature], x) + shift
+
+
+def emitter_current(pnp, voltage, temperature, shift=0.0):
+    return 1e-6 * np.exp(np.polyval(pnp.log_current[temperature], voltage - shift))
+
+
+def mirror_current(mirror, branch, gate, drain, temperature):
+    """Branch current (0: A, 1: B, 2: VREF) at a gate level and drain voltage, quadratic in the drain."""
+    grid = mirror.gate[temperature]
+    levels = np.array([np.interp(gate, grid, mirror.currents[temperature][level][branch])
+                       for level in range(len(mirror.drains))])
+    weights = lagrange_weights(mirror.drains, drain)
+    return np.sum(levels * weights, axis=0)
+
+
+def lagrange_weights(nodes, x):
+    x = np.asarray(x, dtype=float)
+    weights = []
+    for i, xi in enumerate(nodes):
+        weight = np.ones_like(x)
+        for j, xj in enumerate(nodes):
+            if i != j:
+                weight = weight * (x - xj) / (xi - xj)
+        weights.append(weight)
+    return np.array(weights)
+
+
+def gate_for_current(mirror, branch, current, drain, temperature):
+    """The PG level that gives a branch its current, by bisection (current falls as PG rises)."""
+    grid = mirror.gate[temperature]
+    low = np.full_like(np.asarray(current, dtype=float), grid[0])
+    high = np.full_like(low, grid[-1])
+    for _ in range(48):
+        middle = 0.5 * (low + high)
+        above = mirror_current(mirror, branch, middle, drain, temperature) > current
+        low = np.where(above, middle, low)
+        high = np.where(above, high, middle)
+    return 0.5 * (low + high)
+
+
+# MISMATCH MOVES
+@dataclass
+class Draw:
+    """Relative moves of one part; every field is zero for the nominal part."""
+    veb_a: float = 0.0  # V, Q1 at its current
+    veb_b: float = 0.0  # V, the Q2 group
+    veb_a_slope: float = 0.0  # V per ln(T/Tref): the XTI term of the same draw
+    veb_b_slope: float = 0.0
+    divider_a_top: float = 0.0  # relative resistance of each string
+    divider_a_bottom: float = 0.0
+    divider_b_top: float = 0.0
+    divider_b_bottom: float = 0.0
+    r1: float = 0.0
+    r3: float = 0.0
+    mirror_b: float = 0.0  # relative current against M1
+    mirror_vref: float = 0.0
+    amplifier: float = 0.0  # V at the input
+
+
+# CORE EQUATIONS
+@dataclass
+class Point:
+    vref: float
+    va: float
+    vb: float
+    pg: float
+    current: float  # M1
+    emitter_a: float
+    emitter_b: float
+    vin: float
+
+
+def core_point(parameters, temperature, vin=None, draw=None, code=None):
+    """The core's operating point at one temperature.
+
+    The loop holds kA VA - kB VB at the amplifier's input voltage vin(TA, PG). Node A carries
+    I1 = VA/RA + IE1(VA). Node B carries I2 = m2 I1 = VB/RB + IE2, with VB = VEB2(IE2) + R1 IE2, so
+    R1 IE2 = VEB1 - VEB2 - (VA - VB), the VT ln N term. VREF = m3 I1 R3. VA is found by bisection.
+    """
+    draw = draw or Draw()
+    counts = parameters.counts
+    unit = parameters.unit[temperature]
+    top_a = counts["divider_a_top"] * unit * (1 + draw.divider_a_top)
+    bottom_a = counts["divider_a_bottom"] * unit * (1 + draw.divider_a_bottom)
+    top_b = counts["divider_b_top"] * unit * (1 + draw.divider_b_top)
+    bottom_b = counts["divider_b_bottom"] * unit * (1 + draw.divider_b_bottom)
+    r1 = counts["r1"] * unit * (1 + draw.r1)
+    r3 = counts["r3"] * unit * (1 + draw.r3)
+    ra, rb = top_a + bottom_a, top_b + bottom_b
+    ka, kb = bottom_a / ra, bottom_b / rb
+    log_ratio = math.log((temperature + KELVIN) / (PNP_REFERENCE + KELVIN))
+    shift_a = draw.veb_a + draw.veb_a_slope * log_ratio
+    shift_b = draw.veb_b + draw.veb_b_slope * log_ratio
+    q1, q2 = parameters.pnp["a"], parameters.pnp["emitter2"]
+    mirror = parameters.mirror
+    if vin is None:
+        vin = input_voltage(parameters, temperature, code)
+
+    def branch_b(va):
+        emitter_a = emitter_current(q1, va, temperature, shift_a)
+        current = va / ra + emitter_a
+        pg = gate_for_current(mirror, 0, current, va, temperature)
+        amplifier = vin(ka * va, pg) + draw.amplifier
+        vb = (ka * va - amplifier) / kb
+        current_b = mirror_current(mirror, 1, pg, vb, temperature) * (1 + draw.mirror_b)
+        emitter_b = current_b - vb / rb
+        return vb, emitter_b, current, pg, emitter_a, amplifier
+
+    def mismatch(va):
+        vb, emitter_b, *_ = branch_b(va)
+        return emitter_voltage(q2, np.maximum(emitter_b, 1e-12), temperature, shift_b) + r1 * emitter_b - vb
+
+    # bracket between the PNP's VEB at 0.2 and 12 uA, where the sweep holds
+    low = float(np.polyval(q1.voltage[temperature], math.log(0.3)))
+    high = float(np.polyval(q1.voltage[temperature], math.log(11.0)))
+    if not mismatch(low) * mismatch(high) < 0:
+        raise ModelError(f"the core equations have no operating point at {temperature} C")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if mismatch(middle) * mismatch(low) > 0:
+            low = middle
+        else:
+            high = middle
+    va = 0.5 * (low + high)
+    vb, emitter_b, current, pg, emitter_a, amplifier = branch_b(va)
+
+    vref = r3 * current
+    for _ in range(6):
+        vref = r3 * mirror_current(mirror, 2, pg, vref, temperature) * (1 + draw.mirror_vref)
+    return Point(float(vref), float(va), float(vb), float(pg), float(current), float(emitter_a),
+                 float(emitter_b), float(amplifier))
+
+
+def input_voltage(parameters, temperature, code=None):
+    """TA - TB that the amplifier needs to hold PG, as a function of (TA, PG).
+
+    Without an amplifier fit the loop is ideal. With code=None the bench's code found is used;
+    otherwise the trim fit moves the input by the code's step from the code found.
+    """
+    amplifier = parameters.amplifier
+    if amplifier is None:
+        return lambda ta, pg: 0.0
+    ta0, pg0 = amplifier.point[temperature]
+    base = amplifier.input[temperature]
+    per_gate = amplifier.per_gate.get(temperature, 0.0)
+    per_common = amplifier.per_common.get(temperature, 0.0)
+    if code is not None:
+        trim = amplifier.trim[temperature]
+        base = base + trim_input(trim, code) - trim_input(trim, amplifier.found)
+    return lambda ta, pg: base + per_common * (ta - ta0) + per_gate * (pg - pg0)
+
+
+def trim_input(trim, code):
+    """TA - TB contributed by a signed code (sign, magnitude) with its half LSB, as fitted."""
+    sign, magnitude = code
+    direction = 1 if sign else -1
+    return -direction * (magnitude * trim.lsb + trim.half)
+
+
+def vref_curve(parameters, code=None, draw=None):
+    return np.array([core_point(parameters, temperature, draw=draw, code=code).vref
+                     for temperature in parameters.temperatures])
+
+
+# FIGURES
+def box_tc_ppm(temperatures, vref):
+    temperatures = np.asarray(temperatures, dtype=float)
+    vref = np.asarray(vref, dtype=float)
+    room = vref[..., int(np.argmin(np.abs(temperatures - ROOM)))]
+    return 1e6 * (vref.max(axis=-1) - vref.min(axis=-1)) / (room * (temperatures.max() - temperatures.min()))
+
+
+def largest_difference_mv(model_vref, circuit_vref):
+    model_vref = np.asarray(model_vref, dtype=float)
+    circuit_vref = np.asarray(circuit_vref, dtype=float)
+    if model_vref.shape != circuit_vref.shape or model_vref.size == 0:
+        raise ModelError("the model and the circuit have different temperature points")
+    if not np.all(np.isfinite(model_vref)) or not np.all(np.isfinite(circuit_vref)):
+        raise ModelError("a VREF value is not finite")
+    return float(1e3 * np.max(np.abs(model_vref - circuit_vref)))
+
+
+def sar_search(offset, lsb):
+    """The sequencer's search in calibration: sign first, then magnitude bits 4 to 0. A bit stays set
+    while the trimmed offset keeps its sign, so the magnitude truncates; the half LSB that each code
+    carries once CAL is low makes the result round. Returns (sign, magnitude) arrays."""
+    offset = np.asarray(offset, dtype=float)
+    sign = (offset > 0).astype(int)
+    direction = np.where(sign == 1, 1.0, -1.0)
+    magnitude = np.zeros_like(sign)
+    for bit in (16, 8, 4, 2, 1):
+        trial = magnitude + bit
+        keep = direction * (offset - direction * trial * lsb) > 0
+        magnitude = np.where(keep, trial, magnitude)
+    return sign, magnitude
