@@ -65,6 +65,44 @@ def parameter_figures(parameters):
     return figures
 
 
+def population_figures(env, structure, parameters, count=1000):
+    """The mismatch population's TC and trimmed spread, each part trimmed by the model's own search."""
+    sigmas = model.mismatch_sigmas(parameters, model_blocks.kit_mismatch(env, structure))
+    vref, (sign, magnitude) = model.population(parameters, sigmas, count)
+    tc_ppm = model.box_tc_ppm(parameters.temperatures, vref)
+    low, high = model.spread_mv(vref[:, list(parameters.temperatures).index(model.ROOM)])
+    codes = np.where(sign == 1, magnitude, -magnitude)
+    figures = {
+        "tc_mismatch_ppm": float(tc_ppm.mean() + 3 * tc_ppm.std(ddof=1)),
+        "tc_mismatch_worst_ppm": float(tc_ppm.max()),
+        "tc_mismatch_mean_ppm": float(tc_ppm.mean()),
+        "vref_trimmed_3sigma_low_mv": low,
+        "vref_trimmed_3sigma_high_mv": high,
+        "population_code_low": int(codes.min()),
+        "population_code_high": int(codes.max()),
+        "population_parts": count,
+    }
+    for name, sigma in sigmas.items():
+        figures[f"sigma_{name}"] = sigma
+    return figures
+
+
+def noise_figures(env, parameters, found):
+    frequency, density, seconds = model_blocks.run_noise(env, parameters.amplifier.point[model.ROOM], found)
+    total, terms = model.noise_spectrum(parameters, frequency, density)
+    figures = {}
+    for value, label in ((10, "10"), (1e3, "1k"), (1e4, "10k"), (1e5, "100k"), (1e6, "1m")):
+        index = int(np.argmin(np.abs(frequency - value)))
+        if abs(frequency[index] / value - 1) > 1e-6:
+            raise BenchError(f"the noise run has no point at {value:g} Hz")
+        figures[f"vn_{label}_uv"] = 1e6 * total[index]
+        if label == "10k":
+            figures["amplifier_input_noise_10k_nv"] = 1e9 * density[index]
+            for name, term in terms.items():
+                figures[f"noise_share_{name}"] = float((term[index] / total[index]) ** 2)
+    return figures, seconds
+
+
 def bench():
     env = held_code.environment()
     if not Path(env["netlist"]).is_file():
@@ -87,11 +125,18 @@ def bench():
         "circuit_tc_ppm": float(model.box_tc_ppm(temperature, circuit_vref)),
     }
     figures.update(parameter_figures(parameters))
+    trim = parameters.amplifier.trim[model.ROOM]
+    sign, magnitude = model.sar_search(trim.offset, trim.lsb)
+    figures["model_code"] = int(magnitude if sign else -magnitude)
+    figures["model_code_sign"] = int(sign)
+    figures.update(population_figures(env, structure, parameters))
+    noise, noise_seconds = noise_figures(env, parameters, found)
+    figures.update(noise)
     for value, model_value, circuit_value in zip(temperature, model_vref, circuit_vref):
         figures[f"difference_{int(value)}_mv".replace("-", "minus")] = 1e3 * (model_value - circuit_value)
     figures.update(held_code.provenance(env))
     figures["calibration_s"] = calibration_seconds
-    figures["blocks_s"] = block_seconds
+    figures["blocks_s"] = block_seconds + noise_seconds
     figures["analysis_s"] = sweep_seconds
     held_code.emit(figures)
     return 0

@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 from dataclasses import dataclass
@@ -358,3 +359,122 @@ def dac_step_bench(env, point=None):
     instances = step_instances(held_code.Code(0, 0, "found", found=True), with_slopes=False)
     readings, _ = run_amplifier_points(env, {27: point}, instances, "dac_step")
     return model.trim_lsb_uv(model.fit_trim(readings[27]))
+
+
+# AMPLIFIER NOISE
+NOISE_SWEEP = "dec 10 10 1meg"
+
+
+def noise_deck(env, point, found):
+    """The code found at 27 C, with a source in series with TB as the input of .noise."""
+    instance = amplifier_instance("found", found).replace(
+        "etb_found tb_found ", "vtbn_found tb_found tb_loop dc 0 ac 1\netb_found tb_loop ")
+    ta, pg = point
+    return "\n".join([
+        "Amavref model blocks: amplifier input noise",
+        f".include {env['header']}",
+        ".temp 27",
+        f".include {env['netlist']}",
+        held_code.includes(env["netlist"]),
+        "",
+        ".options gminsteps=0",
+        "vsupply vdd 0 dc {vdd}",
+        f"vtalevel ta_level 0 dc {ta:.9f}",
+        f"vpglevel pg_level 0 dc {pg:.9f}",
+        instance,
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"noise v(pg_found) vtbn_found {NOISE_SWEEP} 1",
+        "setplot noise1",
+        "wrdata amplifier_noise inoise_spectrum",
+        "rusage time",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run_noise(env, point, found):
+    log = held_code.run(noise_deck(env, point, found), "amplifier_noise.sp", env["folder"])
+    columns = held_code.read_columns(Path(env["folder"]) / "amplifier_noise")
+    frequency = np.real(held_code.column(columns, "frequency"))
+    density = np.real(held_code.column(columns, "inoise_spectrum"))
+    if np.any(density <= 0):
+        raise BenchError("the amplifier's input noise is not positive")
+    return frequency, density, held_code.analysis_seconds(log)
+
+
+# KIT MISMATCH
+# The amplifier's NMOS loads work at gm/ID 20 against 17 for the pair (their size notes in
+# cells/amavref_amp.spice and cells/amavref_pair.spice), so a load threshold counts 20/17 at the input.
+LOAD_GM_RATIO = 20 / 17
+
+
+def header_files(header):
+    files = re.findall(r"^\s*\.include\s+(\S+)", Path(header).read_text(), re.MULTILINE | re.IGNORECASE)
+    return [Path(name.strip("'\"")) for name in files]
+
+
+def kit_number(files, pattern, what):
+    for path in files:
+        if path.is_file():
+            match = re.search(pattern, path.read_text(), re.IGNORECASE | re.DOTALL)
+            if match:
+                return float(match.group(1))
+    raise BenchError(f"the kit's model files give no {what}")
+
+
+def size(line, key):
+    match = re.search(rf"\b{key}\s*=\s*([0-9.eE+-]+)", line, re.IGNORECASE)
+    if not match:
+        raise BenchError(f"no {key} on the line {line!r}")
+    return float(match.group(1))
+
+
+def kit_mismatch(env, structure):
+    """Sigmas of one device of each kind, from the kit's mismatch parameters in the corner's model files.
+
+    signoff sets the seed and the mismatch switch of a run, and this bench runs without mismatch, so no
+    sample is drawn here: each sigma is the kit's mismatch coefficient over the square root of the
+    device's area, as the kit's model files write it, and the model draws from those with its own seed.
+    """
+    files = header_files(env["header"])
+    number = r"=\s*\{?\s*([0-9.eE+-]+)"
+    resistor = kit_number(files, r"sw_mm_sky130_fd_pr__res_high_po\s" + number, "poly resistor mismatch")
+    saturation = kit_number(files, r"sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is\s" + number, "PNP IS mismatch")
+    scale = kit_number(files, r"subckt\s+sky130_fd_pr__pnp_05v5_W3p40L3p40\s.*?mm_is\s*=\s*\{([0-9.]+)\*",
+                       "PNP W3p40L3p40 IS scale")
+    lvt = kit_number(files, r"sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt\s" + number, "pfet_01v8_lvt threshold mismatch")
+    nfet = kit_number(files, r"sw_mm_vth0_sky130_fd_pr__nfet_01v8\s" + number, "nfet_01v8 threshold mismatch")
+
+    unit = structure.unit_line
+    width = re.search(r"res_high_po_(\d+)p(\d+)", unit, re.IGNORECASE)
+    if not width:
+        raise BenchError(f"the resistor unit {unit!r} names no width")
+    area = float(f"{width.group(1)}.{width.group(2)}") * size(unit, "l")
+    transistors = [line for line in structure.mirror_lines if "fet" in line.lower()]
+    finger = transistors[0]
+    fingers = sum(1 for line in transistors if "a" in [field.lower() for field in line.split()[1:4:2]])
+
+    pair = held_code.subckt_body(Path(env["netlist"]).read_text(), "amavref_pair")
+    if pair is None:
+        raise BenchError("the netlist holds no amavref_pair")
+    side = [line for line in logical_lines(pair)[1:-1] if "fet" in line and "d1" in [f.lower() for f in line.split()[1:4:2]]]
+    if not side:
+        raise BenchError("the pair has no device on D1")
+    pair_sigma = lvt / math.sqrt(size(side[0], "w") * size(side[0], "l")) / math.sqrt(len(side))
+    amp = held_code.subckt_body((ROOT / "cells/amavref_amp.spice").read_text(), "amavref_amp")
+    loads = [line for line in logical_lines(amp) if re.match(r"XML1", line, re.IGNORECASE)]
+    if not loads:
+        raise BenchError("the amplifier has no mirror load")
+    load_sigma = nfet / math.sqrt(size(loads[0], "w") * size(loads[0], "l")) / math.sqrt(len(loads))
+    return {
+        "unit": resistor / math.sqrt(area),
+        "saturation": scale * saturation,
+        "threshold": lvt / math.sqrt(size(finger, "w") * size(finger, "l")),
+        "fingers": fingers,
+        "amplifier": math.sqrt(2) * math.hypot(pair_sigma, LOAD_GM_RATIO * load_sigma),
+    }

@@ -211,7 +211,7 @@ def gate_for_current(mirror, branch, current, drain, temperature):
     grid = mirror.gate[temperature]
     low = np.full_like(np.asarray(current, dtype=float), grid[0])
     high = np.full_like(low, grid[-1])
-    for _ in range(48):
+    for _ in range(40):
         middle = 0.5 * (low + high)
         above = mirror_current(mirror, branch, middle, drain, temperature) > current
         low = np.where(above, middle, low)
@@ -219,23 +219,35 @@ def gate_for_current(mirror, branch, current, drain, temperature):
     return 0.5 * (low + high)
 
 
-# MISMATCH MOVES
+# MISMATCH AND NOISE MOVES
 @dataclass
 class Draw:
-    """Relative moves of one part; every field is zero for the nominal part."""
-    veb_a: float = 0.0  # V, Q1 at its current
-    veb_b: float = 0.0  # V, the Q2 group
-    veb_a_slope: float = 0.0  # V per ln(T/Tref): the XTI term of the same draw
-    veb_b_slope: float = 0.0
+    """Moves of one part from the nominal; every field is zero for the nominal part."""
+    saturation_a: float = 0.0  # relative IS of Q1; the kit scales XTI by the same draw
+    saturation_b: float = 0.0  # the same, mean of the Q2 group
+    veb_a: float = 0.0  # V, a direct move of VEB
+    veb_b: float = 0.0
     divider_a_top: float = 0.0  # relative resistance of each string
     divider_a_bottom: float = 0.0
     divider_b_top: float = 0.0
     divider_b_bottom: float = 0.0
     r1: float = 0.0
     r3: float = 0.0
-    mirror_b: float = 0.0  # relative current against M1
+    mirror_a: float = 0.0  # relative current of a branch at a given PG
+    mirror_b: float = 0.0
     mirror_vref: float = 0.0
     amplifier: float = 0.0  # V at the input
+
+
+DRAW_FIELDS = tuple(Draw.__dataclass_fields__)
+RELATIVE_STEP = 1e-4
+VOLTAGE_STEP = 1e-5
+
+
+def pnp_shift(pnp, temperature, saturation, direct):
+    """VEB move from a relative IS draw, with the kit's XTI = 5 (1 + draw), plus a direct move."""
+    log_ratio = math.log((temperature + KELVIN) / (PNP_REFERENCE + KELVIN))
+    return direct - pnp.slope[temperature] * saturation * (1 + PNP_XTI * log_ratio)
 
 
 # CORE EQUATIONS
@@ -269,10 +281,9 @@ def core_point(parameters, temperature, vin=None, draw=None, code=None):
     r3 = counts["r3"] * unit * (1 + draw.r3)
     ra, rb = top_a + bottom_a, top_b + bottom_b
     ka, kb = bottom_a / ra, bottom_b / rb
-    log_ratio = math.log((temperature + KELVIN) / (PNP_REFERENCE + KELVIN))
-    shift_a = draw.veb_a + draw.veb_a_slope * log_ratio
-    shift_b = draw.veb_b + draw.veb_b_slope * log_ratio
     q1, q2 = parameters.pnp["a"], parameters.pnp["emitter2"]
+    shift_a = pnp_shift(q1, temperature, draw.saturation_a, draw.veb_a)
+    shift_b = pnp_shift(q2, temperature, draw.saturation_b, draw.veb_b)
     mirror = parameters.mirror
     if vin is None:
         vin = input_voltage(parameters, temperature, code)
@@ -280,7 +291,7 @@ def core_point(parameters, temperature, vin=None, draw=None, code=None):
     def branch_b(va):
         emitter_a = emitter_current(q1, va, temperature, shift_a)
         current = va / ra + emitter_a
-        pg = gate_for_current(mirror, 0, current, va, temperature)
+        pg = gate_for_current(mirror, 0, current / (1 + draw.mirror_a), va, temperature)
         amplifier = vin(ka * va, pg) + draw.amplifier
         vb = (ka * va - amplifier) / kb
         current_b = mirror_current(mirror, 1, pg, vb, temperature) * (1 + draw.mirror_b)
@@ -295,8 +306,9 @@ def core_point(parameters, temperature, vin=None, draw=None, code=None):
     low = float(np.polyval(q1.voltage[temperature], math.log(0.3)))
     high = float(np.polyval(q1.voltage[temperature], math.log(11.0)))
     if not mismatch(low) * mismatch(high) < 0:
-        raise ModelError(f"the core equations have no operating point at {temperature} C")
-    for _ in range(60):
+        raise ModelError(f"the core equations have no operating point at {temperature} C with VA between"
+                         f" {low:.3f} and {high:.3f} V")
+    for _ in range(40):
         middle = 0.5 * (low + high)
         if mismatch(middle) * mismatch(low) > 0:
             low = middle
@@ -334,8 +346,8 @@ def input_voltage(parameters, temperature, code=None):
 def trim_input(trim, code):
     """TA - TB contributed by a signed code (sign, magnitude) with its half LSB, as fitted."""
     sign, magnitude = code
-    direction = 1 if sign else -1
-    return -direction * (magnitude * trim.lsb + trim.half)
+    direction = np.where(np.asarray(sign) == 1, 1.0, -1.0)
+    return -direction * (np.asarray(magnitude) * trim.lsb + trim.half)
 
 
 def vref_curve(parameters, code=None, draw=None):
@@ -374,3 +386,130 @@ def sar_search(offset, lsb):
         keep = direction * (offset - direction * trial * lsb) > 0
         magnitude = np.where(keep, trial, magnitude)
     return sign, magnitude
+
+
+# POPULATION
+def sensitivities(parameters, code=None):
+    """dVREF/d(field) at every temperature, by one-sided differences of the core equations."""
+    nominal = vref_curve(parameters, code)
+    result = {}
+    for name in DRAW_FIELDS:
+        step = VOLTAGE_STEP if name in ("veb_a", "veb_b", "amplifier") else RELATIVE_STEP
+        moved = vref_curve(parameters, code, Draw(**{name: step}))
+        result[name] = (moved - nominal) / step
+    return nominal, result
+
+
+def mismatch_sigmas(parameters, kit):
+    """Sigma of each Draw field from the kit's mismatch of one device, for the core's counts.
+
+    kit: unit (relative sigma of one resistor unit), saturation (relative sigma of one PNP's IS),
+    threshold (V, sigma of one mirror finger), fingers (per mirror branch), amplifier (V at the input).
+    """
+    counts = parameters.counts
+    unit = kit["unit"]
+    sigmas = {
+        "saturation_a": kit["saturation"] / math.sqrt(parameters.pnp["a"].devices),
+        "saturation_b": kit["saturation"] / math.sqrt(parameters.pnp["emitter2"].devices),
+        "amplifier": kit["amplifier"],
+    }
+    for name in ("divider_a_top", "divider_a_bottom", "divider_b_top", "divider_b_bottom", "r1", "r3"):
+        sigmas[name] = unit / math.sqrt(counts[name])
+    for branch, name in enumerate(("mirror_a", "mirror_b", "mirror_vref")):
+        per_gate, per_source = mirror_gains(parameters, branch, ROOM)
+        threshold = per_gate * kit["threshold"] / math.sqrt(kit["fingers"])
+        resistors = per_source * unit / math.sqrt(counts[f"degeneration{branch + 1}"])
+        sigmas[name] = math.hypot(threshold, resistors)
+    return sigmas
+
+
+def mirror_gains(parameters, branch, temperature):
+    """(G/I, G Rs) of a degenerated branch at the core's point, G = -dI/dPG from the mirror sweep."""
+    point = core_point(parameters, temperature)
+    drain = (point.va, point.vb, point.vref)[branch]
+    step = 1e-3
+    current = float(mirror_current(parameters.mirror, branch, point.pg, drain, temperature))
+    slope = float(mirror_current(parameters.mirror, branch, point.pg - step, drain, temperature)
+                  - mirror_current(parameters.mirror, branch, point.pg + step, drain, temperature)) / (2 * step)
+    source = parameters.counts[f"degeneration{branch + 1}"] * parameters.unit[temperature]
+    return slope / current, slope * source
+
+
+def population(parameters, sigmas, count=1000, seed=1):
+    """VREF over temperature of count parts, each trimmed by the model's own SAR search at 27 C.
+
+    Returns (VREF [part, temperature], codes (sign, magnitude)). The amplifier's offset draw adds to
+    its fitted offset; the search sees it alone, since calibration ties both inputs to TA, so the
+    divider, mirror and PNP draws stay in VREF.
+    """
+    amplifier = parameters.amplifier
+    if amplifier is None:
+        raise ModelError("the population needs the amplifier's fit")
+    temperatures = list(parameters.temperatures)
+    nominal, slopes = sensitivities(parameters)
+    rng = np.random.default_rng(seed)
+    draws = {name: rng.standard_normal(count) * sigmas.get(name, 0.0) for name in DRAW_FIELDS}
+    room = amplifier.trim[ROOM]
+    sign, magnitude = sar_search(room.offset + draws["amplifier"], room.lsb)
+
+    vref = np.tile(nominal, (count, 1))
+    for name in DRAW_FIELDS:
+        if name != "amplifier":
+            vref += np.outer(draws[name], slopes[name])
+    for index, temperature in enumerate(temperatures):
+        trim = amplifier.trim[temperature]
+        moved = draws["amplifier"] + trim_input(trim, (sign, magnitude)) - trim_input(trim, amplifier.found)
+        vref[:, index] += slopes["amplifier"][index] * moved
+    return vref, (sign, magnitude)
+
+
+def spread_mv(values):
+    """(mean - 3 sigma, mean + 3 sigma) in mV."""
+    values = 1e3 * np.asarray(values, dtype=float)
+    return float(values.mean() - 3 * values.std(ddof=1)), float(values.mean() + 3 * values.std(ddof=1))
+
+
+# NOISE
+def noise_spectrum(parameters, frequency, amplifier_noise, load=2e-12):
+    """Output noise density at VREF (V/rtHz) by term, at 27 C.
+
+    amplifier_noise: input-referred density of the amplifier block at the same frequencies. The
+    resistor strings give 4kTR in series, the mirrors' degeneration moves their currents by G/I of
+    it, and each PNP group gives shot noise 2qIE as a VEB noise of n VT / IE. Every term reaches
+    VREF through the core equations' DC sensitivity and then the output pole of R3 and the load.
+    The reference loop's own roll-off above its crossover is left out, so above about 0.2 MHz the
+    loop-borne terms are an upper bound.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    room = ROOM
+    kt = BOLTZMANN * (room + KELVIN)
+    point = core_point(parameters, room)
+    nominal, slopes = sensitivities(parameters)
+    index = list(parameters.temperatures).index(room)
+    unit = parameters.unit[room]
+    counts = parameters.counts
+    ka = parameters.tap("a")
+    kb = parameters.tap("b")
+    across = {
+        "divider_a_top": point.va * (1 - ka), "divider_a_bottom": point.va * ka,
+        "divider_b_top": point.vb * (1 - kb), "divider_b_bottom": point.vb * kb,
+        "r1": point.emitter_b * counts["r1"] * unit, "r3": point.vref,
+    }
+    white = {}
+    for name, voltage in across.items():
+        density = math.sqrt(4 * kt * counts[name] * unit)
+        white[f"resistor_{name}"] = abs(slopes[name][index]) / voltage * density
+    for branch, name in enumerate(("mirror_a", "mirror_b", "mirror_vref")):
+        per_gate, _ = mirror_gains(parameters, branch, room)
+        density = math.sqrt(4 * kt * counts[f"degeneration{branch + 1}"] * unit)
+        white[f"degeneration_{name}"] = abs(slopes[name][index]) * per_gate * density
+    for name, group, current in (("veb_a", "a", point.emitter_a), ("veb_b", "emitter2", point.emitter_b)):
+        slope = parameters.pnp[group].slope[room]
+        white[f"pnp_{name}"] = abs(slopes[name][index]) * slope * math.sqrt(2 * CHARGE / current)
+
+    pole = 1 / (2 * math.pi * counts["r3"] * unit * load)
+    shaping = 1 / np.sqrt(1 + (frequency / pole) ** 2)
+    terms = {name: value * shaping for name, value in white.items()}
+    terms["amplifier"] = abs(slopes["amplifier"][index]) * np.asarray(amplifier_noise, dtype=float) * shaping
+    total = np.sqrt(sum(term ** 2 for term in terms.values()))
+    return total, terms
