@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import os
 import sys
 from pathlib import Path
 
@@ -87,9 +88,23 @@ def population_figures(env, structure, parameters, count=1000):
     return figures
 
 
+def corner_temperature(parameters):
+    """The corner's temperature, which the noise estimate uses, as the noise bench does."""
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError):
+        raise BenchError("SIGNOFF_TEMP is not set to a number") from None
+    for value in parameters.temperatures:
+        if abs(value - temperature) < 1e-6:
+            return value
+    raise BenchError(f"the corner's {temperature:g} C is not one of the model's temperatures")
+
+
 def noise_figures(env, parameters, found):
-    frequency, density, seconds = model_blocks.run_noise(env, parameters.amplifier.point[model.ROOM], found)
-    total, terms = model.noise_spectrum(parameters, frequency, density)
+    temperature = corner_temperature(parameters)
+    frequency, density, seconds = model_blocks.run_noise(env, parameters.amplifier.point[temperature], found,
+                                                         temperature)
+    total, terms = model.noise_spectrum(parameters, frequency, density, temperature)
     figures = {}
     for value, label in ((10, "10"), (1e3, "1k"), (1e4, "10k"), (1e5, "100k"), (1e6, "1m")):
         index = int(np.argmin(np.abs(frequency - value)))

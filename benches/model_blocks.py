@@ -238,10 +238,10 @@ def read_devices(folder, structure, log):
                              {net: len(group) for net, group in structure.pnp_groups.items()})
 
 
-def held_code_temperatures(log, what):
+def held_code_temperatures(log, what, wanted=TEMPERATURES):
     ran = sorted(set(held_code.analysis_temperatures(log)))
-    if ran != sorted(float(value) for value in TEMPERATURES):
-        raise BenchError(f"{what} ran at {ran} C, not at {list(TEMPERATURES)} C")
+    if ran != sorted(float(value) for value in wanted):
+        raise BenchError(f"{what} ran at {ran} C, not at {list(wanted)} C")
 
 
 # AMPLIFIER DECK
@@ -365,15 +365,15 @@ def dac_step_bench(env, point=None):
 NOISE_SWEEP = "dec 10 10 1meg"
 
 
-def noise_deck(env, point, found):
-    """The code found at 27 C, with a source in series with TB as the input of .noise."""
+def noise_deck(env, point, found, temperature):
+    """The code found, with a source in series with TB as the input of .noise."""
     instance = amplifier_instance("found", found).replace(
         "etb_found tb_found ", "vtbn_found tb_found tb_loop dc 0 ac 1\netb_found tb_loop ")
     ta, pg = point
     return "\n".join([
         "Amavref model blocks: amplifier input noise",
         f".include {env['header']}",
-        ".temp 27",
+        f".temp {temperature:g}",
         f".include {env['netlist']}",
         held_code.includes(env["netlist"]),
         "",
@@ -397,8 +397,9 @@ def noise_deck(env, point, found):
     ])
 
 
-def run_noise(env, point, found):
-    log = held_code.run(noise_deck(env, point, found), "amplifier_noise.sp", env["folder"])
+def run_noise(env, point, found, temperature):
+    log = held_code.run(noise_deck(env, point, found, temperature), "amplifier_noise.sp", env["folder"])
+    held_code_temperatures(log, "the amplifier's noise run", [temperature])
     columns = held_code.read_columns(Path(env["folder"]) / "amplifier_noise")
     frequency = np.real(held_code.column(columns, "frequency"))
     density = np.real(held_code.column(columns, "inoise_spectrum"))

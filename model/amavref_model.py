@@ -470,8 +470,8 @@ def spread_mv(values):
 
 
 # NOISE
-def noise_spectrum(parameters, frequency, amplifier_noise, load=2e-12):
-    """Output noise density at VREF (V/rtHz) by term, at 27 C.
+def noise_spectrum(parameters, frequency, amplifier_noise, temperature=ROOM, load=2e-12):
+    """Output noise density at VREF (V/rtHz) by term, at one of the model's temperatures.
 
     amplifier_noise: input-referred density of the amplifier block at the same frequencies. The
     resistor strings give 4kTR in series, the mirrors' degeneration moves their currents by G/I of
@@ -481,7 +481,7 @@ def noise_spectrum(parameters, frequency, amplifier_noise, load=2e-12):
     loop-borne terms are an upper bound.
     """
     frequency = np.asarray(frequency, dtype=float)
-    room = ROOM
+    room = temperature
     kt = BOLTZMANN * (room + KELVIN)
     point = core_point(parameters, room)
     nominal, slopes = sensitivities(parameters)
