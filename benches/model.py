@@ -31,6 +31,7 @@ def fitted_parameters(env, found):
     readings, amplifier_seconds = model_blocks.run_amplifier(env, points, found)
     parameters.amplifier = model.fit_amplifier(
         readings, (model_blocks.GATE_STEP, model_blocks.COMMON_STEP), (found.sign, found.magnitude))
+    parameters.cache.clear()
     return structure, parameters, devices_seconds + amplifier_seconds
 
 

@@ -1,7 +1,5 @@
 import math
-import re
-from dataclasses import dataclass, field, replace
-from pathlib import Path
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -70,6 +68,7 @@ class Parameters:
     pnp: dict  # emitter net: Pnp
     mirror: Mirror
     amplifier: Amplifier = None
+    cache: dict = field(default_factory=dict, repr=False)  # cleared whenever the amplifier fit is set
 
     def tap(self, side):
         top, bottom = self.counts[f"divider_{side}_top"], self.counts[f"divider_{side}_bottom"]
@@ -171,10 +170,6 @@ def trim_lsb_uv(trim):
 
 
 # DEVICE LAWS
-def resistor_unit(parameters, temperature):
-    return parameters.unit[temperature]
-
-
 def emitter_voltage(pnp, current, temperature, shift=0.0):
     """VEB of a group at its total emitter current; shift is a mismatch move of VEB."""
     x = np.log(np.maximum(current, 1e-12) / 1e-6)
@@ -391,12 +386,16 @@ def sar_search(offset, lsb):
 # POPULATION
 def sensitivities(parameters, code=None):
     """dVREF/d(field) at every temperature, by one-sided differences of the core equations."""
+    key = ("sensitivities", code)
+    if key in parameters.cache:
+        return parameters.cache[key]
     nominal = vref_curve(parameters, code)
     result = {}
     for name in DRAW_FIELDS:
         step = VOLTAGE_STEP if name in ("veb_a", "veb_b", "amplifier") else RELATIVE_STEP
         moved = vref_curve(parameters, code, Draw(**{name: step}))
         result[name] = (moved - nominal) / step
+    parameters.cache[key] = (nominal, result)
     return nominal, result
 
 
