@@ -49,12 +49,15 @@ class Plan:
 
 
 def trim_step_uv():
-    """LSB and half LSB of the trim at the amplifier input, in uV.
+    """LSB and half LSB of the trim at the amplifier input, in uV, from the model's DAC-step block at tt."""
+    sys.path.insert(0, str(ROOT / "benches"))
+    import held_code
+    import model_blocks
 
-    These are the architecture's design figures. The DAC step measured at slow_cold and 1.4 V is
-    about 170 uV (doc/design_notes.md), which moves the offsets swept but not the codes expected.
-    """
-    return 150.0, 75.0
+    try:
+        return model_blocks.dac_step_bench(held_code.environment())
+    except (held_code.BenchError, model_blocks.model.ModelError) as error:
+        raise BenchError(f"the DAC-step block gave no LSB: {error}") from None
 
 
 # OUTPUT
