@@ -106,6 +106,8 @@ def noise_figures(env, parameters, found):
     frequency, density, seconds = model_blocks.run_noise(env, parameters.amplifier.point[temperature], found,
                                                          temperature)
     total, terms = model.noise_spectrum(parameters, frequency, density, temperature)
+    write_columns(env["folder"] / "model_noise.txt", {"frequency": frequency, "vref_noise": total,
+                                                      **{f"term_{name}": term for name, term in terms.items()}})
     figures = {}
     for value, label in ((10, "10"), (1e3, "1k"), (1e4, "10k"), (1e5, "100k"), (1e6, "1m")):
         index = int(np.argmin(np.abs(frequency - value)))
@@ -117,6 +119,13 @@ def noise_figures(env, parameters, found):
             for name, term in terms.items():
                 figures[f"noise_share_{name}"] = float((term[index] / total[index]) ** 2)
     return figures, seconds
+
+
+def write_columns(path, columns):
+    """A table for plots, one column a name, as ngspice's wrdata writes them."""
+    names = list(columns)
+    rows = np.column_stack([np.real(np.asarray(columns[name], dtype=float)) for name in names])
+    np.savetxt(path, rows, header=" ".join(names), comments="", fmt="%.8e")
 
 
 def bench():
@@ -148,6 +157,8 @@ def bench():
     figures.update(population_figures(env, structure, parameters))
     noise, noise_seconds = noise_figures(env, parameters, found)
     figures.update(noise)
+    write_columns(env["folder"] / "model_vref.txt",
+                  {"temperature": temperature, "model": model_vref, "circuit": circuit_vref})
     for value, model_value, circuit_value in zip(temperature, model_vref, circuit_vref):
         figures[f"difference_{int(value)}_mv".replace("-", "minus")] = 1e3 * (model_value - circuit_value)
     figures.update(held_code.provenance(env))

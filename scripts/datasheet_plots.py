@@ -103,21 +103,38 @@ def psrr(run, out):
     save(figure, out, "psrr.png")
 
 
-def noise(run, out, model_spectrum=None):
+def noise(run, out):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         columns = held_code.read_columns(folder(run, "noise", corner) / "spectrum.txt")
-        axes.loglog(np.real(columns["frequency"]), 1e9 * np.real(columns["onoise_spectrum"]), "o-",
-                    color=COLOURS[corner], markersize=3, label=f"{corner}, .noise")
-    if model_spectrum is not None:
-        frequency, density = model_spectrum
-        axes.loglog(frequency, 1e9 * density, color="black", linewidth=0.8, label="tt, model")
+        axes.loglog(np.real(columns["frequency"]), 1e9 * np.real(columns["onoise_spectrum"]), "o",
+                    color=COLOURS[corner], markersize=4, label=f"{corner}, .noise")
+        modelled = held_code.read_columns(folder(run, "model", corner) / "model_noise.txt")
+        axes.loglog(modelled["frequency"], 1e9 * modelled["vref_noise"], color=COLOURS[corner], linewidth=1,
+                    label=f"{corner}, model")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("noise at VREF (nV/rtHz)")
-    axes.set_title("Output noise, code held (.noise on the extracted core and pair)")
+    axes.set_title("Output noise, code held (extracted core and pair; model above 0.2 MHz is a bound)",
+                   fontsize=9)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=7)
     save(figure, out, "noise.png")
+
+
+def model_agreement(run, out):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        columns = held_code.read_columns(folder(run, "model", corner) / "model_vref.txt")
+        axes.plot(columns["temperature"], 1e3 * (columns["model"] - columns["circuit"]), "o-",
+                  color=COLOURS[corner], markersize=3, label=AT_SUPPLY[corner])
+    axes.axhline(0.5, color="black", linewidth=0.8, linestyle="--")
+    axes.axhline(-0.5, color="black", linewidth=0.8, linestyle="--")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("model - circuit (mV)")
+    axes.set_title("Model against the extracted core and pair, code found held")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    save(figure, out, "model_agreement.png")
 
 
 def calibration(run, out):
@@ -183,6 +200,7 @@ def main(argv):
         vref_supply(arguments.run, arguments.out)
         psrr(arguments.run, arguments.out)
         noise(arguments.run, arguments.out)
+        model_agreement(arguments.run, arguments.out)
         calibration(arguments.run, arguments.out)
         spread(arguments.run, arguments.out)
     except (PlotError, held_code.BenchError, measure.MeasureError, KeyError) as error:

@@ -100,10 +100,19 @@ def lines(run, layout):
         row_over_corners(rows, "vref_corners"))
     add("VREF after calibration, mean and 3 sigma", "tt, 40 mismatch runs", "mV",
         f"calibrate; {EXTRACTED}", row_spread(rows, "vref_trimmed_3sigma"))
+    add("VREF after calibration, mean and 3 sigma", "1000 mismatch draws, each trimmed by the model's search",
+        "mV", "model, fitted from block benches at each corner",
+        (over_corners(run, "model", "vref_trimmed_3sigma_low_mv")[0],
+         None,
+         over_corners(run, "model", "vref_trimmed_3sigma_high_mv")[2]))
     add("VREF before calibration, mean and 3 sigma", "tt, reset held, code 0, 40 mismatch runs", "mV",
         f"untrimmed; {EXTRACTED}", row_spread(rows, "vref_untrimmed_3sigma"))
     add("Temperature coefficient, box", "-20 to 85 C, code found at 27 C held", "ppm/C",
         "tc; extracted core and pair", row_over_corners(rows, "tc"))
+    add("Temperature coefficient, box, 3 sigma", "1000 mismatch draws, trimmed at 27 C", "ppm/C",
+        "model", row_over_corners(rows, "tc_mismatch"))
+    add("Temperature coefficient, box, worst draw", "1000 mismatch draws, trimmed at 27 C", "ppm/C",
+        "model", over_corners(run, "model", "tc_mismatch_worst_ppm"))
     add("Temperature coefficient, box", "codes +16 and -16 held, the worse", "ppm/C",
         "tc; extracted core and pair", row_over_corners(rows, "tc_code16"))
     add("Trim step drift", "-20 to 85 C against 27 C, codes +16 and -16", "%",
@@ -123,6 +132,12 @@ def lines(run, layout):
         over_corners(run, "psrr", "vref_rout_10hz_kohm"))
     add("Output noise density", "10 kHz, code held", "uV/rtHz", ".noise in noise; extracted core and pair",
         row_over_corners(rows, "noise"))
+    add("Output noise density", "10 Hz, code held", "uV/rtHz", "model", over_corners(run, "model", "vn_10_uv"))
+    add("Output noise density", "10 kHz, code held", "uV/rtHz", "model", over_corners(run, "model", "vn_10k_uv"))
+    add("Output noise density", "1 MHz, code held, loop roll-off left out", "uV/rtHz", "model",
+        over_corners(run, "model", "vn_1m_uv"))
+    add("Model against circuit", "VREF from -20 to 85 C, largest difference", "mV",
+        "model against tc's sweep; extracted core and pair", row_over_corners(rows, "model_agreement"))
     add("Phase margin", "reference loop, code found and +-31", "deg", "loop; extracted core and pair",
         row_over_corners(rows, "loop_phase_margin"))
     add("Gain margin", "reference loop, code found and +-31", "dB", "loop; extracted core and pair",
