@@ -43,8 +43,9 @@ is in the project now.
        STROBE rises at the falling edge, and the comparator's ready signal starts EQ only after it
        has decided.
      - calibrate bench prints the code found against the code expected from the offset before
-       calibration; logic bench (not built); planted late-CMP fault (not built)
-     - partly
+       calibration; sar_bench checks the order of CAL, STROBE and the code at every edge over 964
+       calibrations; the planted fault cmp_registered_late must fail logic_bench
+     - yes
    * - DR4
      - A 15 mV/V line sensitivity and one code step of 2.65 mV spend 1.45% between 1.4 V and 1.8 V.
      - high
@@ -66,17 +67,18 @@ is in the project now.
      - medium
      - Degenerated mirrors, 0.1% resistor units, half an LSB of offset on the final code so that the
        search rounds, and the finer LSB of DR4.
-     - vref_trimmed_3sigma and vref_untrimmed_3sigma rows; the model's error budget (not built)
-     - partly
+     - vref_trimmed_3sigma and vref_untrimmed_3sigma rows; the model bench's trimmed spread over
+       1000 draws, term by term (doc/model.md)
+     - yes
    * - DR7
      - With the pair in weak inversion, gm1 goes as I/T. A flat LSB current against a flat tail moves
        I_LSB/gm1 by -16% and +19% over temperature, about 15 ppm/C per LSB of code.
      - medium
      - I_LSB/gm1 within 5% from -20 to 85 C by giving the tail or the LSB current the needed
        temperature dependence; systematic offset under 0.1 mV; the model carries the PNP XTI term.
-     - tc bench at held codes of +16 and -16 (rows trim_drift and tc_code16); model tc_mismatch
-       (not built)
-     - partly
+     - tc bench at held codes of +16 and -16 (rows trim_drift and tc_code16); model bench's
+       tc_mismatch with the PNP XTI term
+     - yes
    * - DR8
      - About 180 full-chip transients, 80 at slow_cold, take 95 minutes on 2 cores at 60 s each.
      - medium
@@ -89,8 +91,9 @@ is in the project now.
      - high
      - shift_pct is the magnitude of the relative change. The model's vref_error_mv must be the
        largest absolute difference.
-     - tests/test_measure.py (both orders); model bench (not built)
-     - partly
+     - tests/test_measure.py (both orders); tests/test_model.py (largest absolute difference in
+       both orders)
+     - yes
    * - R2
      - DONE rises after a fixed count whatever the comparator does, so a stuck comparator ends at
        code 31, Vref is wrong by the same amount at both supplies, and a bench that reads DONE prints
@@ -109,8 +112,9 @@ is in the project now.
        wiring resistance, and fail when either extracted netlist is missing.
      - tc and psrr benches on the extracted core and pair (Magic extracts capacitance only); the
        layout script's wiring estimate for R1, R3 and the taps as rows of signoff/amavref_core.toml;
-       model bench (not built)
-     - partly
+       model bench on the extracted core and pair, which reads the core's unit counts from the
+       extracted netlist
+     - yes
 
    * - C1
      - In calibration OUT drifted wherever mismatch sent it (up to 1 V from PG at fast_hot), and CAL

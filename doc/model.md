@@ -1,0 +1,83 @@
+# Model
+
+The model (model/amavref_model.py) gives VREF over temperature, its spread over mismatch and its
+noise from a few block benches, so that records too long for CI can be estimated and the circuit
+can be checked against its own equations. The model bench (benches/model.py) runs at each sign-off
+corner. It calibrates the chip at 27 C, runs the block benches on the same netlists, fits the
+model, and compares the model's VREF with the extracted core and pair over -20 to 85 C at the code
+found.
+
+## Equations
+
+The amplifier holds kA VA - kB VB at its input voltage Vin, where kA and kB are the two tap
+fractions. With m2 and m3 the mirror ratios of branches B and VREF to branch A:
+
+| Node | Equation |
+|---|---|
+| A | I1 = VA / RA + IE1, with VA = VEB1(IE1) |
+| B | m2 I1 = VB / RB + IE2, with VB = VEB2(IE2) + R1 IE2 |
+| Loop | kA VA - kB VB = Vin(TA, PG) |
+| Output | VREF = m3 I1 R3 |
+
+R1 therefore carries VT ln N plus the VEB difference at unequal currents, and the dividers carry
+the CTAT current. RA, RB, R1 and R3 are whole numbers of one resistor unit, which the bench counts
+in the extracted core (21 and 21 units in A, 20 and 20 in B, 4 in R1, 19 in R3, 7 in each
+degeneration string). The unit follows R(T) = R27 (1 + tc1 dT + tc2 dT^2).
+
+Vin is the amplifier's own offset at the code found plus PG over its DC gain and a common-mode
+term, each read from the amplifier block at the core's own TA and PG. A trim code of sign s and
+magnitude m moves Vin by -s (m + 1/2) LSB once CAL is low, since every code carries its half LSB.
+The offset to VREF gain is about -10.6.
+
+## Block benches
+
+| Block | Deck | Gives |
+|---|---|---|
+| PNP groups of 1 and 8 | emitter-current sweep at 11 temperatures | VEB against ln IE, a cubic at each temperature |
+| Resistor unit | one unit at 11 temperatures | R27, tc1, tc2 |
+| Mirror | M1 to M3 with their degeneration, PG swept at three drain voltages | branch currents against PG, so m2, m3 and G/I |
+| Amplifier, DAC, comparator, start-up | the analog top's amplifier held at the core's TA and PG, code found | Vin at 11 temperatures |
+| Same | codes +16, -16, +0, -0 and gate and common-mode steps at -20, 27 and 85 C | LSB, half LSB, gain, common-mode slope |
+| Amplifier noise | .noise with a source in series with TB | input noise density from 10 Hz to 1 MHz |
+
+Every block deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so it sees the corner's models and
+the extracted pair. The bench fails when a block run, a reading or the extracted netlist is
+missing, or when the amplifier block is off its operating point.
+
+## Mismatch
+
+The bench runs without mismatch, and signoff owns the seed of a run, so no sample is drawn in
+SPICE. Each sigma is the kit's mismatch coefficient, read from the model files that the corner's
+header includes, over the square root of the device's area:
+
+| Term | Sigma at tt |
+|---|---|
+| Resistor unit (res_high_po_5p73, L = 110) | 0.082% |
+| PNP saturation current, one W3p40L3p40 device | 0.216%, with the kit's XTI of 5 scaled by the same draw |
+| Mirror branch, threshold of 8 fingers and degeneration string | 0.117% of the branch current |
+| Amplifier input pair and loads | 0.78 mV at the input |
+
+The model draws 1000 parts from these with a fixed seed (numpy, seed 1), trims each with its own
+SAR search at 27 C as the sequencer would, and reads each part's box TC and VREF at 27 C. The
+amplifier's offset draw is seen by the search and trimmed away; the divider, mirror and PNP draws
+stay in VREF, because calibration ties both inputs to TA.
+
+Left out: the PNP's current gain mismatch, the resistor heads' mismatch, the DAC ladder's mismatch
+and the comparator's offset.
+
+## Noise
+
+Each term reaches VREF through the DC sensitivity of the core equations and then the output pole
+of R3 and the 2 pF load:
+
+- the amplifier's input noise, from its .noise block;
+- 4kTR of each resistor string;
+- the degeneration strings, through G/I of each mirror branch;
+- shot noise of each PNP group, as a VEB noise of n VT / IE.
+
+The mirrors' channel noise and the loop's roll-off above its crossover (about 0.2 MHz) are left out,
+so above that the figures bound the terms that pass through the loop.
+
+## Results
+
+<!-- filled from the clean-clone run -->
