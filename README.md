@@ -141,13 +141,52 @@ configurations (signoff/amavref_core.toml and signoff/amavref_pair.toml) with DR
 each. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the list in signoff/pending, which also holds every part not built yet.
 
-`make crossings` runs each block's shortest bench at the crossings of the supply, temperature and
-process ranges, outside CI. `make pictures` redraws the layout pictures in doc/.
+Other targets:
+
+| Target | Does |
+|---|---|
+| `make flow` | the sequencer through the stock OpenROAD flow into build/flow, timed at the slow and fast corners |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI |
+| `make pictures` | the layout pictures of the core and pair in doc/ |
+| `make sequencer-picture` | the routed sequencer's picture, after `make flow` |
+| `make datasheet RUN_LABEL=...` | the datasheet's table and curves from the sign-off run in build/signoff/amavref |
 
 The other tools are ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic (the kit's device
-generators), KLayout (pictures only), Python 3 with NumPy, gdstk and pytest, and the SKY130 PDK
-under `$PDK_ROOT`. `.ci/run` installs what is missing from the package registries and runs the
-whole check.
+generators), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys, KLayout (pictures
+only), Python 3 with NumPy, gdstk, Matplotlib and pytest, and the SKY130 PDK under `$PDK_ROOT`.
+`.ci/run` installs what is missing from the package registries and runs the whole check.
+
+## Model
+
+A Python model of VREF over temperature, its spread and its noise (model/amavref_model.py,
+doc/model.md) is fitted at each corner from block benches of the PNP groups, one resistor unit, the
+mirrors, the amplifier with its DAC, and the amplifier's noise. The model bench then compares it with
+the extracted core and pair over -20 to 85 C at the code found (row model_agreement). The same
+bench draws 1000 mismatch parts, trims each with the model's own SAR search, and prints their TC
+(the stretch row tc_mismatch), their trimmed spread and the output noise from 10 Hz to 1 MHz.
+
+## Sequencer
+
+rtl/amavref_seq.sv runs the power-up search. Its testbench (rtl/tb/amavref_seq_tb.sv, run by
+benches/sar_bench.py) wraps it in a model of the trim loop, whose LSB and half LSB come from the
+model's DAC-step block at tt. It sweeps the amplifier offset from -36 to +36 LSB in eighths of an
+LSB, adds comparators stuck at 0 and at 1, and checks the order of CAL, STROBE and the code at
+every edge, the final code, its half LSB and DONE. A reset test asserts RST_N at 48 clock edges,
+each at 8 points of the cycle, and counts every unknown or undriven output from the first reset
+on. The stock OpenROAD flow (flow/, benches/sar_flow.py) places and routes the sequencer on
+sky130hd with the slow (ss, 1.40 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, a 1 MHz clock and
+a 5% derate, and times each corner in a session of its own.
+
+## Planted faults
+
+Each is a patch in tests/faults/ that signoff applies to a copy and that must fail the row named.
+
+| Fault | Slip | Must fail |
+|---|---|---|
+| startup_pulldown_on_sense | the start-up pull-down driven from SENSE, as if the inverter were forgotten | startup (amavref) |
+| dac_msb_inverted | the DAC's MSB switches driven from the wrong phase of MAG4; the model's fitted LSB falls from 135 to 4.6 uV (tests/test_model_fault.py) | vref_typical (amavref) |
+| divider_wrong_string | one B divider unit wired into the A string in the layout | LVS (amavref_core) |
+| cmp_registered_late | CMP registered one cycle late in the sequencer | logic_bench (amavref) |
 
 ## Ports
 
@@ -164,10 +203,12 @@ whole check.
 | Folder | Holds |
 |---|---|
 | cells/ | one SPICE subcircuit per block |
-| rtl/ | the sequencer and its co-simulation wrapper |
+| rtl/ | the sequencer, its co-simulation wrapper and its testbench (tb/) |
 | benches/ | ngspice decks, the chip testbench, the held-code command benches and the measurement scripts |
 | layout/ | the gdstk script that draws the core and the pair, and the Magic script for its unit devices |
+| model/ | the Python model of VREF, its spread and its noise |
+| flow/ | the OpenROAD configuration, constraints and run script of the sequencer |
 | signoff/ | the configurations, the locked limits copy and the pending list |
-| scripts/ | gm/ID table generator, kit corner headers, crossing runs, CPU report |
+| scripts/ | gm/ID table generator, kit corner headers, crossing runs, CPU report, datasheet table and plots |
 | tests/ | unit tests, their inputs (cases/) and the planted faults (faults/) |
-| doc/ | gm/ID tables, design review, design notes, layout notes and pictures |
+| doc/ | datasheet and its plots, gm/ID tables, design review, design notes, model and layout notes, pictures |

@@ -60,8 +60,9 @@ sequencer waits 32 clock cycles for the core to settle, then raises CAL. The mir
 on a capacitor, both amplifier inputs move to one tap, and after two settling cycles six decisions
 are made, the sign first and then magnitude bits 4 to 0. CAL falls and DONE rises half a cycle
 after the last decision, about 42 cycles after reset is released. The final code carries half an
-LSB, so the search rounds to the nearest step. One LSB is about 0.16 mV at the amplifier input and
-1.7 mV at VREF.
+LSB, so the search rounds to the nearest step. One LSB is 0.13 to 0.14 mV at the amplifier input
+and 1.4 to 1.6 mV at VREF over the corners. A stuck comparator ends the search at code +31 or -31,
+and DONE still rises.
 
 ## Electrical characteristics
 
