@@ -76,6 +76,13 @@ def row_spread(rows, name):
     return low, (low + high) / 2, high
 
 
+def model_spread(run):
+    """The model's trimmed 3-sigma points: the lowest and highest over the corners, the tt mean."""
+    low = over_corners(run, "model", "vref_trimmed_3sigma_low_mv")
+    high = over_corners(run, "model", "vref_trimmed_3sigma_high_mv")
+    return low[0], (low[1] + high[1]) / 2, high[2]
+
+
 def area_um2(path):
     if not path.is_file():
         raise TableError(f"{path} is missing")
@@ -102,9 +109,7 @@ def lines(run, layout):
         f"calibrate; {EXTRACTED}", row_spread(rows, "vref_trimmed_3sigma"))
     add("VREF after calibration, mean and 3 sigma", "1000 mismatch draws, each trimmed by the model's search",
         "mV", "model, fitted from block benches at each corner",
-        (over_corners(run, "model", "vref_trimmed_3sigma_low_mv")[0],
-         None,
-         over_corners(run, "model", "vref_trimmed_3sigma_high_mv")[2]))
+        model_spread(run))
     add("VREF before calibration, mean and 3 sigma", "tt, reset held, code 0, 40 mismatch runs", "mV",
         f"untrimmed; {EXTRACTED}", row_spread(rows, "vref_untrimmed_3sigma"))
     add("Temperature coefficient, box", "-20 to 85 C, code found at 27 C held", "ppm/C",
@@ -138,18 +143,24 @@ def lines(run, layout):
         over_corners(run, "model", "vn_1m_uv"))
     add("Model against circuit", "VREF from -20 to 85 C, largest difference", "mV",
         "model against tc's sweep; extracted core and pair", row_over_corners(rows, "model_agreement"))
-    add("Phase margin", "reference loop, code found and +-31", "deg", "loop; extracted core and pair",
+    add("Trim step at VREF", "one LSB at 27 C", "mV", "tc; extracted core and pair",
+        over_corners(run, "tc", "trim_step_mv"))
+    add("Trim step at the amplifier input", "one LSB at 27 C", "uV", "model's DAC-step block",
+        over_corners(run, "model", "model_lsb_uv"))
+    add("Phase margin", "reference loop, the worst of code found and +-31", "deg", "loop; extracted core and pair",
         row_over_corners(rows, "loop_phase_margin"))
-    add("Gain margin", "reference loop, code found and +-31", "dB", "loop; extracted core and pair",
+    add("Gain margin", "reference loop, the worst of code found and +-31", "dB", "loop; extracted core and pair",
         row_over_corners(rows, "loop_gain_margin"))
-    add("Supply current", "after calibration, tt", "uA", f"calibrate; {EXTRACTED}",
-        row_over_corners(rows, "idd"))
+    add("Supply current", "after calibration", "uA", f"calibrate; {EXTRACTED}",
+        over_corners(run, "calibrate", "idd_ua"))
     add("Ramp start to VREF within 0.5%, DONE high", "10 us ramp", "us", f"calibrate; {EXTRACTED}",
         row_over_corners(rows, "settle"))
     add("VREF peak on power-up", "10 us ramp", "mV", f"calibrate; {EXTRACTED}",
         over_corners(run, "calibrate", "vref_peak_mv"))
     add("Area, core", "drawn", "um2", "layout script", (None, area_um2(layout / "amavref_core.gds"), None))
     add("Area, input pair", "drawn", "um2", "layout script", (None, area_um2(layout / "amavref_pair.gds"), None))
+    add("Area, sequencer", "placed and routed, sky130hd", "um2", "sar_flow",
+        (None, area_um2(run / "spec/sar_flow/tt/flow/results/sky130hd/amavref_seq/base/6_final.gds"), None))
     return table
 
 

@@ -37,14 +37,18 @@ every bench simulates their extracted netlists.
 ## Results
 
 All figures below come from one run of `.ci/run` (which runs `signoff run` on every configuration
-in signoff/) in a clean clone on 2026-12-25, at commit c5ec6e9. The core and the amplifier's input
-pair are simulated from their extracted layouts (capacitance only) in every bench. The other blocks
-(start-up, trim DAC, comparator, the rest of the amplifier and the sequencer's buffers) are
-schematics with junction areas and estimated wire loads. signoff marks a row "met" when every block
-of its bench is extracted and "met on the schematic" when some are still schematics, so the tc,
-psrr and loop rows read "met" and the full-chip transients "met on the schematic". Mismatch rows use
-40 fixed-seed samples. Rows whose bench is not built yet read "not measured" and stand in
-signoff/pending. The rows after the locked ones are the project's own (signoff/amavref.toml).
+in signoff/) in a clean clone on 2026-12-25, at commit 71217ba. The datasheet (doc/datasheet.md)
+takes its table and curves from the same run. All three configurations ended in SIGNOFF PASS, and
+every planted fault was caught. The core and the amplifier's input pair are simulated from their
+extracted layouts (capacitance only) in every bench. The other blocks (start-up, trim DAC,
+comparator, the rest of the amplifier and the sequencer's buffers) are schematics with junction
+areas and estimated wire loads. signoff marks a row "met" when every block of its bench is
+extracted and "met on the schematic" when some are still schematics, so the tc, psrr, loop and
+model rows read "met" and the full-chip transients "met on the schematic". Mismatch rows use 40
+fixed-seed samples. The model row and the stretch row tc_mismatch come from the model bench, and
+the logic rows from the Icarus testbench and the OpenROAD flow. The rows after the locked ones are
+the project's own (signoff/amavref.toml). The stretch row on noise is missed and stands in
+signoff/pending with the project's own open items.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -53,7 +57,7 @@ signoff/pending. The rows after the locked ones are the project's own (signoff/a
 | Vref after calibration, 40 mismatch runs, 1.8 V, 27 C, mean and 3 sigma | at least 588, at most 612 | 595.78 | mV | tt, 3sigma of 40 samples | 595.78 | 604.06 | met on the schematic |
 | Vref before calibration (reset held, code 0), 40 mismatch runs, mean and 3 sigma | no limit | 575.54 | mV | tt, 3sigma of 40 samples | 575.54 | 619.56 | measured on the schematic (stretch) |
 | Temperature coefficient, box method, -20 to 85 C, code found at 27 C (extracted core) | at most 60 | 22.911 | ppm/C | slow_cold | 19.191 | 22.911 | met |
-| Temperature coefficient across mismatch runs (model) | at most 80 |  | ppm/C |  |  |  | not measured (stretch) |
+| Temperature coefficient across mismatch runs (model) | at most 80 | 44.477 | ppm/C | slow_cold | 36.757 | 44.477 | met (stretch) |
 | Start-up and calibration at 1.4 V, slow, -20 C, every one of 40 mismatch runs | at least 1 | 1 |  | slow_cold sample 1 | 1 | 1 | met on the schematic |
 | Vref at 1.4 V against its own value at 1.8 V, slow, -20 C, 40 mismatch runs | at most 1 | 0.30693 | % | slow_cold sample 19 | 0.0041233 | 0.30693 | met on the schematic |
 | PSRR at 1 kHz (extracted core) | at least 40 | 56.906 | dB | slow_cold | 56.906 | 70.936 | met |
@@ -63,12 +67,12 @@ signoff/pending. The rows after the locked ones are the project's own (signoff/a
 | Phase margin of the reference loop, code held | at least 45 | 64.602 | deg | fast_hot | 64.602 | 73.045 | met |
 | Gain margin of the reference loop, code held | at least 10 | 12.983 | dB | slow_cold | 12.983 | 14.961 | met |
 | The core and its amplifier start from zero on a 10 us supply ramp, reset held | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Model against the circuit, Vref from -20 to 85 C, largest difference | at most 0.5 |  | mV |  |  |  | not measured |
-| SAR sequencer, self-checking bench around the model, failed checks | at most 0 |  |  |  |  |  | not measured |
-| SAR sequencer reset test in Icarus, outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| SAR sequencer through the stock OpenROAD flow, routing and antenna violations | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Model against the circuit, Vref from -20 to 85 C, largest difference | at most 0.5 | 0.054923 | mV | slow_cold | 0.043434 | 0.054923 | met |
+| SAR sequencer, self-checking bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| SAR sequencer reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| SAR sequencer through the stock OpenROAD flow, routing and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 96.622 | ns | tt | 96.622 | 96.622 | met |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1257 | ns | tt | 0.1257 | 0.1257 | met |
 | Change of the amplifier offset at code +3 from the calibration's decisions (43 to 51 us) to 150 us | at most 0.2 | 0.03491 | LSB | slow_cold | 0.00029664 | 0.03491 | met on the schematic |
 | The analog top starts on the supply ramp with the code held at +31 | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | The analog top starts on the supply ramp with the code held at -31 | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
@@ -89,8 +93,8 @@ The drawn leaves have configurations of their own, and both ended in SIGNOFF PAS
 | amavref_core | | | wiring in series with R1, R3, TA and TB (layout estimate) | 2.27, 1.26, 0.32 and 0.73 Ohm (5 at most) |
 | amavref_pair | no violation | 8 devices match | amplifier offset at the taps, code 0, extracted pair | 0.057 to 0.069 mV (-0.1 to 0.1) |
 
-The drawn core covers 138,424 um² and the pair 3,684 um², with 1,865 fF and 566 fF of extracted
-wiring capacitance.
+The drawn core covers 138,424 um², the pair 3,684 um², and the routed sequencer 8,100 um² (a
+90 by 90 um die with 183 instances, 22 of them flops).
 
 The same run printed these figures of the benches (nominal sample at each corner):
 
@@ -109,20 +113,26 @@ The same run printed these figures of the benches (nominal sample at each corner
 | PSRR at 1 kHz, code found / +31 / -31 (dB) | 68.5 / 50.6 / 53.6 | 56.9 / 45.0 / 55.2 | 70.9 / 50.9 / 53.8 |
 | Lowest PSRR from 10 Hz to 10 MHz (dB), at | -3.6 at 447 kHz | -2.6 at 447 kHz | -3.6 at 562 kHz |
 | DC line sensitivity, code found / +31 / -31 (mV/V) | 0.11 / 3.27 / 2.17 | 0.25 / 3.67 / 2.13 | 0.17 / 3.44 / 2.28 |
+| Output resistance at VREF, 10 Hz (kOhm) | 118.9 | 132.1 | 105.0 |
 | Phase margin, code found / +31 / -31 (deg) | 69.0 / 70.6 / 66.7 | 75.6 / 76.8 / 73.0 | 66.8 / 68.4 / 64.6 |
 | Gain margin, code found / +31 / -31 (dB) | 15.5 / 16.0 / 15.0 | 13.2 / 13.9 / 13.0 | 14.8 / 15.2 / 14.3 |
 | Loop unity gain (MHz) and DC loop gain (dB), code found | 0.26, 70.5 | 0.22, 68.6 | 0.33, 69.1 |
-| Output noise at 10 kHz (uV/rtHz), poly resistors' share of it | 1.077, 0.50 | 1.051, 0.49 | 1.110, 0.50 |
+| Output noise at 10 kHz (uV/rtHz), poly resistors' root-sum-square share of it | 1.077, 0.50 | 1.051, 0.49 | 1.110, 0.50 |
 | Amplifier bias branch current once started (uA) | 0.249 | 0.195 | 0.324 |
-| Longest analysis time of one calibrate transient (s) | 46.4 | 29.7 | 37.0 |
+| Model against circuit, largest difference over -20 to 85 C (mV) | 0.050 | 0.055 | 0.043 |
+| Model's TC over 1000 draws, mean + 3 sigma / worst (ppm/C) | 39.7 / 49.6 | 44.5 / 53.5 | 36.8 / 47.4 |
+| Model's trimmed VREF over 1000 draws, mean and 3 sigma (mV) | 595.52 to 604.70 | 595.97 to 605.40 | 595.12 to 604.33 |
+| Model's output noise at 10 kHz (uV/rtHz) | 1.058 | 1.033 | 1.092 |
+| Analysis time of the nominal calibrate transient (s) | 32.9 | 23.3 | 31.6 |
 
-Across the 40 tt samples the code found spans -8 to +10, the offset left after trim stays within
-0.106 mV, the move of VDD - PG on leaving calibration reaches 8.6 mV (of which up to 8.7 mV is the
-loop's settled move to its trimmed operating point), and VREF peaks at 612 to 654 mV on the ramp.
-In the 40 lowv samples every run calibrated, the offset left after trim stays within 0.097 mV at
-1.4 V and 0.105 mV at 1.8 V, and the longest lowv transient took 69.9 s. The analysis times were
-taken while eight simulations shared the machine's eight cores. The crossings of the ranges are
-in doc/design_notes.md.
+Across the 40 tt samples the code found spans -8 to +10, and VREF peaks at 612 to 654 mV on the
+ramp. The sequencer's testbench ran 964 calibrations and 9,640 checks with no failure and no unknown
+output, with an LSB of 135.0 uV and a half LSB of 76.7 uV from the model's DAC-step block. The flow
+routed the sequencer with no violation, and its worst slacks with the 5% derate are 96.6 ns for
+setup (slow corner, the bound on the reset release) and 0.126 ns for hold (fast corner, the reset
+synchroniser). The longest analysis times, taken while up to eight simulations shared the machine's
+eight cores, were 46.6 s for a calibrate transient (tt sample 33) and 105.1 s for a lowv transient
+(slow_cold sample 19). The crossings of the ranges are in doc/design_notes.md.
 
 ## Getting started
 

@@ -213,6 +213,20 @@ crossing, so no case was added as a row.
 - A 200 us chip transient took 48 s at tt with reltol = 1e-4. Each clock edge costs about 20
   timepoints because of the pulse source's breakpoints. reltol = 1e-3 halves the time.
 
+## Model
+- The DC loop that holds the amplifier block at its operating point first had the wrong sign, and
+  the point landed with 958 mV across the amplifier's inputs (model bench at tt, first run). The
+  loop's sign is reversed.
+- A fixed PG sweep of 0.70 to 1.45 V in the mirror block missed PG at slow_cold, and the first
+  slow_cold run failed with no operating point at -20 C. The sweep now runs from VDD - 1.25 V to
+  VDD - 0.35 V.
+- Operating points of every amplifier instance at 11 temperatures took 41 s of analysis, each .op
+  needing source stepping, and a .dc temp sweep ran past 10 minutes before it was stopped. The
+  amplifier block now reads the code found at all 11 temperatures and the trim codes and slopes at
+  -20, 27 and 85 C only, about 17 s at tt.
+- The first reader of the extracted core's resistor strings found no TA or TB string, because it did
+  not end a string at a subcircuit port. It does now.
+
 ## Sequencer testbench and flow
 - In Icarus 13, `$isunknown` of a concatenation that holds a wire returned 1 with every bit known.
   The trim-loop model then answered X, and every calibration of the first sweep ended at an unknown

@@ -80,4 +80,31 @@ so above that the figures bound the terms that pass through the loop.
 
 ## Results
 
-<!-- filled from the clean-clone run -->
+All figures come from the model bench in the clean-clone .ci/run at commit 71217ba.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Largest model - circuit difference, -20 to 85 C (mV) | 0.050 | 0.055 | 0.043 |
+| VREF at 27 C, model / circuit (mV) | 599.36 / 599.41 | 600.05 / 600.08 | 598.86 / 598.90 |
+| Box TC, model / circuit (ppm/C) | 20.76 / 20.79 | 23.40 / 22.91 | 19.20 / 19.19 |
+| Amplifier offset at the code found (uV) and DC gain (dB) | 62.8, 71.8 | 53.0, 71.0 | 72.8, 71.3 |
+| LSB and half LSB at the input (uV) | 135.2, 77.2 | 142.3, 82.2 | 128.6, 72.6 |
+| LSB change from -20 to 85 C (%) | -1.3 | -2.6 | 0.0 |
+| Code found by the model's search / by the chip | 0 / 0 | 0 / 0 | 0 / 0 |
+| TC over 1000 draws, mean / mean + 3 sigma / worst (ppm/C) | 21.2 / 39.7 / 49.6 | 23.4 / 44.5 / 53.5 | 19.9 / 36.8 / 47.4 |
+| Trimmed VREF over 1000 draws, mean - 3 sigma to mean + 3 sigma (mV) | 595.52 to 604.70 | 595.97 to 605.40 | 595.12 to 604.33 |
+| Codes found over 1000 draws | -16 to +20 | -15 to +19 | -17 to +21 |
+| Output noise at 10 kHz, model / .noise (uV/rtHz) | 1.058 / 1.077 | 1.033 / 1.051 | 1.092 / 1.110 |
+
+The model follows the extracted circuit within 0.06 mV at every temperature of every corner, and
+the difference is nearly flat, so most of it is a constant offset of about -0.04 mV.
+
+The 40 calibrated samples of the same run give 595.78 to 604.06 mV at tt (mean and 3 sigma). The
+model's 1000 draws give 595.52 to 604.70 mV, a 3 sigma of 4.59 mV against 4.14 mV, or 11% wider.
+A sigma taken from 40 samples has a standard error of 11%, so the two agree within it. The model's
+mean is 0.19 mV higher.
+
+At 10 kHz the model's noise is 1.7% under .noise at each corner. Both give the poly resistors about
+a quarter of the noise power (.noise: 0.49 to 0.50 of the density in root-sum-square, the model:
+24% of the power in the dividers, R1 and R3), and the model gives the amplifier 74 to 75%. Below
+1 kHz the amplifier's flicker noise rises to 9.3 uV/rtHz at 10 Hz, where .noise is not run.
