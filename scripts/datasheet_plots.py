@@ -56,34 +56,30 @@ def save(figure, out, name):
 
 
 # CURVES
-def vref_temperature(run, out):
+def vref_sweep(run, out, bench, prefix, labels, xlabel, title, name):
+    """VREF at the code found over the operating points a held-code bench wrote as PREFIX_VALUE."""
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        points = numbered(folder(run, "tc", corner), "sweep")
-        temperature = [value for value, _ in points]
+        points = numbered(folder(run, bench, corner), prefix)
+        swept = [value for value, _ in points]
         vref = [1e3 * float(held_code.read_columns(path)["v(vref_found)"][0]) for _, path in points]
-        axes.plot(temperature, vref, "o-", color=COLOURS[corner], label=AT_SUPPLY[corner], markersize=3)
-    axes.set_xlabel("temperature (C)")
+        axes.plot(swept, vref, "o-", color=COLOURS[corner], label=labels[corner], markersize=3)
+    axes.set_xlabel(xlabel)
     axes.set_ylabel("VREF (mV)")
-    axes.set_title("VREF with the code found at 27 C held (extracted core and pair)")
+    axes.set_title(title)
     axes.grid(alpha=0.3)
     axes.legend()
-    save(figure, out, "vref_temperature.png")
+    save(figure, out, name)
+
+
+def vref_temperature(run, out):
+    vref_sweep(run, out, "tc", "sweep", AT_SUPPLY, "temperature (C)",
+               "VREF with the code found at 27 C held (extracted core and pair)", "vref_temperature.png")
 
 
 def vref_supply(run, out):
-    figure, axes = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        points = numbered(folder(run, "psrr", corner), "line")
-        supply = [value for value, _ in points]
-        vref = [1e3 * float(held_code.read_columns(path)["v(vref_found)"][0]) for _, path in points]
-        axes.plot(supply, vref, "o-", color=COLOURS[corner], label=AT_TEMPERATURE[corner], markersize=3)
-    axes.set_xlabel("VDD (V)")
-    axes.set_ylabel("VREF (mV)")
-    axes.set_title("VREF against supply, code found held (extracted core and pair)")
-    axes.grid(alpha=0.3)
-    axes.legend()
-    save(figure, out, "vref_supply.png")
+    vref_sweep(run, out, "psrr", "line", AT_TEMPERATURE, "VDD (V)",
+               "VREF against supply, code found held (extracted core and pair)", "vref_supply.png")
 
 
 def psrr(run, out):
