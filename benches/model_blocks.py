@@ -11,9 +11,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import amavref_model as model  # noqa: E402
 import held_code  # noqa: E402
+import tc  # noqa: E402
 from held_code import BenchError  # noqa: E402
 
-TEMPERATURES = (-20, -10, 0, 10, 20, 27, 35, 50, 60, 70, 85)
+# The blocks run at the temperatures of the circuit's sweep, which the model is compared with
+TEMPERATURES = tc.TEMPERATURES
 
 # PNP CURRENT SWEEP
 # Each emitter group of the core gets the same total current, so the 1 and 8 device groups are read
