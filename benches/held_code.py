@@ -203,9 +203,28 @@ CALIBRATION_VECTORS = (
 )
 
 
+def linked(folder, text):
+    """text with every "$ROOT/PATH" string replaced by a link to PATH in the run folder, as signoff
+    does for decks. ngspice lowercases the strings of a .model line, so an absolute path there fails
+    in a clone whose path holds a capital letter; the link's name is lowercase and relative."""
+    def link(match):
+        target = ROOT / match.group(1)
+        if not target.is_file():
+            raise BenchError(f"{target} is missing; run make build")
+        name = "root_" + match.group(1).replace("/", "_").lower()
+        path = Path(folder) / name
+        if path.is_symlink() or path.exists():
+            path.unlink()
+        path.symlink_to(target)
+        return f'"./{name}"'
+    return re.sub(r'"\$ROOT/([^"]+)"', link, text)
+
+
 def chip_top(folder):
-    """The chip testbench with the sequencer's path filled in, as signoff does for decks."""
-    text = (ROOT / "benches/amavref_top.spice").read_text().replace("$ROOT", str(ROOT))
+    """The chip testbench with the sequencer linked into the run folder."""
+    text = linked(folder, (ROOT / "benches/amavref_top.spice").read_text())
+    if "$ROOT" in text:
+        raise BenchError("benches/amavref_top.spice names $ROOT outside a quoted path")
     text = text.replace(".include build/", f".include {ROOT}/build/")
     path = folder / "amavref_top.spice"
     path.write_text(text)

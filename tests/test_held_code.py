@@ -1,3 +1,5 @@
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -196,3 +198,50 @@ def test_analysis_seconds_sums_every_run_and_fails_without_one():
     assert held_code.analysis_seconds(log) == pytest.approx(3.75)
     with pytest.raises(held_code.BenchError):
         held_code.analysis_seconds("no time here")
+
+
+# SEQUENCER LINK
+def sequencer_instance():
+    """The sequencer's d_cosim instance of the chip testbench, continuation lines joined."""
+    lines = []
+    for line in (ROOT / "benches/amavref_top.spice").read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    instance = next(line for line in lines if line.lower().startswith("asequencer"))
+    inputs, outputs = re.findall(r"\[([^\]]*)\]", instance)
+    return inputs.split(), outputs.split()
+
+
+def test_the_sequencer_runs_from_a_folder_with_capitals(tmp_path):
+    folder = tmp_path / "Clone" / "Run"
+    folder.mkdir(parents=True)
+    inputs, outputs = sequencer_instance()
+    analog_out = [name.replace("_digital", "") for name in outputs]
+    sources = {"clk_digital": "pulse(0 1.8 0.5u 5n 5n 0.495u 1u)", "rst_n_digital": "pwl(0 0 2u 0 2.005u 1.8)"}
+    deck = ["Sequencer co-simulation from a folder with capitals"]
+    for name in inputs:
+        deck.append(f"v{name} {name}_analog 0 {sources.get(name, 'dc 0')}")
+    deck.append(f"abridge_in [{' '.join(name + '_analog' for name in inputs)}] [{' '.join(inputs)}] bridge_in")
+    deck.append(f"asequencer [{' '.join(inputs)}] [{' '.join(outputs)}] amavref_seq_model")
+    deck.append(f"abridge_out [{' '.join(outputs)}] [{' '.join(analog_out)}] bridge_out")
+    deck.append(".model bridge_in adc_bridge in_low=0.9 in_high=0.9")
+    deck.append(".model bridge_out dac_bridge out_low=0 out_high=1.8")
+    deck.append(held_code.linked(folder, '.model amavref_seq_model d_cosim simulation="ivlng" '
+                                         'sim_args=["$ROOT/build/amavref_seq"]'))
+    deck += [".control", "set num_threads=1", "tran 10n 60u", "set wr_singlescale", "set wr_vecnames",
+             "wrdata done.txt v(done)", ".endc", ".end", ""]
+    (folder / "cosim.sp").write_text("\n".join(deck))
+    assert any(character.isupper() for character in str(folder))
+    result = subprocess.run(["ngspice", "-b", "cosim.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    columns = held_code.read_columns(folder / "done.txt")
+    rise = columns["time"][np.argmax(columns["v(done)"] > 0.9)]
+    assert columns["v(done)"][-1] > 0.9
+    assert 40e-6 < rise < 55e-6
+
+
+def test_linked_path_fails_without_the_target(tmp_path):
+    with pytest.raises(held_code.BenchError):
+        held_code.linked(tmp_path, 'sim_args=["$ROOT/build/no_such_model"]')
