@@ -25,7 +25,7 @@ def fitted_parameters(env, found):
     """Device blocks, then the amplifier block at the core's own TA and PG from a first pass."""
     structure, parameters, devices_seconds = model_blocks.run_devices(env)
     points = {}
-    for temperature in parameters.temperatures:
+    for temperature in parameters.fitted:
         point = model.core_point(parameters, temperature)
         points[temperature] = (parameters.tap("a") * point.va, point.pg)
     readings, amplifier_seconds = model_blocks.run_amplifier(env, points, found)
@@ -140,8 +140,14 @@ def bench():
     if tuple(float(value) for value in temperature) != tuple(float(value) for value in parameters.temperatures):
         raise BenchError("the circuit sweep and the model blocks ran at different temperatures")
 
+    unseen = [index for index, value in enumerate(temperature) if value not in parameters.fitted]
+    if not unseen:
+        raise BenchError("the circuit sweep holds no temperature that the model was not fitted at")
     figures = {
-        "vref_error_mv": model.largest_difference_mv(model_vref, circuit_vref),
+        "vref_error_mv": model.largest_difference_mv(model_vref[unseen], circuit_vref[unseen]),
+        "vref_error_fitted_mv": model.largest_difference_mv(
+            np.delete(model_vref, unseen), np.delete(circuit_vref, unseen)),
+        "compared_temperatures": len(unseen),
         "code": found.value,
         "code_sign": found.sign,
         "model_vref_27_mv": 1e3 * model_vref[list(parameters.temperatures).index(27)],

@@ -14,8 +14,10 @@ import held_code  # noqa: E402
 import tc  # noqa: E402
 from held_code import BenchError  # noqa: E402
 
-# The blocks run at the temperatures of the circuit's sweep, which the model is compared with
-TEMPERATURES = tc.TEMPERATURES
+# The blocks run at the ends and the middle of the range alone. The model is drawn at the circuit
+# sweep's temperatures and compared with the circuit only at those the blocks never ran at.
+FIT_TEMPERATURES = (-20, 27, 85)
+CURVE_TEMPERATURES = tc.TEMPERATURES
 
 # PNP CURRENT SWEEP
 # Each emitter group of the core gets the same total current, so the 1 and 8 device groups are read
@@ -33,9 +35,6 @@ UNIT_VOLTAGE = 0.6
 GATE_STEP = 0.02
 COMMON_STEP = 0.02
 TRIM_CODES = (("plus16", 16, 1), ("minus16", 16, 0), ("plus0", 0, 1), ("minus0", 0, 0))
-# Every operating point of the amplifier block costs about 0.5 s in source stepping, so the slopes
-# and the trim codes are read at three temperatures and the code found at all of them.
-STEP_TEMPERATURES = (-20, 27, 85)
 
 
 # NETLIST
@@ -117,28 +116,39 @@ def string_units(strings, one, two):
 
 @dataclass(frozen=True)
 class CoreStructure:
-    counts: dict
+    counts: dict  # units in each string
     pnp_groups: dict
     mirror_lines: list
-    unit_line: str
+    unit_line: str  # the reference unit, R3's first
+    sizes: dict  # string: the size of each of its units, as size_key gives it
+    size_lines: dict  # size: one line of that size, the reference unit's first
+
+
+def size_key(line):
+    """A resistor's model and size parameters, which set its resistance apart from its nets."""
+    fields = line.split()
+    positional = [field for field in fields[1:] if "=" not in field]
+    parameters = sorted(field.lower() for field in fields[1:] if "=" in field)
+    return " ".join([positional[-1].lower(), *parameters])
 
 
 def core_structure(devices, ports):
     """Unit counts, PNP groups by emitter and the mirror with its degeneration, read from the netlist."""
     strings = resistor_strings(devices, ports)
-    counts = {
-        "divider_a_top": len(string_units(strings, "a", "ta")),
-        "divider_a_bottom": len(string_units(strings, "ta", "vss")),
-        "divider_b_top": len(string_units(strings, "b", "tb")),
-        "divider_b_bottom": len(string_units(strings, "tb", "vss")),
-        "r1": len(string_units(strings, "b", "emitter2")),
-        "r3": len(string_units(strings, "vref", "vss")),
+    ends = {
+        "divider_a_top": ("a", "ta"), "divider_a_bottom": ("ta", "vss"),
+        "divider_b_top": ("b", "tb"), "divider_b_bottom": ("tb", "vss"),
+        "r1": ("b", "emitter2"), "r3": ("vref", "vss"),
     }
-    degeneration = []
-    for index in (1, 2, 3):
-        units = string_units(strings, "vdd", f"source{index}")
-        counts[f"degeneration{index}"] = len(units)
-        degeneration += units
+    ends.update({f"degeneration{index}": ("vdd", f"source{index}") for index in (1, 2, 3)})
+    units = {name: string_units(strings, *nets) for name, nets in ends.items()}
+    counts = {name: len(string) for name, string in units.items()}
+    sizes = {name: tuple(size_key(unit.line) for unit in string) for name, string in units.items()}
+    size_lines = {size_key(units["r3"][0].line): units["r3"][0].line}
+    for string in units.values():
+        for unit in string:
+            size_lines.setdefault(size_key(unit.line), unit.line)
+    degeneration = [unit for index in (1, 2, 3) for unit in units[f"degeneration{index}"]]
 
     groups = {}
     for device in devices:
@@ -154,7 +164,21 @@ def core_structure(devices, ports):
         raise BenchError("the core has no transistor gated by PG")
     mirror = [device.line for device in transistors + degeneration]
     return CoreStructure(counts, {net: [device.line for device in group] for net, group in groups.items()},
-                         mirror, string_units(strings, "vref", "vss")[0].line)
+                         mirror, units["r3"][0].line, sizes, size_lines)
+
+
+def effective_counts(structure, resistance):
+    """Each string's resistance in reference units, from the resistance of each size at one temperature.
+    A resized unit counts by its own resistance, so the model sees it."""
+    reference = resistance[size_key(structure.unit_line)]
+    counts = dict(structure.counts)
+    for name, string in structure.sizes.items():
+        missing = [key for key in string if key not in resistance]
+        if missing:
+            raise BenchError(f"no resistance was read for the size {missing[0]!r} of {name}")
+        counts[name] = float(sum(resistance[key] for key in string) / reference)
+    return counts
+
 
 
 def renamed(line, mapping, prefix):
@@ -183,8 +207,11 @@ def devices_deck(env, structure):
         lines.append(f"f{net} 0 e_{net} vsense 1")
         lines += [renamed(line, {"vss": "0", net: f"e_{net}"}, f"q{net}") for line in group]
 
-    lines += ["", "* RESISTOR UNIT", f"vunit unit_top 0 dc {UNIT_VOLTAGE}"]
-    lines.append(unit_line(structure.unit_line))
+    lines += ["", "* RESISTOR SIZES", "* The reference unit is size 0; any other size the strings hold follows it."]
+    sizes = structure.size_lines
+    for index, line in enumerate(sizes.values()):
+        lines.append(f"vunit{index} unit{index}_top 0 dc {UNIT_VOLTAGE}")
+        lines.append(unit_line(line, index))
 
     lines += ["", "* MIRROR", "vdd vdd 0 dc {vdd}", "vpg pg 0 dc 1.0"]
     for level, drain in enumerate(MIRROR_DRAINS):
@@ -196,51 +223,58 @@ def devices_deck(env, structure):
 
     pnp_vectors = " ".join(f"v(e_{net})" for net in sorted(structure.pnp_groups))
     mirror_vectors = " ".join(f"i(vd{level}_{net})" for level in range(len(MIRROR_DRAINS)) for net in ("a", "b", "vref"))
+    unit_vectors = " ".join(f"i(vunit{index})" for index in range(len(sizes)))
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-    for temperature in TEMPERATURES:
+    for temperature in FIT_TEMPERATURES:
         lines += [
             f"option temp={temperature}",
             f"dc imaster {EMITTER_CURRENTS[0]:g} {EMITTER_CURRENTS[1]:g} {EMITTER_CURRENTS[2]:g}",
             f"wrdata pnp_{temperature} i(vsense) {pnp_vectors}",
             f"dc vpg {env['supply'] - MIRROR_GATE[0]:.4f} {env['supply'] - MIRROR_GATE[1]:.4f} {MIRROR_GATE[2]:g}",
-            f"wrdata mirror_{temperature} v(pg) i(vunit) {mirror_vectors}",
+            f"wrdata mirror_{temperature} v(pg) {unit_vectors} {mirror_vectors}",
         ]
     lines += ["rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def unit_line(line):
-    """One unit of the R3 string between unit_top and ground, body on ground."""
+def unit_line(line, index=0):
+    """One resistor of a size between its own top node and ground, body on ground."""
     fields = line.split()
-    positional = [index for index, field in enumerate(fields[1:], start=1) if "=" not in field]
-    fields[0] = "xunit"
-    for index, net in zip(positional[:-1], ("unit_top", "0", "0")):
-        fields[index] = net
+    positional = [position for position, field in enumerate(fields[1:], start=1) if "=" not in field]
+    fields[0] = f"xunit{index}"
+    for position, net in zip(positional[:-1], (f"unit{index}_top", "0", "0")):
+        fields[position] = net
     return " ".join(fields)
 
 
 def read_devices(folder, structure, log):
     held_code_temperatures(log, "the device blocks")
-    pnp, mirror, unit = {}, {}, {}
-    for temperature in TEMPERATURES:
+    pnp, mirror, unit, sizes = {}, {}, {}, {}
+    for temperature in FIT_TEMPERATURES:
         columns = held_code.read_columns(Path(folder) / f"pnp_{temperature}")
         current = held_code.column(columns, "i(vsense)")
         pnp[temperature] = {net: (current, held_code.column(columns, f"v(e_{net})")) for net in structure.pnp_groups}
 
         columns = held_code.read_columns(Path(folder) / f"mirror_{temperature}")
-        unit_current = -held_code.column(columns, "i(vunit)")
-        if np.any(unit_current <= 0):
-            raise BenchError(f"the resistor unit carries no current at {temperature} C")
-        unit[temperature] = float(np.median(UNIT_VOLTAGE / unit_current))
+        resistance = {}
+        for index, key in enumerate(structure.size_lines):
+            size_current = -held_code.column(columns, f"i(vunit{index})")
+            if np.any(size_current <= 0):
+                raise BenchError(f"the resistor {key!r} carries no current at {temperature} C")
+            resistance[key] = float(np.median(UNIT_VOLTAGE / size_current))
+        sizes[temperature] = resistance
+        unit[temperature] = resistance[next(iter(structure.size_lines))]
         gate = held_code.column(columns, "v(pg)")
         currents = np.array([[held_code.column(columns, f"i(vd{level}_{net})") for net in ("a", "b", "vref")]
                              for level in range(len(MIRROR_DRAINS))])
         mirror[temperature] = (gate, currents)
-    return model.fit_devices(TEMPERATURES, pnp, unit, mirror, MIRROR_DRAINS, structure.counts,
-                             {net: len(group) for net, group in structure.pnp_groups.items()})
+    return model.fit_devices(FIT_TEMPERATURES, pnp, unit, mirror, MIRROR_DRAINS,
+                             effective_counts(structure, sizes[model.ROOM]),
+                             {net: len(group) for net, group in structure.pnp_groups.items()},
+                             curve=CURVE_TEMPERATURES)
 
 
-def held_code_temperatures(log, what, wanted=TEMPERATURES):
+def held_code_temperatures(log, what, wanted=FIT_TEMPERATURES):
     ran = sorted(set(held_code.analysis_temperatures(log)))
     if ran != sorted(float(value) for value in wanted):
         raise BenchError(f"{what} ran at {ran} C, not at {list(wanted)} C")
@@ -342,13 +376,8 @@ def run_amplifier_points(env, points, instances, prefix):
 
 
 def run_amplifier(env, points, found):
-    """The code found at every temperature, the slopes and trim codes at STEP_TEMPERATURES."""
-    readings, seconds = run_amplifier_points(env, points, found_instances(found), "amplifier")
-    steps = {temperature: points[temperature] for temperature in STEP_TEMPERATURES}
-    stepped, more = run_amplifier_points(env, steps, step_instances(found), "amplifier_steps")
-    for temperature, values in stepped.items():
-        readings[temperature].update(values)
-    return readings, seconds + more
+    """The code found, the slopes and the trim codes at each of the points' temperatures."""
+    return run_amplifier_points(env, points, found_instances(found) + step_instances(found), "amplifier")
 
 
 def dac_step_bench(env, point=None):

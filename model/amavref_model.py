@@ -61,21 +61,40 @@ class Trim:
 
 @dataclass
 class Parameters:
-    temperatures: tuple
+    """Blocks read at the fitted temperatures; at any other temperature every block follows its law."""
+    temperatures: tuple  # where curves are drawn
     counts: dict
     unit: dict  # temperature: Ohm
     unit_fit: tuple  # R at 27 C, tc1, tc2
     pnp: dict  # emitter net: Pnp
     mirror: Mirror
     amplifier: Amplifier = None
+    fitted: tuple = None  # where the blocks ran; the curve's temperatures when None
     cache: dict = field(default_factory=dict, repr=False)  # cleared whenever the amplifier fit is set
+
+    def __post_init__(self):
+        if self.fitted is None:
+            self.fitted = tuple(self.temperatures)
 
     def tap(self, side):
         top, bottom = self.counts[f"divider_{side}_top"], self.counts[f"divider_{side}_bottom"]
         return bottom / (top + bottom)
 
     def divider(self, side, temperature):
+        self.ensure(temperature)
         return (self.counts[f"divider_{side}_top"] + self.counts[f"divider_{side}_bottom"]) * self.unit[temperature]
+
+    def ensure(self, temperature):
+        """Fills every block's entry at a temperature the blocks did not run at, from its law."""
+        if temperature not in self.unit:
+            self.unit[temperature] = unit_law(self.unit_fit, temperature)
+        for net, pnp in self.pnp.items():
+            if temperature not in pnp.voltage:
+                self.pnp[net] = pnp_at(pnp, self.fitted, temperature)
+        if temperature not in self.mirror.currents:
+            mirror_at(self.mirror, self.fitted, temperature)
+        if self.amplifier is not None and temperature not in self.amplifier.input:
+            amplifier_at(self.amplifier, self.fitted, temperature)
 
 
 # FITS
@@ -95,7 +114,8 @@ def fit_pnp(devices, readings):
     return Pnp(devices, voltage, log_current, slope, 1e6 * worst)
 
 
-def fit_devices(temperatures, pnp, unit, mirror, drains, counts, group_sizes):
+def fit_devices(temperatures, pnp, unit, mirror, drains, counts, group_sizes, curve=None):
+    """Block results at the fitted temperatures; curve is where VREF is drawn (default the same)."""
     for temperature in temperatures:
         if temperature not in pnp or temperature not in unit or temperature not in mirror:
             raise ModelError(f"a device block has no result at {temperature} C")
@@ -109,9 +129,12 @@ def fit_devices(temperatures, pnp, unit, mirror, drains, counts, group_sizes):
             raise ModelError(f"the mirror sweep at {temperature} C is garbled")
         if np.any(currents <= 0):
             raise ModelError(f"a mirror branch carries no current at {temperature} C")
+    unit_fit = (r27, tc1 / r27, tc2 / r27)
     return Parameters(
-        tuple(temperatures), dict(counts), dict(unit), (r27, tc1 / r27, tc2 / r27), groups,
+        tuple(curve or temperatures), dict(counts), {t: unit_law(unit_fit, t) for t in temperatures}, unit_fit,
+        groups,
         Mirror({t: mirror[t][0] for t in temperatures}, {t: mirror[t][1] for t in temperatures}, tuple(drains)),
+        fitted=tuple(temperatures),
     )
 
 
@@ -134,33 +157,103 @@ def fit_trim(readings):
 
 
 def fit_amplifier(readings, steps, found):
-    """readings: temperature: label: (TA, TB, PG). The code found is read at every temperature; the
-    gate and common steps and the trim codes at some, and are carried to the others by a quadratic."""
+    """readings: temperature: label: (TA, TB, PG), with the code found, the gate and common steps and
+    the trim codes at each temperature. Other temperatures follow a quadratic law (amplifier_at)."""
     gate_step, common_step = steps
     amplifier = Amplifier({}, {}, {}, {}, found)
-    stepped = {}
+    if len(readings) < 3:
+        raise ModelError(f"the amplifier was read at {len(readings)} temperatures, not 3 or more")
     for temperature, values in readings.items():
+        if "gate" not in values or "common" not in values:
+            raise ModelError(f"the amplifier's stepped points are missing at {temperature} C")
         ta, tb, pg = values["found"]
-        amplifier.point[temperature] = (ta, pg)
-        amplifier.input[temperature] = ta - tb
-        if "gate" not in values:
-            continue
         g_ta, g_tb, g_pg = values["gate"]
         c_ta, c_tb, c_pg = values["common"]
         if abs(g_pg - pg) < 0.5 * gate_step or abs(c_ta - ta) < 0.5 * common_step:
             raise ModelError(f"the amplifier's stepped points at {temperature} C did not move")
-        trim = fit_trim(values)
-        stepped[temperature] = (((g_ta - g_tb) - (ta - tb)) / (g_pg - pg), ((c_ta - c_tb) - (ta - tb)) / (c_ta - ta),
-                                trim.offset, trim.lsb, trim.half)
-    if len(stepped) < 3:
-        raise ModelError(f"the amplifier's slopes and trim were read at {len(stepped)} temperatures, not 3 or more")
-    known = sorted(stepped)
-    for temperature in readings:
-        values = [np.polyval(np.polyfit(known, [stepped[t][index] for t in known], 2), temperature)
-                  for index in range(5)]
-        amplifier.per_gate[temperature], amplifier.per_common[temperature] = values[0], values[1]
-        amplifier.trim[temperature] = Trim(*values[2:])
+        amplifier.point[temperature] = (ta, pg)
+        amplifier.input[temperature] = ta - tb
+        amplifier.per_gate[temperature] = ((g_ta - g_tb) - (ta - tb)) / (g_pg - pg)
+        amplifier.per_common[temperature] = ((c_ta - c_tb) - (ta - tb)) / (c_ta - ta)
+        amplifier.trim[temperature] = fit_trim(values)
     return amplifier
+
+
+# LAWS IN TEMPERATURE
+def law_weights(known, temperature, basis):
+    """Weights w with f(temperature) = sum w_i f(known_i) for any f in the span of basis(T), by least
+    squares over the known temperatures (exact for as many temperatures as basis functions)."""
+    known = np.asarray(known, dtype=float)
+    if known.size < len(basis(known[0])):
+        raise ModelError(f"a law of {len(basis(known[0]))} terms needs as many temperatures, not {known.size}")
+    matrix = np.array([basis(value) for value in known])
+    return np.asarray(basis(float(temperature))) @ np.linalg.pinv(matrix)
+
+
+def quadratic_basis(temperature):
+    delta = temperature - ROOM
+    return [1.0, delta, delta * delta]
+
+
+def junction_basis(temperature):
+    """VEB at a fixed current of an ideal junction, VG0 + T (VT/T ln(I/IS0) - ...) - XTI k/q T ln T."""
+    kelvin = temperature + KELVIN
+    return [1.0, kelvin, kelvin * math.log(kelvin)]
+
+
+def unit_law(unit_fit, temperature):
+    r27, tc1, tc2 = unit_fit
+    delta = temperature - ROOM
+    return r27 * (1 + tc1 * delta + tc2 * delta * delta)
+
+
+PNP_GRID = np.linspace(math.log(0.2), math.log(12.0), 60)  # ln(I / 1 uA) over the emitter sweep
+
+
+def pnp_at(pnp, known, temperature):
+    """The group's fits at a new temperature: at each current, VEB follows the junction law through
+    the fitted temperatures."""
+    known = [value for value in known if value in pnp.voltage]
+    weights = law_weights(known, temperature, junction_basis)
+    voltage = sum(weight * np.asarray(pnp.voltage[value]) for weight, value in zip(weights, known))
+    veb = np.polyval(voltage, PNP_GRID)
+    if np.any(np.diff(veb) <= 0):
+        raise ModelError(f"the PNP law gives no rising VEB at {temperature:g} C")
+    group = Pnp(pnp.devices, dict(pnp.voltage), dict(pnp.log_current), dict(pnp.slope), pnp.residual_uv)
+    group.voltage[temperature] = voltage
+    group.log_current[temperature] = np.polyfit(veb, PNP_GRID, 3)
+    group.slope[temperature] = float(np.polyval(np.polyder(voltage), math.log(pnp.devices)))
+    return group
+
+
+def mirror_at(mirror, known, temperature):
+    """Branch currents at each gate level and drain, quadratic in temperature through the fitted ones."""
+    known = [value for value in known if value in mirror.currents]
+    grids = [mirror.gate[value] for value in known]
+    if any(grid.shape != grids[0].shape or not np.allclose(grid, grids[0]) for grid in grids):
+        raise ModelError("the mirror sweeps ran on different gate levels")
+    weights = law_weights(known, temperature, quadratic_basis)
+    mirror.gate[temperature] = grids[0]
+    mirror.currents[temperature] = sum(weight * mirror.currents[value] for weight, value in zip(weights, known))
+    if np.any(mirror.currents[temperature] <= 0):
+        raise ModelError(f"the mirror law gives no current at {temperature:g} C")
+
+
+def amplifier_at(amplifier, known, temperature):
+    """Offset, operating point, slopes and trim, each quadratic in temperature through the fitted ones."""
+    known = [value for value in known if value in amplifier.input]
+    weights = law_weights(known, temperature, quadratic_basis)
+
+    def law(values):
+        return float(sum(weight * values[value] for weight, value in zip(weights, known)))
+
+    amplifier.point[temperature] = tuple(law({value: amplifier.point[value][index] for value in known})
+                                         for index in range(2))
+    amplifier.input[temperature] = law(amplifier.input)
+    amplifier.per_gate[temperature] = law(amplifier.per_gate)
+    amplifier.per_common[temperature] = law(amplifier.per_common)
+    amplifier.trim[temperature] = Trim(*(law({value: getattr(amplifier.trim[value], name) for value in known})
+                                         for name in ("offset", "lsb", "half")))
 
 
 # EXPORT FOR THE SEQUENCER BENCH
@@ -265,6 +358,7 @@ def core_point(parameters, temperature, vin=None, draw=None, code=None):
     I1 = VA/RA + IE1(VA). Node B carries I2 = m2 I1 = VB/RB + IE2, with VB = VEB2(IE2) + R1 IE2, so
     R1 IE2 = VEB1 - VEB2 - (VA - VB), the VT ln N term. VREF = m3 I1 R3. VA is found by bisection.
     """
+    parameters.ensure(temperature)
     draw = draw or Draw()
     counts = parameters.counts
     unit = parameters.unit[temperature]

@@ -202,8 +202,8 @@ def test_pnp_fit_of_a_garbled_sweep_fails():
 
 
 def test_missing_block_result_fails(tmp_path):
-    structure = model_blocks.CoreStructure({}, {"a": ["x"], "emitter2": ["y"]}, [], "")
-    log = "\n".join(f"Doing analysis at TEMP = {t:.6f} and TNOM = 27.000000" for t in model_blocks.TEMPERATURES)
+    structure = model_blocks.CoreStructure({}, {"a": ["x"], "emitter2": ["y"]}, [], "", {}, {})
+    log = "\n".join(f"Doing analysis at TEMP = {t:.6f} and TNOM = 27.000000" for t in model_blocks.FIT_TEMPERATURES)
     with pytest.raises(held_code.BenchError):
         model_blocks.read_devices(tmp_path, structure, log)
 
@@ -224,6 +224,72 @@ def test_amplifier_block_at_other_temperatures_fails(tmp_path):
     write(tmp_path / "amplifier_27", ["v(ta_found)", "v(tb_found)", "v(pg_found)"], [[0.35, 0.35, 1.0]])
     with pytest.raises(held_code.BenchError):
         model_blocks.read_amplifier(tmp_path, {27: (0.35, 1.0)}, instances, "", "amplifier")
+
+
+# LAWS IN TEMPERATURE
+def junction_veb(temperature, x, saturation=1e-16, xti=3.0, gap=1.12):
+    """An ideal Gummel-Poon junction: VEB at I = exp(x) uA with IS(T) of the kit's form, tref 27 C."""
+    kelvin, reference = temperature + model.KELVIN, model.ROOM + model.KELVIN
+    vt = float(model.thermal_voltage(temperature))
+    log_saturation = (math.log(saturation) + xti * math.log(kelvin / reference)
+                      - gap / vt * (1 - kelvin / reference))
+    return vt * (x + math.log(1e-6) - log_saturation)
+
+
+def test_junction_law_interpolates_an_ideal_pnp():
+    voltage = {t: np.array([0.0, 0.0, float(model.thermal_voltage(t)), junction_veb(t, 0.0)]) for t in TEMPERATURES}
+    pnp = model.Pnp(1, voltage, {t: np.zeros(4) for t in TEMPERATURES}, {}, 0.0)
+    for temperature in (-10, 40, 60):
+        moved = model.pnp_at(pnp, TEMPERATURES, temperature)
+        for x in (-1.0, 0.0, 2.0):
+            assert model.emitter_voltage(moved, 1e-6 * math.exp(x), temperature) == pytest.approx(
+                junction_veb(temperature, x), abs=1e-9)
+        assert moved.slope[temperature] == pytest.approx(float(model.thermal_voltage(temperature)), rel=1e-9)
+    # a straight line in T alone would miss the T ln T curvature by tens of uV
+    straight = np.interp(40, [-20, 85], [junction_veb(-20, 0.0), junction_veb(85, 0.0)])
+    assert abs(straight - junction_veb(40, 0.0)) > 50e-6
+
+
+def test_quadratic_law_interpolates_the_amplifier_offset():
+    def offset(t):
+        return 60e-6 - 0.2e-6 * (t - 27) + 1e-9 * (t - 27) ** 2
+    amplifier = model.Amplifier({t: (0.35, 1.0) for t in TEMPERATURES}, {t: offset(t) for t in TEMPERATURES},
+                                {t: -1e-4 for t in TEMPERATURES}, {t: 0.0 for t in TEMPERATURES}, (0, 0),
+                                {t: model.Trim(offset(t), 150e-6, 75e-6) for t in TEMPERATURES})
+    model.amplifier_at(amplifier, TEMPERATURES, 50)
+    assert amplifier.input[50] == pytest.approx(offset(50), rel=1e-9)
+    assert amplifier.trim[50].offset == pytest.approx(offset(50), rel=1e-9)
+    assert amplifier.trim[50].lsb == pytest.approx(150e-6)
+
+
+def test_a_law_needs_three_temperatures():
+    with pytest.raises(model.ModelError):
+        model.law_weights((-20, 85), 27, model.quadratic_basis)
+
+
+def test_the_unit_law_sets_vref_between_the_fitted_temperatures():
+    flat = ideal_parameters()
+    steep = ideal_parameters()
+    steep.unit_fit = (UNIT, 2e-3, 0.0)
+    assert model.core_point(flat, 27).vref == pytest.approx(model.core_point(steep, 27).vref, abs=1e-9)
+    moved = model.core_point(steep, 50).vref - model.core_point(flat, 50).vref
+    assert abs(moved) > 1e-4
+
+
+def test_resized_unit_moves_the_model_vref():
+    text = core_text().replace("XR3_19 D3_18 VSS VSS sky130_fd_pr__res_high_po_5p73 L=110",
+                               "XR3_19 D3_18 VSS VSS sky130_fd_pr__res_high_po_5p73 L=220")
+    structure = model_blocks.core_structure(*model_blocks.core_devices(text))
+    assert len(structure.size_lines) == 2
+    resistance = {key: UNIT * (2 if "l=220" in key else 1) for key in structure.size_lines}
+    counts = model_blocks.effective_counts(structure, resistance)
+    assert counts["r3"] == pytest.approx(20.0)
+    assert counts["r1"] == pytest.approx(4.0)
+    nominal = model.core_point(ideal_parameters(), 27).vref
+    resized = model.core_point(ideal_parameters(r3=counts["r3"]), 27).vref
+    assert resized / nominal == pytest.approx(20 / 19, rel=1e-6)
+    with pytest.raises(held_code.BenchError):
+        model_blocks.effective_counts(structure, {next(iter(structure.size_lines)): UNIT})
 
 
 # NETLIST

@@ -226,6 +226,15 @@ crossing, so no case was added as a row.
   -20, 27 and 85 C only, about 17 s at tt.
 - The first reader of the extracted core's resistor strings found no TA or TB string, because it did
   not end a string at a subcircuit port. It does now.
+- Agreement by construction. The blocks ran at the same eleven temperatures at which the model was
+  compared with the circuit, the amplifier's offset was read at each of them, and the fitted R(T)
+  was never used (replacing it changed VREF by nothing). The blocks now run at -20, 27 and 85 C,
+  every block follows a law in temperature between them (doc/model.md), and model_agreement is
+  read only at the eight temperatures of the sweep that no block saw. At tt that difference is
+  0.051 mV, and 0.052 mV at the fitted temperatures (signoff sim model --corner tt at commit
+  eb28b14 with this change), so the laws add nothing visible to the constant offset the model
+  already had. A resistor of another size in a string now counts by its own resistance, which a
+  block reads, where before every unit counted as one.
 
 ## Sequencer testbench and flow
 - In Icarus 13, `$isunknown` of a concatenation that holds a wire returned 1 with every bit known.

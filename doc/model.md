@@ -31,18 +31,22 @@ The offset to VREF gain is about -10.6.
 
 ## Block benches
 
-| Block | Deck | Gives |
-|---|---|---|
-| PNP groups of 1 and 8 | emitter-current sweep at 11 temperatures | VEB against ln IE, a cubic at each temperature |
-| Resistor unit | one unit at 11 temperatures | R27, tc1, tc2 |
-| Mirror | M1 to M3 with their degeneration, PG swept at three drain voltages | branch currents against PG, so m2, m3 and G/I |
-| Amplifier, DAC, comparator, start-up | the analog top's amplifier held at the core's TA and PG, code found | Vin at 11 temperatures |
-| Same | codes +16, -16, +0, -0 and gate and common-mode steps at -20, 27 and 85 C | LSB, half LSB, gain, common-mode slope |
-| Amplifier noise | .noise with a source in series with TB | input noise density from 10 Hz to 1 MHz |
+The blocks run at -20, 27 and 85 C alone. Between those temperatures every block follows a law,
+so the model is compared with the circuit only at the eight temperatures of the tc sweep that no
+block saw (-10, 0, 10, 20, 35, 50, 60 and 70 C).
 
-Every block deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so it sees the corner's models and
-the extracted pair. The bench fails when a block run, a reading or the extracted netlist is
-missing, or when the amplifier block is off its operating point.
+| Block | Deck | Gives | Law in temperature |
+|---|---|---|---|
+| PNP groups of 1 and 8 | emitter-current sweep | VEB against ln IE, a cubic at each temperature | at each current, VEB = a + b T + c T ln T (T in kelvin), the ideal junction's form |
+| Resistor sizes | one resistor of each size the strings hold | R27, tc1, tc2 of the reference unit, and each size in reference units | R(T) = R27 (1 + tc1 dT + tc2 dT^2) |
+| Mirror | M1 to M3 with their degeneration, PG swept at three drain voltages | branch currents against PG, so m2, m3 and G/I | quadratic at each PG and drain |
+| Amplifier, DAC, comparator, start-up | the analog top's amplifier held at the core's TA and PG, at the code found, with gate and common-mode steps and codes +16, -16, +0, -0 | Vin, gain, common-mode slope, LSB and half LSB | each quadratic |
+| Amplifier noise | .noise with a source in series with TB | input noise density from 10 Hz to 1 MHz | run at the corner's temperature |
+
+A string's length is the sum of its units' resistances in reference units, so a unit of another
+size counts by its own resistance. Every block deck includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
+so it sees the corner's models and the extracted pair. The bench fails when a block run, a reading
+or the extracted netlist is missing, or when the amplifier block is off its operating point.
 
 ## Mismatch
 
