@@ -249,6 +249,9 @@ STRINGS = {
     "RS3": {"units": list(range(120, 127)), "start": "bottom", "nodes": {0: "VDD", 7: "SOURCE3"}},
 }
 RESISTOR_DUMMIES = [0, 127]
+RESISTOR_PITCH = 6.21
+RESISTOR_FIRST_X = 3.64
+RESISTOR_MIDDLE_Y = 57.855
 STUB = 4.0
 
 # channel tracks above and below the row (y, in um)
@@ -286,6 +289,18 @@ def resistor_ends(strings):
             ends[unit] = {end: near, other[end]: far}
             end = other[end]
     return ends
+
+
+def resistor_positions(strings=None):
+    """Drawn centre (x, y) in um of every active resistor unit, by string name and index in it."""
+    strings = STRINGS if strings is None else strings
+    return {(name, index): (RESISTOR_FIRST_X + unit * RESISTOR_PITCH, RESISTOR_MIDDLE_Y)
+            for name, string in strings.items() for index, unit in enumerate(string["units"])}
+
+
+def resistor_array_centre():
+    units = len(RESISTOR_DUMMIES) + sum(len(string["units"]) for string in STRINGS.values())
+    return (RESISTOR_FIRST_X + (units - 1) * RESISTOR_PITCH / 2, RESISTOR_MIDDLE_Y)
 
 
 def draw_core(library, resistors, mirror, pnp):
