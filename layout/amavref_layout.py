@@ -237,252 +237,478 @@ def draw_pair(library, unit):
 
 
 # CORE
-# One row of resistor units: dummy, R3, R1, the two dividers unit by unit, the three degenerations, dummy.
-# A string starts at the top or bottom end of its first unit and alternates from there.
-STRINGS = {
-    "R3": {"units": list(range(1, 20)), "start": "bottom", "nodes": {0: "VREF", 19: "VSS"}},
-    "R1": {"units": list(range(23, 19, -1)), "start": "top", "nodes": {0: "B", 4: "EMITTER2"}},
-    "A": {"units": list(range(24, 104, 2)) + [104, 105], "start": "top", "nodes": {0: "A", 21: "TA", 42: "VSS"}},
-    "B": {"units": list(range(25, 105, 2)), "start": "top", "nodes": {0: "B", 20: "TB", 40: "VSS"}},
-    "RS1": {"units": list(range(106, 113)), "start": "bottom", "nodes": {0: "VDD", 7: "SOURCE1"}},
-    "RS2": {"units": list(range(113, 120)), "start": "bottom", "nodes": {0: "VDD", 7: "SOURCE2"}},
-    "RS3": {"units": list(range(120, 127)), "start": "bottom", "nodes": {0: "VDD", 7: "SOURCE3"}},
-}
-RESISTOR_DUMMIES = [0, 127]
+# RESISTOR ARRAY
+# Two rows of 65 units, each in its own guard ring, the upper row straight above the lower. Most
+# columns join their two units across the strip between the rows, so a string has as many units in
+# one row as in the other and its centroid lies on the strip. A dummy closes each row at both ends.
+RESISTOR_COLUMNS = 65
+ROW_Y = (0.0, 116.71)
 RESISTOR_PITCH = 6.21
 RESISTOR_FIRST_X = 3.64
 RESISTOR_MIDDLE_Y = 57.855
-STUB = 4.0
+RESISTOR_DUMMIES = [0, RESISTOR_COLUMNS - 1]
 
-# channel tracks above and below the row (y, in um)
-TOP_TRACKS = {"VSS": (117.0, 121.0), "EMITTER2": (122.0, 124.0), "B": (125.0, 127.0), "A": (128.0, 129.2),
-              "SOURCE1": (130.0, 131.2), "SOURCE2": (132.0, 133.2), "SOURCE3": (134.0, 135.2)}
-BOTTOM_TRACKS = {"VREF": (-3.2, -2.0), "VDD": (-5.2, -4.0)}
+# Common centroid along x, every ratio group within about 1.5 columns of column 27.5:
+# - R3 on both sides of R1 and of the B divider's first column, so R1 starts at node B.
+# - A and B interleaved column by column, each half of each divider spread over both sides so that
+#   its centroid matches the other half's (column lists from a search over the divider columns).
+# - The three degeneration strings interleaved 1 2 3 3 2 1 1 2 3 at the right end.
+# A string of odd length has one single unit. The last upper and the first lower unit of A sit side
+# by side in the upper row, so both halves keep the same y, with R3's first unit beside them and one
+# unit of each degeneration string under the three.
+DIVIDER_A_UPPER = [3, 9, 13, 15, 17, 19, 42, 48, 50, 52]
+DIVIDER_A_LOWER = [38, 40, 44, 46, 54, 21, 11, 7, 5, 1]
+DIVIDER_B_UPPER = [29, 37, 41, 45, 49, 51, 8, 6, 4, 2]
+DIVIDER_B_LOWER = [10, 12, 14, 16, 18, 20, 39, 43, 47, 53]
 
-# mirror row: interdigitated units with a dummy at each end, buses in the unit's own frame
+# A path step is a column (both units) or a single unit (column, row). The start is the end of the
+# first unit where the string begins: top, bottom, or middle (the strip between the rows).
+STRINGS = {
+    "R3": {"path": [(34, 1), 33, 32, 31, 30, 26, 25, 24, 23, 22], "start": "middle", "nodes": {0: "VREF", 19: "VSS"}},
+    "R1": {"path": [28, 27], "start": "top", "nodes": {0: "B", 4: "EMITTER2"}},
+    "A": {"path": DIVIDER_A_UPPER + [(35, 1), (36, 1)] + DIVIDER_A_LOWER, "start": "top",
+          "nodes": {0: "A", 21: "TA", 42: "VSS"}},
+    "B": {"path": DIVIDER_B_UPPER + DIVIDER_B_LOWER, "start": "top", "nodes": {0: "B", 20: "TB", 40: "VSS"}},
+    "RS1": {"path": [(36, 0), 55, 60, 61], "start": "middle", "nodes": {0: "VDD", 7: "SOURCE1"}},
+    "RS2": {"path": [(35, 0), 56, 59, 62], "start": "middle", "nodes": {0: "VDD", 7: "SOURCE2"}},
+    "RS3": {"path": [(34, 0), 57, 58, 63], "start": "middle", "nodes": {0: "VDD", 7: "SOURCE3"}},
+}
+
+# the channel each pad faces, by row and side
+FACING = {(1, "top"): "top", (1, "bottom"): "middle", (0, "top"): "middle", (0, "bottom"): "bottom"}
+
+STUB, WIDE_STUB, LINK = 2.0, 4.0, 4.0
+LANE, WIDE_LANE, LANE_SPACE = 0.8, 4.0, 0.6
+TOP_LANES_Y, BOTTOM_LANES_Y = 234.3, -1.9
+EDGE_X = -4.0
+
+# MIRROR ROW
+# Interdigitated units with a dummy at each end, buses in the unit's own frame
 MIRROR_ROW = ["dummy", 1, 2, 3, 3, 2, 1, 1, 2, 3, 3, 2, 1, "dummy"]
 MIRROR_DRAIN = {1: "A", 2: "B", 3: "VREF"}
-MIRROR_X, MIRROR_Y, MIRROR_PITCH = 645.0, 137.0, 11.0
+MIRROR_X, MIRROR_PITCH = 262.0, 11.0
 MIRROR_TRACKS = {"SOURCE1": (2.5, 3.7), "SOURCE2": (5.0, 6.2), "SOURCE3": (7.5, 8.7), "VDD": (12.0, 13.2),
                  "A": (16.5, 17.7), "B": (19.0, 20.2), "VREF": (21.5, 22.7)}
-MIRROR_RISERS = {"A": 642.0, "B": 639.0, "SOURCE1": 636.0, "SOURCE2": 633.0, "SOURCE3": 630.0,
-                 "VREF": 802.0, "VDD": 806.0}
+MIRROR_RISERS = {"A": 259.0, "B": 256.0, "SOURCE1": 253.0, "SOURCE2": 250.0, "SOURCE3": 247.0,
+                 "VREF": 419.0, "VDD": 423.0}
 
-# PNP array: Q1 in the centre, its emitter on net A, the other eight on EMITTER2
-PNP_X, PNP_Y, PNP_PITCH = 124.5, 139.0, 8.0
+# PNP ARRAY
+# Q1 in the centre of the 3 by 3, its emitter on A, the other eight on EMITTER2, inside a ring of 16
+# dummies whose emitters are tied to their base and collector.
+PNP_X, PNP_PITCH, PNP_SIZE = 154.5, 8.0, 5
 PNP_EMITTER = (1.825, 4.875)
 PNP_COLLECTOR = (0.13, 0.625)
 PNP_BASE = (0.945, 1.305)
-PNP_VSS_LINE = (136.5, 137.5)
-PNP_VSS_RISER = 121.0
+PNP_VSS_RISER = 150.0
 
 
-def resistor_ends(strings):
-    """Every unit's net at its top and bottom end."""
-    ends = {}
+def string_units(string):
+    """(column, row, near side, far side) of each unit of a string, in order, where a side is the
+    unit's top or bottom pad."""
+    units, end = [], string["start"]
+    for step in string["path"]:
+        if isinstance(step, tuple):
+            column, row = step
+            sides = {1: {"top": ("top", "bottom", "middle"), "middle": ("bottom", "top", "top")},
+                     0: {"middle": ("top", "bottom", "bottom"), "bottom": ("bottom", "top", "middle")}}[row]
+            if end not in sides:
+                raise ValueError(f"the single unit at column {column} cannot be entered from the {end}")
+            near, far, end = sides[end]
+            units.append((column, row, near, far))
+        elif end == "top":
+            units += [(step, 1, "top", "bottom"), (step, 0, "top", "bottom")]
+            end = "bottom"
+        elif end == "bottom":
+            units += [(step, 0, "bottom", "top"), (step, 1, "bottom", "top")]
+            end = "top"
+        else:
+            raise ValueError(f"column {step} cannot be entered from the {end}")
+    return units
+
+
+for _string in STRINGS.values():
+    _string["units"] = string_units(_string)
+
+
+def resistor_nodes(strings):
+    """The pads (column, row, side) of every net of the strings; inner nodes are named STRING_INDEX."""
+    nets = {}
     for name, string in strings.items():
-        other = {"top": "bottom", "bottom": "top"}
-        end = string["start"]
-        for index, unit in enumerate(string["units"]):
-            near = string["nodes"].get(index, f"{name}_{index}")
-            far = string["nodes"].get(index + 1, f"{name}_{index + 1}")
-            ends[unit] = {end: near, other[end]: far}
-            end = other[end]
-    return ends
+        units = string_units(string)
+        for index in range(len(units) + 1):
+            pads = nets.setdefault(string["nodes"].get(index, f"{name}_{index}"), [])
+            if index > 0:
+                pads.append((units[index - 1][0], units[index - 1][1], units[index - 1][3]))
+            if index < len(units):
+                pads.append(units[index][:3])
+    return nets
 
 
 def resistor_positions(strings=None):
     """Drawn centre (x, y) in um of every active resistor unit, by string name and index in it."""
     strings = STRINGS if strings is None else strings
-    return {(name, index): (RESISTOR_FIRST_X + unit * RESISTOR_PITCH, RESISTOR_MIDDLE_Y)
-            for name, string in strings.items() for index, unit in enumerate(string["units"])}
+    return {(name, index): (RESISTOR_FIRST_X + column * RESISTOR_PITCH, ROW_Y[row] + RESISTOR_MIDDLE_Y)
+            for name, string in strings.items() for index, (column, row, _, _) in enumerate(string_units(string))}
 
 
 def resistor_array_centre():
-    units = len(RESISTOR_DUMMIES) + sum(len(string["units"]) for string in STRINGS.values())
-    return (RESISTOR_FIRST_X + (units - 1) * RESISTOR_PITCH / 2, RESISTOR_MIDDLE_Y)
+    return (RESISTOR_FIRST_X + (RESISTOR_COLUMNS - 1) * RESISTOR_PITCH / 2, sum(ROW_Y) / 2 + RESISTOR_MIDDLE_Y)
+
+
+def groups(pads):
+    """Pads joined without a lane: neighbours at the same end, or the two ends facing the middle strip
+    in one column."""
+    parent = {pad: pad for pad in pads}
+
+    def root(pad):
+        while parent[pad] != pad:
+            pad = parent[pad]
+        return pad
+
+    for first in pads:
+        for second in pads:
+            (c1, r1, s1), (c2, r2, s2) = first, second
+            if (r1 == r2 and s1 == s2 and abs(c1 - c2) == 1) or (
+                    c1 == c2 and r1 != r2 and FACING[(r1, s1)] == FACING[(r2, s2)] == "middle"):
+                parent[root(first)] = root(second)
+    found = {}
+    for pad in pads:
+        found.setdefault(root(pad), []).append(pad)
+    return sorted(sorted(group) for group in found.values())
+
+
+class Lanes:
+    """Horizontal second-metal lanes of one channel, stacked away from the rows."""
+
+    def __init__(self, start, direction):
+        self.start, self.direction = start, direction
+        self.rows = []
+
+    def take(self, x1, x2, width):
+        for index, (lane_width, used) in enumerate(self.rows):
+            if lane_width == width and all(x2 + 0.6 < a or x1 - 0.6 > b for a, b in used):
+                used.append((x1, x2))
+                return index
+        self.rows.append((width, [(x1, x2)]))
+        return len(self.rows) - 1
+
+    def span(self, index):
+        edge = self.start
+        for width, _ in self.rows[:index]:
+            edge += self.direction * (width + LANE_SPACE)
+        return tuple(sorted((edge, edge + self.direction * self.rows[index][0])))
+
+    def outer(self):
+        return self.span(len(self.rows) - 1)[1 if self.direction > 0 else 0] if self.rows else self.start
+
+
+def contacts(drawing, left, right, y1, y2, kind, size, space):
+    count = int((right - left + space) / (size + space) + 1e-9)
+    start = snap((left + right - count * size - (count - 1) * space) / 2)
+    for index in range(count):
+        x = round(start + index * (size + space), 3)
+        drawing.cell.add(gdstk.rectangle((x, snap(y1)), (snap(x + size), snap(y2)), *LAYER[kind]))
+    return count
+
+
+def ring_strap(drawing, x1, x2, lines, metal, cut, rail, gaps, line_x):
+    """First metal over guard ring sides (lines, local interconnect) with a contact on every free
+    stretch, and a via up to a second-metal rail; gaps leave room for wires that cross the ring."""
+    drawing.rect("met2", x1, rail[0], x2, rail[1])
+    edges = [x1] + [value for gap in sorted(gaps) for value in (gap[0] - 0.3, gap[1] + 0.3)] + [x2]
+    stretches = []
+    for left, right in zip(edges[0::2], edges[1::2]):
+        left, right = max(left, x1), min(right, x2)
+        if right - left < 0.8:
+            continue
+        drawing.rect("met1", left, metal[0], right, metal[1])
+        inner = (max(left, line_x[0]) + 0.06, min(right, line_x[1]) - 0.06)
+        if inner[1] - inner[0] > 0.3:
+            for line in lines:
+                contacts(drawing, inner[0], inner[1], line[0], line[1], "mcon", 0.17, 0.19)
+        vias = contacts(drawing, left + 0.085, right - 0.085, cut[0], cut[1], "via1", 0.15, 0.17)
+        stretches.append((left, right, vias))
+    return stretches
 
 
 def draw_core(library, resistors, mirror, pnp):
     drawing = Drawing(library.new_cell("amavref_core"))
-    drawing.place(resistors, 0, 0)
-    ends = resistor_ends(STRINGS)
-    pads = {"top": resistors.top, "bottom": resistors.bottom}
+    if len(resistors.top) != RESISTOR_COLUMNS or abs(resistors.top[1][0] - resistors.top[0][0] - RESISTOR_PITCH) > 1e-6:
+        raise SystemExit("the generated resistor row does not have the plan's count or pitch")
+    for y in ROW_Y:
+        drawing.place(resistors, 0, y)
     left_ring, right_ring = sorted(resistors.ring)
+    array_left, array_right = left_ring[0], right_ring[2]
 
-    # DUMMY RESISTORS AND RING
-    for unit, ring in zip(RESISTOR_DUMMIES, (left_ring, right_ring)):
-        for pad in (resistors.top[unit], resistors.bottom[unit]):
-            if ring is left_ring:
-                drawing.rect("met1", ring[2], pad[1], pad[0], pad[3])
+    def pad(column, row, side):
+        box = (resistors.top if side == "top" else resistors.bottom)[column]
+        return (box[0], box[1] + ROW_Y[row], box[2], box[3] + ROW_Y[row])
+
+    def centre(column):
+        return RESISTOR_FIRST_X + column * RESISTOR_PITCH
+
+    # guard ring lines (local interconnect) of each row's top and bottom side
+    ring_line = {(row, side): (ROW_Y[row] + offset, ROW_Y[row] + offset + 0.17)
+                 for row in (0, 1) for side, offset in (("bottom", 0.125), ("top", 115.415))}
+    nets = resistor_nodes(STRINGS)
+    named = {node for string in STRINGS.values() for node in string["nodes"].values()}
+
+    def path_of(net):
+        if net.startswith("R1_") or net == "EMITTER2":
+            return "R1"
+        if net.startswith("R3_"):
+            return "R3"
+        return None
+
+    # DUMMY RESISTORS
+    for column, ring in ((RESISTOR_DUMMIES[0], left_ring), (RESISTOR_DUMMIES[1], right_ring)):
+        for row in (0, 1):
+            for side in ("top", "bottom"):
+                box = pad(column, row, side)
+                if ring is left_ring:
+                    drawing.rect("met1", ring[2], box[1], box[0], box[3])
+                else:
+                    drawing.rect("met1", box[2], box[1], ring[0], box[3])
+
+    # JOINTS
+    # Neighbours at one end share a first-metal bridge, the two units of a column meet across the
+    # middle strip, and every other joint takes stubs to a second-metal lane of its channel.
+    gaps = {"top": [], "bottom": [], "middle": []}
+    requests = []
+    middle = {}
+    for net, pads in nets.items():
+        path = path_of(net)
+        bridge_path = "R1" if net == "B" else path
+        found = groups(pads)
+        for group in found:
+            for first in group:
+                for second in group:
+                    (c1, r1, s1), (c2, r2, s2) = first, second
+                    if r1 == r2 and s1 == s2 and c2 == c1 + 1:
+                        drawing.rect("met1", pad(*first)[2], pad(*first)[1], pad(*second)[0], pad(*first)[3],
+                                     path=bridge_path, along="x")
+                    elif c1 == c2 and r1 == 0 and r2 == 1:
+                        x = centre(c1)
+                        drawing.rect("met1", x - LINK / 2, pad(*first)[3], x + LINK / 2, pad(*second)[1], path=path,
+                                     along="y")
+                        gaps["middle"].append((x - LINK / 2, x + LINK / 2))
+        if len(found) == 1 and net not in named:
+            continue
+
+        if net == "VSS":
+            for column, row, side in pads:
+                box, line, x = pad(column, row, side), ring_line[(row, side)], centre(column)
+                tag = "R3" if (column, row, side) == STRINGS["R3"]["units"][-1][:2] + (STRINGS["R3"]["units"][-1][3],) else None
+                if side == "top":
+                    drawing.rect("met1", x - WIDE_STUB / 2, box[3], x + WIDE_STUB / 2, line[1] + 0.8, path=tag)
+                else:
+                    drawing.rect("met1", x - WIDE_STUB / 2, line[0] - 0.8, x + WIDE_STUB / 2, box[1], path=tag)
+            continue
+
+        # one pad of each group faces a lane, or the middle strip where a stack takes it up
+        by_channel = {}
+        for group in found:
+            first = next((item for item in group if FACING[(item[1], item[2])] != "middle"), None)
+            if first is None:
+                by_channel.setdefault("middle", []).extend(group)
             else:
-                drawing.rect("met1", pad[2], pad[1], ring[0], pad[3])
-    for ring, outward in ((left_ring, -1.0), (right_ring, 1.0)):
-        drawing.rect("met1", ring[0], ring[3] - 0.5, ring[2], TOP_TRACKS["VSS"][0])
-        outer = ring[0] + outward if outward < 0 else ring[2] + outward
-        drawing.cuts("via1", min(outer, ring[0]), TOP_TRACKS["VSS"][0], max(outer, ring[2]), TOP_TRACKS["VSS"][1])
+                by_channel.setdefault(FACING[(first[1], first[2])], []).append(first)
+        for channel, chosen in by_channel.items():
+            if channel == "middle":
+                middle[net] = chosen
+                continue
+            stub = WIDE_STUB if path else STUB
+            spans = [(centre(column) - stub / 2, centre(column) + stub / 2, (column, row, side))
+                     for column, row, side in chosen]
+            requests.append({"channel": channel, "net": net, "spans": spans, "points": [],
+                             "width": WIDE_LANE if path or net == "TB" else LANE, "path": path})
+            gaps[channel].extend((a, b) for a, b, _ in spans)
 
-    # JOINTS WITHIN A STRING
-    # Neighbours share a first-metal bridge; the interleaved dividers jump over each other on second
-    # metal, A in the upper half of the pad and B in the lower.
-    for name, string in STRINGS.items():
-        band = 1 if name == "B" else 0
-        units = string["units"]
-        for index in range(len(units) - 1):
-            here, there = units[index], units[index + 1]
-            end = [side for side in ("top", "bottom") if ends[here][side] == ends[there][side]][0]
-            first, second = pads[end][here], pads[end][there]
-            path = name if name in ("R1", "R3") else None
-            if abs(there - here) == 1:
-                left, right = sorted((first, second))
-                drawing.rect("met1", left[2], left[1], right[0], left[3], path=path, along="x")
-                continue
-            y1, y2 = (first[1] + 1.1, first[3] - 0.05) if band == 0 else (first[1] + 0.05, first[1] + 0.95)
-            drawing.rect("met2", first[0], y1, second[2], y2)
-            drawing.segment(path, "met2", second[0] - first[2] + 2 * 1.0, y2 - y1)
-            drawing.cuts("via1", first[0], y1, first[2], y2, path=path)
-            drawing.cuts("via1", second[0], y1, second[2], y2, path=path)
+    # MIDDLE STRIP
+    # One strap covers both rings' sides, with a rail between them. TA leaves on fourth metal to the
+    # left edge, beside TB; VREF and VDD rise on third metal to their lanes above the array.
+    lower, upper = ring_line[(0, "top")], ring_line[(1, "bottom")]
+    centre_y = (lower[1] + upper[0]) / 2
+    line_x = (left_ring[2] + 0.3, right_ring[0] - 0.3)
+    ring_strap(drawing, array_left - 3.0, array_right + 3.0, [lower, upper], (lower[0] - 0.06, upper[1] + 0.06),
+               (centre_y - 0.075, centre_y + 0.075), (centre_y - 0.26, centre_y + 0.26), gaps["middle"], line_x)
+    risers = {}
+    for net, chosen in middle.items():
+        column, row, side = min(chosen) if net == "TA" else max(chosen)
+        box = pad(column, row, side)
+        x = centre(column)
+        stack = (x - 1.5, box[1] + 0.25, x + 1.5, box[3] - 0.25)
+        if net == "TA":
+            drawing.stack("met1", "met4", *stack, path="TA")
+            drawing.rect("met4", EDGE_X, stack[1], x, stack[1] + 5.0, path="TA", along="x")
+            drawing.label("TA", "met4", EDGE_X, stack[1], EDGE_X + 1.0, stack[1] + 5.0)
+        else:
+            drawing.stack("met1", "met3", *stack, path="R3" if net == "VREF" else None)
+            risers[net] = (x - 1.5, x + 1.5, stack[1])
+            if net == "VREF":
+                drawing.label("VREF", "met3", stack[0], stack[1], stack[2], stack[3])
 
-    # STUBS TO THE CHANNELS
-    stubs = {}
-    for unit in range(len(resistors.top)):
-        for end in ("top", "bottom"):
-            net = ends.get(unit, {}).get(end)
-            if net is None or "_" in net:
-                continue
-            pad = pads[end][unit]
-            center = (pad[0] + pad[2]) / 2
-            x1, x2 = center - STUB / 2, center + STUB / 2
-            stubs.setdefault(net, []).append((x1, x2))
-            if net in ("TA", "TB"):
-                if net in stubs and len(stubs[net]) > 1:
-                    stubs[net].pop()
-                    continue
-                reach = TOP_TRACKS["SOURCE3"][1] + 1.0 if end == "top" else BOTTOM_TRACKS["VDD"][0] - 2.0
-                drawing.rect("met1", x1, pad[1] if end == "top" else reach, x2, reach if end == "top" else pad[3],
-                             path=net)
-                label = (reach - 1.0, reach) if end == "top" else (reach, reach + 1.0)
-                drawing.label(net, "met1", x1, label[0], x2, label[1])
-                continue
-            track = (TOP_TRACKS if end == "top" else BOTTOM_TRACKS)[net]
-            path = {"B": "R1", "EMITTER2": "R1", "VREF": "R3", "VSS": "R3"}.get(net)
-            if path == "R1" and unit not in STRINGS["R1"]["units"]:
-                path = None
-            if path == "R3" and unit not in STRINGS["R3"]["units"]:
-                path = None
-            if end == "top":
-                drawing.rect("met1", x1, pad[1], x2, track[1], path=path)
+    # TOP AND BOTTOM STRAPS
+    line = ring_line[(1, "top")]
+    top_rail = (line[1] + 0.4, line[1] + 1.2)
+    ring_strap(drawing, array_left - 3.0, array_right + 3.0, [line], (line[0] - 0.06, line[1] + 0.8),
+               (line[1] + 0.51, line[1] + 0.66), top_rail, gaps["top"], line_x)
+    line = ring_line[(0, "bottom")]
+    bottom_rail = (line[0] - 1.2, line[0] - 0.4)
+    stretches = ring_strap(drawing, array_left - 3.0, array_right + 3.0, [line], (line[0] - 0.8, line[1] + 0.06),
+                           (line[0] - 0.66, line[0] - 0.51), bottom_rail, gaps["bottom"], line_x)
+    r3_end = STRINGS["R3"]["units"][-1]
+    r3_x = centre(r3_end[0])
+    vias = next(count for left, right, count in stretches if left < r3_x < right)
+    drawing.paths.setdefault("R3", []).append(CUT_OHM["via1"] / vias)
+    drawing.label("VSS", "met2", r3_x - 0.5, bottom_rail[0], r3_x + 0.5, bottom_rail[1])
+
+    # the rails meet on third metal outside both ends of the array
+    middle_rail = (centre_y - 0.26, centre_y + 0.26)
+    for x in (array_left - 2.5, array_right + 0.5):
+        drawing.rect("met3", x, bottom_rail[0], x + 2.0, top_rail[1])
+        for rail in (bottom_rail, middle_rail, top_rail):
+            drawing.cuts("via2", x, rail[0], x + 2.0, rail[1])
+
+    # CHANNEL LANES
+    pnp_column = lambda column: PNP_X + column * PNP_PITCH
+    emitter_x = {"A": [(pnp_column(2) + PNP_EMITTER[0], pnp_column(2) + PNP_EMITTER[1])],
+                 "EMITTER2": [(pnp_column(column) + PNP_EMITTER[0], pnp_column(column) + PNP_EMITTER[1])
+                              for column in (1, 3)]}
+    outside = {net: [(riser - 0.75, riser + 0.75)] for net, riser in MIRROR_RISERS.items()}
+    for net, spans in emitter_x.items():
+        outside.setdefault(net, []).extend(spans)
+    for net, (x1, x2, _) in risers.items():
+        outside.setdefault(net, []).append((x1, x2))
+        requests.append({"channel": "top", "net": net, "spans": [], "points": [], "width": LANE, "path": None})
+    outside["TB"] = [(EDGE_X, EDGE_X + 1.0)]
+    lanes = {"top": Lanes(TOP_LANES_Y, 1), "bottom": Lanes(BOTTOM_LANES_Y, -1)}
+    for request in sorted(requests, key=lambda item: (-item["width"], min([a for a, _, _ in item["spans"]] or [0]))):
+        if request["channel"] == "top":
+            request["points"] = outside.get(request["net"], [])
+        edges = [x for a, b, _ in request["spans"] for x in (a, b)] + [x for a, b in request["points"] for x in (a, b)]
+        request["x"] = (min(edges), max(edges))
+        request["lane"] = lanes[request["channel"]].take(*request["x"], request["width"])
+
+    lane_of = {}
+    for request in requests:
+        channel, path = request["channel"], request["path"]
+        y1, y2 = lanes[channel].span(request["lane"])
+        lane_of[(channel, request["net"])] = (y1, y2)
+        drawing.rect("met2", request["x"][0], y1, request["x"][1], y2)
+        for a, b, (column, row, side) in request["spans"]:
+            box = pad(column, row, side)
+            if channel == "top":
+                drawing.rect("met1", a, box[3], b, y2, path=path)
             else:
-                drawing.rect("met1", x1, track[0], x2, pad[3], path=path)
-            drawing.cuts("via1", x1, track[0], x2, track[1], path=path)
+                drawing.rect("met1", a, y1, b, box[1], path=path)
+            count = drawing.cuts("via1", a, y1, b, y2, path=path)
+            if request["net"] == "TB" and (a, b, (column, row, side)) == min(request["spans"]):
+                drawing.segment("TB", "met1", y1 - box[3], b - a)
+                drawing.paths.setdefault("TB", []).append(CUT_OHM["via1"] / count)
+                drawing.segment("TB", "met2", (a + b) / 2 - EDGE_X, y2 - y1)
+        if path and len(request["spans"]) == 2:
+            (a1, b1, _), (a2, b2, _) = request["spans"]
+            drawing.segment(path, "met2", abs(a2 + b2 - a1 - b1) / 2, y2 - y1)
+        if request["net"] == "TB":
+            drawing.label("TB", "met2", EDGE_X, y1, EDGE_X + 1.0, y2)
+
+    # middle risers onto their lanes
+    for net, (x1, x2, bottom) in risers.items():
+        y1, y2 = lane_of[("top", net)]
+        drawing.rect("met3", x1, bottom, x2, y2)
+        drawing.cuts("via2", x1, y1, x2, y2)
+
+    top_out = lanes["top"].outer()
 
     # MIRROR ROW
+    mirror_y = top_out + 14.0
     row_right = MIRROR_X + (len(MIRROR_ROW) - 1) * MIRROR_PITCH + mirror.width
     active = []
     for column, device in enumerate(MIRROR_ROW):
         x = MIRROR_X + column * MIRROR_PITCH
-        drawing.place(mirror, x, MIRROR_Y)
+        drawing.place(mirror, x, mirror_y)
         for ring in mirror.ring:
-            strip_cuts(drawing, ring, x, MIRROR_Y, MIRROR_TRACKS["VDD"])
+            strip_cuts(drawing, ring, x, mirror_y, MIRROR_TRACKS["VDD"])
         if device == "dummy":
-            tie_dummy(drawing, mirror, x, MIRROR_Y)
+            tie_dummy(drawing, mirror, x, mirror_y)
             continue
         active.append(x)
         left, drain, right = mirror.strips
-        strip_cuts(drawing, left, x, MIRROR_Y, MIRROR_TRACKS[f"SOURCE{device}"])
-        strip_cuts(drawing, right, x, MIRROR_Y, MIRROR_TRACKS[f"SOURCE{device}"])
-        strip_cuts(drawing, drain, x, MIRROR_Y, MIRROR_TRACKS[MIRROR_DRAIN[device]])
+        strip_cuts(drawing, left, x, mirror_y, MIRROR_TRACKS[f"SOURCE{device}"])
+        strip_cuts(drawing, right, x, mirror_y, MIRROR_TRACKS[f"SOURCE{device}"])
+        strip_cuts(drawing, drain, x, mirror_y, MIRROR_TRACKS[MIRROR_DRAIN[device]])
         for bar in mirror.gate_top:
-            bar_cuts(drawing, bar, x, MIRROR_Y)
-    gate_y = MIRROR_Y + (mirror.gate_top[0][1] + mirror.gate_top[0][3]) / 2
+            bar_cuts(drawing, bar, x, mirror_y)
+    gate_y = mirror_y + (mirror.gate_top[0][1] + mirror.gate_top[0][3]) / 2
     drawing.rect("met2", active[0], gate_y - 0.15, active[-1] + mirror.width, gate_y + 0.15)
     drawing.label("PG", "met2", active[0], gate_y - 0.15, active[0] + 1.0, gate_y + 0.15)
-    drawing.rect("nwell", MIRROR_X, MIRROR_Y, row_right, MIRROR_Y + mirror.height)
-
+    drawing.rect("nwell", MIRROR_X, mirror_y, row_right, mirror_y + mirror.height)
     for net, track in MIRROR_TRACKS.items():
         riser = MIRROR_RISERS[net]
-        y1, y2 = MIRROR_Y + track[0], MIRROR_Y + track[1]
+        y1, y2 = mirror_y + track[0], mirror_y + track[1]
         drawing.rect("met2", min(riser - 0.75, MIRROR_X), y1, max(riser + 0.75, row_right), y2)
-        low = TOP_TRACKS.get(net) or BOTTOM_TRACKS.get(net)
+        low = lane_of[("top", net)]
         drawing.rect("met3", riser - 0.75, low[0], riser + 0.75, y2)
         drawing.cuts("via2", riser - 0.75, y1, riser + 0.75, y2)
         drawing.cuts("via2", riser - 0.75, low[0], riser + 0.75, low[1])
-        stubs.setdefault(net, []).append((riser - 0.75, riser + 0.75))
-    drawing.label("VDD", "met2", row_right - 1.0, MIRROR_Y + MIRROR_TRACKS["VDD"][0],
-                  row_right, MIRROR_Y + MIRROR_TRACKS["VDD"][1])
+    drawing.label("VDD", "met2", row_right - 1.0, mirror_y + MIRROR_TRACKS["VDD"][0],
+                  row_right, mirror_y + MIRROR_TRACKS["VDD"][1])
 
     # PNP ARRAY
-    for row in range(3):
-        for column in range(3):
-            x, y = PNP_X + column * PNP_PITCH, PNP_Y + row * PNP_PITCH
+    pnp_y = top_out + 6.0
+    vss_line = (top_out + 3.5, top_out + 4.5)
+    for row in range(PNP_SIZE):
+        for column in range(PNP_SIZE):
+            x, y = pnp_column(column), pnp_y + row * PNP_PITCH
             drawing.place(pnp, x, y)
-            # base onto collector, both on VSS
-            drawing.rect("li", x + PNP_COLLECTOR[0], y + 3.1, x + PNP_BASE[1], y + 3.6)
+            dummy = not (1 <= row <= 3 and 1 <= column <= 3)
+            # base onto collector, both on VSS; a dummy's emitter too
+            drawing.rect("li", x + PNP_COLLECTOR[0], y + 3.1, x + (1.9 if dummy else PNP_BASE[1]), y + 3.6)
             for side in (PNP_COLLECTOR[0], 6.7 - PNP_COLLECTOR[1]):
-                center = snap(x + side + (PNP_COLLECTOR[1] - PNP_COLLECTOR[0]) / 2)
+                middle_x = snap(x + side + (PNP_COLLECTOR[1] - PNP_COLLECTOR[0]) / 2)
                 for index in range(12):
                     y0 = y + 0.9 + index * 0.42
-                    drawing.cell.add(gdstk.rectangle((snap(center - 0.085), snap(y0)),
-                                                     (snap(center + 0.085), snap(y0 + 0.17)), *LAYER["mcon"]))
-    for column in range(3):
+                    drawing.cell.add(gdstk.rectangle((snap(middle_x - 0.085), snap(y0)),
+                                                     (snap(middle_x + 0.085), snap(y0 + 0.17)), *LAYER["mcon"]))
+    for column in range(PNP_SIZE):
         for side in (PNP_COLLECTOR[0], 6.7 - PNP_COLLECTOR[1]):
-            center = PNP_X + column * PNP_PITCH + side + (PNP_COLLECTOR[1] - PNP_COLLECTOR[0]) / 2
-            drawing.rect("met1", center - 0.145, PNP_VSS_LINE[0], center + 0.145, PNP_Y + 2 * PNP_PITCH + 6.0)
-            drawing.cuts("via1", center - 0.25, PNP_VSS_LINE[0], center + 0.25, PNP_VSS_LINE[1])
-    vss_right = PNP_X + 2 * PNP_PITCH + 6.7
-    drawing.rect("met2", PNP_VSS_RISER - 1.0, PNP_VSS_LINE[0], vss_right, PNP_VSS_LINE[1])
-    drawing.rect("met3", PNP_VSS_RISER - 1.0, TOP_TRACKS["VSS"][0], PNP_VSS_RISER + 1.0, PNP_VSS_LINE[1])
-    drawing.cuts("via2", PNP_VSS_RISER - 1.0, PNP_VSS_LINE[0], PNP_VSS_RISER + 1.0, PNP_VSS_LINE[1])
-    drawing.cuts("via2", PNP_VSS_RISER - 1.0, TOP_TRACKS["VSS"][0], PNP_VSS_RISER + 1.0, TOP_TRACKS["VSS"][1])
-    stubs["VSS"].append((PNP_VSS_RISER - 1.0, PNP_VSS_RISER + 1.0))
-    drawing.label("VSS", "met2", PNP_VSS_RISER - 1.0, TOP_TRACKS["VSS"][0], PNP_VSS_RISER + 1.0,
-                  TOP_TRACKS["VSS"][1])
+            middle_x = pnp_column(column) + side + (PNP_COLLECTOR[1] - PNP_COLLECTOR[0]) / 2
+            drawing.rect("met1", middle_x - 0.145, vss_line[0], middle_x + 0.145, pnp_y + (PNP_SIZE - 1) * PNP_PITCH + 6.0)
+            drawing.cuts("via1", middle_x - 0.25, vss_line[0], middle_x + 0.25, vss_line[1])
+    vss_right = pnp_column(PNP_SIZE - 1) + 6.7
+    drawing.rect("met2", PNP_VSS_RISER - 1.0, vss_line[0], vss_right, vss_line[1])
+    drawing.rect("met3", PNP_VSS_RISER - 1.0, top_rail[0], PNP_VSS_RISER + 1.0, vss_line[1])
+    drawing.cuts("via2", PNP_VSS_RISER - 1.0, vss_line[0], PNP_VSS_RISER + 1.0, vss_line[1])
+    drawing.cuts("via2", PNP_VSS_RISER - 1.0, top_rail[0], PNP_VSS_RISER + 1.0, top_rail[1])
 
-    # emitters: rows 0 and 2 on second metal, columns 0 and 2 on third, Q1 straight down on third
-    emitter = lambda column, row: (PNP_X + column * PNP_PITCH + PNP_EMITTER[0],
-                                   PNP_Y + row * PNP_PITCH + PNP_EMITTER[0],
-                                   PNP_X + column * PNP_PITCH + PNP_EMITTER[1],
-                                   PNP_Y + row * PNP_PITCH + PNP_EMITTER[1])
-    for row in (0, 2):
-        x1, y1, _, y2 = emitter(0, row)
-        _, _, x2, _ = emitter(2, row)
+    # emitters of the 3 by 3: its rows 1 and 3 on second metal, columns 1 and 3 on third, Q1 straight
+    # down to A on third
+    emitter = lambda column, row: (pnp_column(column) + PNP_EMITTER[0], pnp_y + row * PNP_PITCH + PNP_EMITTER[0],
+                                   pnp_column(column) + PNP_EMITTER[1], pnp_y + row * PNP_PITCH + PNP_EMITTER[1])
+    for row in (1, 3):
+        x1, y1, _, y2 = emitter(1, row)
+        _, _, x2, _ = emitter(3, row)
         drawing.rect("met2", x1, y1, x2, y2)
-        for column in range(3):
-            drawing.cuts("via1", *emitter(column, row), path="R1" if (row, column) == (0, 0) else None)
-    for column, net in ((0, "EMITTER2"), (1, "A"), (2, "EMITTER2")):
-        x1, y1, x2, y2 = emitter(column, 1)
-        track = TOP_TRACKS[net]
-        top = emitter(column, 2)[3] if net == "EMITTER2" else y2
-        drawing.rect("met3", x1, track[0], x2, top)
-        if column == 0:
-            drawing.segment("R1", "met3", emitter(0, 0)[1] - track[1], x2 - x1)
+        for column in (1, 2, 3):
+            drawing.cuts("via1", *emitter(column, row), path="R1" if (row, column) == (1, 1) else None)
+    for column, net in ((1, "EMITTER2"), (2, "A"), (3, "EMITTER2")):
+        x1, y1, x2, y2 = emitter(column, 2)
+        lane = lane_of[("top", net)]
+        top = emitter(column, 3)[3] if net == "EMITTER2" else y2
+        drawing.rect("met3", x1, lane[0], x2, top)
         drawing.stack("met1", "met3", x1, y1, x2, y2)
-        drawing.cuts("via2", x1, track[0], x2, track[1], path="R1" if column == 0 else None)
-        stubs[net].append((x1, x2))
+        drawing.cuts("via2", x1, lane[0], x2, lane[1], path="R1" if column == 1 else None)
+        if column == 1:
+            drawing.segment("R1", "met3", emitter(1, 1)[1] - lane[1], x2 - x1)
         if net == "EMITTER2":
-            for row in (0, 2):
-                drawing.cuts("via2", *emitter(column, row), path="R1" if (row, column) == (0, 0) else None)
+            for row in (1, 3):
+                drawing.cuts("via2", *emitter(column, row), path="R1" if (row, column) == (1, 1) else None)
 
-    # CHANNEL TRACKS
-    for net, track in list(TOP_TRACKS.items()) + list(BOTTOM_TRACKS.items()):
-        x1 = min(x for x, _ in stubs[net])
-        x2 = max(x for _, x in stubs[net])
-        if net == "VSS":
-            x1, x2 = left_ring[0] - 1.0, right_ring[2] + 1.0
-        drawing.rect("met2", x1, track[0], x2, track[1])
-
-    # series wiring of R1 and R3 along their tracks
-    b_stubs = sorted(stubs["B"])
-    r1_top = [s for s in b_stubs if s[0] < resistors.top[24][0]][-1]
-    b_divider = [s for s in b_stubs if s[0] > resistors.top[24][0]][0]
-    drawing.segment("R1", "met2", b_divider[0] - r1_top[0], TOP_TRACKS["B"][1] - TOP_TRACKS["B"][0])
-    emitter_stub = [s for s in stubs["EMITTER2"] if s[0] > resistors.top[19][0]][0]
-    drawing.segment("R1", "met2", abs(emitter_stub[0] + emitter_stub[1] - emitter(0, 1)[0] - emitter(0, 1)[2]) / 2,
-                    TOP_TRACKS["EMITTER2"][1] - TOP_TRACKS["EMITTER2"][0])
-    r3_end = [s for s in stubs["VSS"] if abs(s[0] - resistors.top[19][0]) < 5][0]
-    drawing.segment("R3", "met2", r3_end[1] - PNP_VSS_RISER, TOP_TRACKS["VSS"][1] - TOP_TRACKS["VSS"][0])
-    drawing.label("VREF", "met2", stubs["VREF"][0][0], BOTTOM_TRACKS["VREF"][0], stubs["VREF"][0][0] + 1.0,
-                  BOTTOM_TRACKS["VREF"][1])
+    # series wiring of R1 along the EMITTER2 lane, from R1's stub to the first emitter column
+    stub = centre(STRINGS["R1"]["units"][-1][0])
+    lane = lane_of[("top", "EMITTER2")]
+    drawing.segment("R1", "met2", abs(stub - (emitter(1, 2)[0] + emitter(1, 2)[2]) / 2), lane[1] - lane[0])
     return drawing
 
 
@@ -534,7 +760,8 @@ def main():
     # WIRING ESTIMATE
     # The estimate belongs to this drawing only, so the netlist under sign-off must hold the same devices.
     if arguments.netlist:
-        drawn = {"sky130_fd_pr__res_high_po_5p73": len(resistors.top), "sky130_fd_pr__pnp_05v5_W3p40L3p40": 9,
+        drawn = {"sky130_fd_pr__res_high_po_5p73": 2 * len(resistors.top),
+                 "sky130_fd_pr__pnp_05v5_W3p40L3p40": PNP_SIZE ** 2,
                  "sky130_fd_pr__pfet_01v8_lvt": len(MIRROR_ROW) * len(mirror.gate_top)}
         found = count_devices(pathlib.Path(arguments.netlist), "amavref_core")
         if found != drawn:

@@ -2,11 +2,11 @@ set out $::env(LAYOUT_UNITS)
 file mkdir $out
 
 # RESISTOR ARRAY
-# One row of every res_high_po_5p73 unit of the core, dummies included, inside one guard ring.
+# One row of 65 res_high_po_5p73 units, dummies included, inside one guard ring. The core places two.
 # Metal on the ring's left and right sides only, so that the terminal stubs cross its top and bottom.
 load amavref_unit_resistors -force
 box 0um 0um 0um 0um
-magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 xres l 110 nx 128 viagl 100 viagr 100
+magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 xres l 110 nx 65 viagl 100 viagr 100
 gds write $out/amavref_unit_resistors.gds
 
 # MIRROR UNIT

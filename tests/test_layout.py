@@ -44,19 +44,54 @@ def test_no_room_for_a_cut():
 
 
 # STRINGS
-def test_string_alternates_its_ends():
-    ends = layout.resistor_ends({"S": {"units": [4, 7, 5], "start": "top", "nodes": {0: "X", 3: "Y"}}})
-    assert ends[4] == {"top": "X", "bottom": "S_1"}
-    assert ends[7] == {"bottom": "S_1", "top": "S_2"}
-    assert ends[5] == {"top": "S_2", "bottom": "Y"}
+def test_a_string_snakes_through_columns_and_single_units():
+    units = layout.string_units({"path": [(5, 1), 6, 7], "start": "middle"})
+    assert units == [(5, 1, "bottom", "top"), (6, 1, "top", "bottom"), (6, 0, "top", "bottom"),
+                     (7, 0, "bottom", "top"), (7, 1, "bottom", "top")]
+    assert layout.string_units({"path": [7, (8, 0)], "start": "top"})[-1] == (8, 0, "bottom", "top")
+    with pytest.raises(ValueError):
+        layout.string_units({"path": [3], "start": "middle"})
+    with pytest.raises(ValueError):
+        layout.string_units({"path": [3, (4, 0)], "start": "bottom"})
+
+
+def test_nets_of_a_string():
+    nets = layout.resistor_nodes({"S": {"path": [2, 3], "start": "top", "nodes": {0: "X", 4: "Y"}}})
+    assert nets["X"] == [(2, 1, "top")]
+    assert nets["S_1"] == [(2, 1, "bottom"), (2, 0, "top")]
+    assert nets["S_2"] == [(2, 0, "bottom"), (3, 0, "bottom")]
+    assert nets["Y"] == [(3, 1, "top")]
+    assert layout.groups(nets["S_2"]) == [[(2, 0, "bottom"), (3, 0, "bottom")]]
+    assert len(layout.groups([(2, 0, "bottom"), (4, 0, "bottom")])) == 2
 
 
 def test_core_strings_hold_the_schematic_counts():
     counts = {name: len(string["units"]) for name, string in layout.STRINGS.items()}
     assert counts == {"R3": 19, "R1": 4, "A": 42, "B": 40, "RS1": 7, "RS2": 7, "RS3": 7}
-    units = [unit for string in layout.STRINGS.values() for unit in string["units"]]
-    assert len(set(units)) == len(units)
+    places = [unit[:2] for string in layout.STRINGS.values() for unit in string["units"]]
+    assert len(set(places)) == len(places) == 2 * (layout.RESISTOR_COLUMNS - 2)
+    assert all(0 < column < layout.RESISTOR_COLUMNS - 1 for column, _ in places)
     assert layout.STRINGS["A"]["nodes"][21] == "TA" and layout.STRINGS["B"]["nodes"][20] == "TB"
+
+
+def centroid(name, first, last):
+    positions = layout.resistor_positions()
+    points = [positions[(name, index)] for index in range(first, last)]
+    return tuple(sum(point[axis] for point in points) / len(points) for axis in (0, 1))
+
+
+def test_ratio_groups_share_a_centroid():
+    halves = {"A_upper": centroid("A", 0, 21), "A_lower": centroid("A", 21, 42),
+              "B_upper": centroid("B", 0, 20), "B_lower": centroid("B", 20, 40),
+              "R1": centroid("R1", 0, 4), "R3": centroid("R3", 0, 19)}
+    for axis in (0, 1):
+        assert abs(halves["A_upper"][axis] - halves["A_lower"][axis]) < 0.5
+        assert abs(halves["B_upper"][axis] - halves["B_lower"][axis]) < 0.5
+        values = [point[axis] for point in halves.values()]
+        assert max(values) - min(values) < 10.0
+    sources = [centroid(name, 0, 7) for name in ("RS1", "RS2", "RS3")]
+    for axis in (0, 1):
+        assert max(point[axis] for point in sources) - min(point[axis] for point in sources) < 2.5
 
 
 # NETLIST CHECK
@@ -88,7 +123,7 @@ def test_estimate_refuses_a_netlist_that_is_not_the_drawing(tmp_path):
 
 
 def test_estimate_of_the_drawing(tmp_path):
-    devices = (["sky130_fd_pr__res_high_po_5p73 l=110"] * 128 + ["sky130_fd_pr__pnp_05v5_W3p40L3p40"] * 9
+    devices = (["sky130_fd_pr__res_high_po_5p73 l=110"] * 130 + ["sky130_fd_pr__pnp_05v5_W3p40L3p40"] * 25
                + ["sky130_fd_pr__pfet_01v8_lvt w=25 l=4"] * 28)
     netlist = tmp_path / "drawn.spice"
     netlist.write_text(".subckt amavref_core VDD VSS PG TA TB VREF\n"
