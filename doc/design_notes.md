@@ -142,6 +142,30 @@ amplifier standing in for amavref_amp in the bench only.
   594.37 to 605.29 mV with the single W = 200 devices (signoff sim calibrate --samples 40 on the
   layout branch, before the changes of Leaving calibration).
 
+- The one-row resistor array put R3 at x = 65.7 um, R1 at 137.2 and the two halves of divider A at
+  276.9 and 537.4. A sheet-resistance gradient of 1% per mm along the row moved VREF by -1.138 mV
+  and the -20 to 85 C chord slope by 3.23 ppm/C (signoff sim gradient --corner tt at commit 6afc728),
+  against 0.2 mV and 1 ppm/C. We redrew the array as two rows joined column by column, with every
+  ratio group centred within 3.3 um in x and 3.1 um in y: 0.022 mV and 0.054 ppm/C at tt, and at most
+  0.024 mV and 0.052 ppm/C at slow_cold and fast_hot (the same bench at commit 4b72297).
+- A string of odd length cannot be split evenly between the rows. If A's last upper unit and first
+  lower unit shared a column, the halves' centroids would lie 5.9 um apart across the rows, about
+  0.45 ppm/C under a gradient across them. Both single units sit in the upper row instead, and the
+  single units of the three degeneration strings fill the lower row under them.
+- The first LVS of the two-row core found VDD shorted to TA (signoff run signoff/amavref_core.toml
+  --only drc,lvs on the working tree before commit 4b72297). The script had stacked TA up to fourth
+  metal on the pad of column 36, where VDD rises on third metal. TA now stacks at column 35.
+- The same run gave 126 m1.3ab errors at the gaps of the guard-ring straps, which met the 0.28 um
+  spacing of wide first metal with 0.2 um, mcon spacing errors (16 in the KLayout deck) where the strap's contacts met the
+  generator's contacts at the ring's corners, and one via1 spacing error from rounding each cut's
+  position on its own. The gaps are 0.3 um, the strap's contacts stop 0.3 um short of the ring's
+  sides, and the cut rows are rounded once at their start.
+- The first wiring estimate gave 4.06 Ohm for R3 and 7.48 Ohm for TA (make layout on the same
+  working tree). The links between the rows had been counted along their 4 um width instead of their
+  2.7 um length, and TA left on a fourth-metal strip only 1.5 um wide. With the links counted along
+  their length, R3's one crossing lane 4 um wide and TA's strip 5 um wide, the estimate is 2.91 Ohm
+  for R3 and 2.57 Ohm for TA.
+
 ## Supply rejection at large trim codes
 Block testbenches of the analog top with the code held (schematic, .op checked on the started
 point), and the psrr, loop and tc benches once they existed.

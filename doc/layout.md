@@ -10,43 +10,89 @@ build/layout/amavref_pair.gds, and `make pictures` redraws the two pictures in d
 
 ![core](amavref_core.png)
 
-The core is 808 by 171 um. We placed it as three groups:
+The core is 428 by 316 um (134,960 um²), against 808 by 171 um (138,424 um²) for the one-row core
+before it. We placed it as three groups:
 
-- One row of 128 res_high_po_5p73 units of L = 110 inside one guard ring. From the left: a dummy,
-  R3 (19 units), R1 (4), the A and B dividers interleaved unit by unit (82), the three degeneration
-  strings of 7, and a dummy. Neighbours in a string are joined on first metal. The interleaved
-  dividers jump over each other on second metal, A in the upper half of each terminal pad and B in
-  the lower.
-- The mirror row above the degeneration strings: 12 units of W = 50, L = 4 in two 25 um fingers,
-  in the order 1 2 3 3 2 1 1 2 3 3 2 1, with a dummy at each end. Every unit has its own n-well
-  ring on VDD. Second-metal buses over the fingers collect the sources and drains.
-- The PNP array, 3 by 3 with Q1 in the centre, above R1. Base and collector rings are joined in
-  local interconnect and taken to VSS on first metal.
+- Two rows of 65 res_high_po_5p73 units of L = 110, each row in its own guard ring, the upper row
+  straight above the lower. In most columns the two units belong to one string and are joined by a
+  short first-metal link across the strip between the rows, so every string has as many units in
+  the upper row as in the lower one. A dummy closes each row at both ends.
+- The PNP array above the middle of the resistor rows: the 3 by 3 (Q1 in the centre) inside a ring of
+  16 dummy PNPs whose emitters are tied to their base and collector, so that every Q2 has a
+  neighbour on each side.
+- The mirror row to the right of the PNP array, as before: 12 units of W = 50, L = 4 in two 25 um
+  fingers, in the order 1 2 3 3 2 1 1 2 3 3 2 1, with a dummy at each end.
 
-A channel of second-metal tracks between the rows carries A, B, EMITTER2, VSS and the three
-source nets; VREF and VDD run under the resistor row. Third metal joins tracks and buses.
+The columns of the resistor rows hold, from the left (column 0 is a dummy):
+
+| Columns | Units |
+|---|---|
+| 1 to 21 and 37 to 54 | the A and B dividers, one column each in turn |
+| 22 to 26 and 30 to 33 | R3 |
+| 27 and 28 | R1 |
+| 29 | the B divider's first column, beside R1, so both start at node B |
+| 34 to 36 | single units: R3's first unit, A's last upper and first lower units (upper row), and one unit of each degeneration string (lower row) |
+| 55 to 63 | the degeneration strings, interleaved 1 2 3 3 2 1 1 2 3 |
+
+Each half of each divider is spread over both sides of R1 and R3, so its centroid matches the other
+half's and R3's and R1's. The column lists come from a search over the divider columns. A string of
+odd length (R3, each half of A, each degeneration string) has one single unit. A's two single units
+sit side by side in the upper row, so both halves of A stay at the same height, and the three
+degeneration strings' single units share the lower row under them.
+
+Neighbours at the same end of a row are joined by first-metal bridges. Every other joint takes
+first-metal stubs to second-metal lanes above the upper row or below the lower one, where the layout
+script stacks as many lanes as the joints need. The mirror row and the PNP array reach their lanes
+on third metal, as do VREF and VDD, which start at single units in the middle strip. Each guard ring
+carries first metal along its long sides, contacted to its local interconnect between the stubs and
+tied to a second-metal rail. The three rails meet on third metal at both ends of the array.
+
+Centroids of each group, in um (x along the rows, y across them, cell coordinates):
+
+| Group | Units | One row, x | Two rows, x | Two rows, y |
+|---|---|---|---|---|
+| R3 | 19 | 65.7 | 175.6 | 119.3 |
+| R1 | 4 | 137.2 | 174.4 | 116.2 |
+| Divider A | 42 | 407.1 | 172.3 | 119.0 |
+| A, upper half | 21 | 276.9 | 172.5 | 119.0 |
+| A, lower half | 21 | 537.4 | 172.2 | 119.0 |
+| Divider B | 40 | 401.1 | 172.6 | 116.2 |
+| B, upper half | 20 | | 172.6 | 116.2 |
+| B, lower half | 20 | | 172.6 | 116.2 |
+| Degeneration 1, 2, 3 | 7 each | 680.5, 724.0, 767.5 | 347.9, 348.7, 349.6 | 107.9 |
+
+In the one-row core every unit sat at the same y. The degeneration strings only have to match each
+other, so their common centroid may lie apart from the others. The gradient bench of the main
+configuration scales each unit of the extracted core by its drawn position, under 1% per mm along x
+and along y with both signs:
+
+| Figure at tt | One row (commit 6afc728) | Two rows (commit 4b72297) | Limit |
+|---|---|---|---|
+| Largest change of VREF at 27 C (mV) | 1.138 | 0.022 | 0.2 |
+| Largest change of the -20 to 85 C chord slope (ppm/C) | 3.23 | 0.054 | 1 |
 
 | Port | Layer | Place |
 |---|---|---|
 | VDD | met2 | right end of the mirror row's VDD bus |
-| VSS | met2 | top VSS track, left of the PNP array |
+| VSS | met2 | rail under the lower row, at R3's last unit |
 | PG | met2 | gate bus over the mirror row |
-| TA | met1 | stub below the resistor row |
-| TB | met1 | stub above the channel |
-| VREF | met2 | bottom track at the first R3 unit |
+| TA | met4 | left edge, at the height of the upper row's lower pads |
+| TB | met2 | left edge, on its lane above the upper row |
+| VREF | met3 | stack on R3's first unit |
 
 Magic extracts capacitance only, so the script estimates the metal and via resistance in series
 with R1, R3 and the taps from its own geometry, at typical sheet and via resistance. The R3 figure
-runs from the VREF label to the VSS label, and the R1 figure from the B divider's top to the
-nearest emitter. The wiring bench of signoff/amavref_core.toml prints the estimate and fails when
-the netlist under sign-off does not hold the devices that the script drew.
+runs from the VREF label to the VSS label, the R1 figure from the B divider's top to the nearest
+emitter, and the tap figures from each tap to its label. The wiring bench of
+signoff/amavref_core.toml prints the estimate and fails when the netlist under sign-off does not
+hold the devices that the script drew.
 
 | Path | Estimate (Ohm) | Limit (Ohm) |
 |---|---|---|
-| R1 | 2.27 | 5 |
-| R3 | 1.26 | 5 |
-| TA | 0.32 | 5 |
-| TB | 0.73 | 5 |
+| R1 | 1.46 | 5 |
+| R3 | 2.91 | 5 |
+| TA | 2.57 | 5 |
+| TB | 0.86 | 5 |
 
 ## Input pair
 
