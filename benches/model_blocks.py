@@ -144,6 +144,8 @@ def core_structure(devices, ports):
     for device in devices:
         if "pnp" in device.model:
             collector, base, emitter = device.nodes[:3]
+            if collector == base == emitter:
+                continue  # a dummy of the array's ring, dropped by the LVS as well
             if collector != "vss" or base != "vss":
                 raise BenchError(f"PNP {device.name} has its base or collector off VSS")
             groups.setdefault(emitter, []).append(device)

@@ -452,6 +452,8 @@ def draw_core(library, resistors, mirror, pnp):
                  for row in (0, 1) for side, offset in (("bottom", 0.125), ("top", 115.415))}
     nets = resistor_nodes(STRINGS)
     named = {node for string in STRINGS.values() for node in string["nodes"].values()}
+    last = STRINGS["R3"]["units"][-1]
+    r3_vss = (last[0], last[1], last[3])
 
     def path_of(net):
         if net.startswith("R1_") or net == "EMITTER2":
@@ -498,7 +500,7 @@ def draw_core(library, resistors, mirror, pnp):
         if net == "VSS":
             for column, row, side in pads:
                 box, line, x = pad(column, row, side), ring_line[(row, side)], centre(column)
-                tag = "R3" if (column, row, side) == STRINGS["R3"]["units"][-1][:2] + (STRINGS["R3"]["units"][-1][3],) else None
+                tag = "R3" if (column, row, side) == r3_vss else None
                 if side == "top":
                     drawing.rect("met1", x - WIDE_STUB / 2, box[3], x + WIDE_STUB / 2, line[1] + 0.8, path=tag)
                 else:
@@ -513,6 +515,8 @@ def draw_core(library, resistors, mirror, pnp):
                 by_channel.setdefault("middle", []).extend(group)
             else:
                 by_channel.setdefault(FACING[(first[1], first[2])], []).append(first)
+        if net not in named and (len(by_channel) != 1 or "middle" in by_channel):
+            raise SystemExit(f"the joint {net} has ends that no lane can join: {pads}")
         for channel, chosen in by_channel.items():
             if channel == "middle":
                 middle[net] = chosen

@@ -252,6 +252,13 @@ def test_core_with_a_pnp_off_its_nets_fails():
         model_blocks.core_structure(*model_blocks.core_devices(text))
 
 
+def test_core_leaves_out_a_tied_off_dummy_pnp():
+    text = core_text().replace("XQ9 VSS VSS EMITTER2", "XQ9 VSS VSS EMITTER2 sky130_fd_pr__pnp_05v5_W3p40L3p40\n"
+                               "XQ10 VSS VSS VSS", 1)
+    structure = model_blocks.core_structure(*model_blocks.core_devices(text))
+    assert {net: len(lines) for net, lines in structure.pnp_groups.items()} == {"a": 1, "emitter2": 8}
+
+
 def test_kit_mismatch_without_model_files_fails(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* no kit\n.param vdd=1.8\n")
