@@ -156,7 +156,15 @@ rusage time
 """
 
 
+def check_stepping(log):
+    """A point whose stepping failed may have fallen back to a transient one, which can sit within the
+    started-point window and still be off by more than the changes read here."""
+    if re.search(r"stepping failed", log, re.IGNORECASE):
+        raise BenchError("an operating point's stepping failed; see gradient.sp.log")
+
+
 def read_points(folder, log, code):
+    check_stepping(log)
     ran = held_code.analysis_temperatures(log)
     if len(ran) != len(TEMPERATURES) or any(abs(a - b) > 1e-6 for a, b in zip(ran, TEMPERATURES)):
         raise BenchError(f"the operating points ran at {ran} C, not at {list(TEMPERATURES)} C")
@@ -195,7 +203,7 @@ def bench():
     env = held_code.environment()
     folder = env["folder"]
     text = read_netlist(env["netlist"])
-    code = held_code.held(0, "zero", sign=1)
+    code = held_code.held(0, "zero", sign=0)
     positions = layout.resistor_positions()
     centre = layout.resistor_array_centre()
 

@@ -99,6 +99,12 @@ def test_a_gradient_along_y_leaves_a_line_along_x_alone():
     assert set(lengths(scaled).values()) == {110.0}
 
 
+def test_a_failed_stepping_fails():
+    gradient.check_stepping("Note: Starting source stepping\nNote: Source stepping completed\n")
+    with pytest.raises(BenchError):
+        gradient.check_stepping("Note: Starting source stepping\nWarning: source stepping failed\n")
+
+
 # FIGURES
 def test_chord_slope():
     vref = {-20.0: 600.0 - 105 * 0.003 * 47 / 105, 27.0: 600.0, 85.0: 600.0 + 0.003 * 58}
