@@ -146,8 +146,14 @@ amplifier standing in for amavref_amp in the bench only.
   276.9 and 537.4. A sheet-resistance gradient of 1% per mm along the row moved VREF by -1.138 mV
   and the -20 to 85 C chord slope by 3.23 ppm/C (signoff sim gradient --corner tt at commit 6afc728),
   against 0.2 mV and 1 ppm/C. We redrew the array as two rows joined column by column, with every
-  ratio group centred within 3.3 um in x and 3.1 um in y: 0.022 mV and 0.054 ppm/C at tt, and at most
-  0.024 mV and 0.052 ppm/C at slow_cold and fast_hot (the same bench at commit 4b72297).
+  ratio group centred within 3.3 um in x and 3.1 um in y: 0.022 mV and 0.054 ppm/C at tt, 0.022 mV
+  and 0.053 ppm/C at slow_cold, and 0.029 mV and 0.052 ppm/C at fast_hot (signoff sim gradient at
+  each corner, commit db350cf).
+- With the gradient deck's tolerance tightened to reltol = 1e-6, source stepping failed at -20 C at
+  tt and the nominal chord slope read +19.1 ppm/C instead of -12.9, while every point stayed inside
+  the started-point window (working tree after commit a9da776). The deck keeps the benches'
+  tolerance, which leaves about 6 uV of scatter at fast_hot, and the bench now fails when any
+  stepping fails.
 - A string of odd length cannot be split evenly between the rows. If A's last upper unit and first
   lower unit shared a column, the halves' centroids would lie 5.9 um apart across the rows, about
   0.45 ppm/C under a gradient across them. Both single units sit in the upper row instead, and the

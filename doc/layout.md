@@ -66,10 +66,13 @@ other, so their common centroid may lie apart from the others. The gradient benc
 configuration scales each unit of the extracted core by its drawn position, under 1% per mm along x
 and along y with both signs:
 
-| Figure at tt | One row (commit 6afc728) | Two rows (commit 4b72297) | Limit |
-|---|---|---|---|
-| Largest change of VREF at 27 C (mV) | 1.138 | 0.022 | 0.2 |
-| Largest change of the -20 to 85 C chord slope (ppm/C) | 3.23 | 0.054 | 1 |
+| Figure | One row, tt (commit 6afc728) | Two rows, tt | slow_cold | fast_hot | Limit |
+|---|---|---|---|---|---|
+| Largest change of VREF at 27 C (mV) | 1.138 | 0.022 | 0.022 | 0.029 | 0.2 |
+| Largest change of the -20 to 85 C chord slope (ppm/C) | 3.23 | 0.054 | 0.053 | 0.052 | 1 |
+
+The two-row figures come from `signoff sim signoff/amavref.toml gradient` at each corner at commit
+db350cf.
 
 | Port | Layer | Place |
 |---|---|---|
