@@ -17,7 +17,7 @@ before it. We placed it as three groups:
   straight above the lower. In most columns the two units belong to one string and are joined by a
   short first-metal link across the strip between the rows, so every string has as many units in
   the upper row as in the lower one. A dummy closes each row at both ends.
-- The PNP array above the middle of the resistor rows: the 3 by 3 (Q1 in the centre) inside a ring of
+- The PNP array above R1: the 3 by 3 (Q1 in the centre) inside a ring of
   16 dummy PNPs whose emitters are tied to their base and collector, so that every Q2 has a
   neighbour on each side.
 - The mirror row to the right of the PNP array, as before: 12 units of W = 50, L = 4 in two 25 um
