@@ -66,8 +66,9 @@ SAR search at 27 C as the sequencer would, and reads each part's box TC and VREF
 amplifier's offset draw is seen by the search and trimmed away; the divider, mirror and PNP draws
 stay in VREF, because calibration ties both inputs to TA.
 
-Left out: the PNP's current gain mismatch, the resistor heads' mismatch, the DAC ladder's mismatch
-and the comparator's offset.
+Left out: the PNP's current gain mismatch, the resistor heads' mismatch, the DAC ladder's mismatch,
+the comparator's offset, and the drawn array's response to a sheet-resistance gradient, which the
+gradient bench holds under 0.03 mV at VREF (doc/layout.md).
 
 ## Noise
 
