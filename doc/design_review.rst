@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it. They worked concrete
 cases through it by hand and with the kit's model files, and reported only faults they could show.
-A second review of the plan and the specification added the cases R1 to R3, and a review of the
-first cut of the whole circuit added C1 to C9. The table keeps each
+A second review of the plan and the specification added the cases R1 to R3, a review of the
+first cut of the whole circuit added C1 to C9, a review of the design that first passed sign-off
+added S1 to S7, and a review of the plan's next steps added P1 to P5. The table keeps each
 fault, how the plan was changed, and the test or run that covers it. "Exists" says whether that test
 is in the project now.
 
@@ -188,6 +189,102 @@ is in the project now.
      - The clock and RST_N follow the supply, RST_N falls as the power-down begins, and the first run
        is read up to that edge.
      - lowv rows; tests/test_measure.py (split on RST_N)
+     - yes
+
+   * - S1
+     - Above the loop's bandwidth the Miller loop held PG to ground, so supply ripple from 200 to
+       800 kHz reached VREF with a gain above one (-3.6 dB at 447 kHz at tt), and a 100 mV supply
+       step moved VREF by up to 68 mV.
+     - high
+     - An output cell between the core's output and the VREF pin: a 1 MOhm poly and 20 pF MIM
+       low-pass, bypassed from power-up until 16 clock cycles after the search ends (the
+       sequencer's FILTER output), so the step to the trimmed level is not filtered.
+     - psrr bench's psrr_min_db and the supply_step bench at every corner, rows psrr_min and
+       supply_step; fault bypass_gate_on_filter
+     - yes
+   * - S2
+     - The amplifier's NMOS load gave 60% of the output noise power, and the noise at 10 kHz was
+       1.08 uV/rtHz against 1 uV/rtHz.
+     - medium
+     - The output filter takes the noise above its pole of about 7 kHz. The amplifier is unchanged
+       for noise, since low gm/ID loads would break its neighbours (P4).
+     - noise stretch row at every corner; the noise bench prints its three largest contributors
+     - yes
+   * - S3
+     - VREF overshot to 627 mV at tt and 718 mV at fast_hot on the 10 us ramp, and to 654 mV over the
+       40 tt samples.
+     - medium
+     - The output cell holds the core's output at VSS until an RC timer from VDD has run out and PG
+       has left VSS, then releases it through the closed bypass.
+     - calibrate's vref_peak_mv, rows vref_peak and vref_peak_mismatch; 100 ns and 1 ms ramps once
+       (design notes, Output filter)
+     - yes
+   * - S4
+     - The 128 resistor units sat in one row 789 um long, so a gradient of 1%/mm moved VREF by
+       -1.13 mV and the TC slope by 3.3 ppm/C, and no bench could see it.
+     - high
+     - Two rows joined column by column, common-centroid in x and y, dummies at the row ends,
+       strapped guard rings, a dummy ring round the PNP array, both taps out on the left.
+     - gradient bench on the extracted core, rows gradient_vref and gradient_tc; core DRC and LVS
+     - yes
+   * - S5
+     - The model's blocks ran at the eleven temperatures at which it was compared, so it agreed
+       with the circuit by construction, and its R(T) fit was never used.
+     - medium
+     - Blocks at -20, 27 and 85 C, a law in temperature for every block, and model_agreement read
+       only at the eight temperatures no block saw. A resized resistor counts by its own resistance.
+     - model_agreement; tests/test_model.py (laws against known curves, a resized unit)
+     - yes
+   * - S6
+     - Two of 40 fast_hot samples ended beyond one LSB, and the integrate gain was about 32 against
+       100.
+     - medium
+     - See the design notes, Calibration accuracy at the fast corner.
+     - calibrate's residual_lsb, row residual_lsb over 40 fast_hot samples
+     - yes
+   * - S7
+     - In a clone under a path with capitals every calibrating command bench failed, because ngspice
+       lowercased the absolute path in the d_cosim model line.
+     - low
+     - The command benches link the sequencer into the run folder under a lowercase name, as
+       signoff does for decks.
+     - tests/test_held_code.py (a co-simulation from a folder with capitals)
+     - yes
+   * - P1
+     - Nulling the 27 to 85 C chord moves the parabola's peak to 56 C and leaves about 28 ppm/C.
+     - high
+     - The TC procedure will read at -20 and 85 C, the ends of the range.
+     - the tc_trim bench, not built yet (the TC trim is later work)
+     - no
+   * - P2
+     - Two power-ups that end one offset code apart differ by 1.5 mV, about 43 ppm/C over 58 C.
+     - high
+     - The sequencer will get test access to read the offset code and load it back.
+     - sar_bench's read and load, not built yet
+     - no
+   * - P3
+     - Four TC bits cannot cover the population, and a switch on R1 cannot be built at 1.4 V, slow,
+       -20 C.
+     - high
+     - Re-centre the core, five bits or more, and a PTAT knob or a TC knob with a level knob.
+     - model row on saturated codes, not built yet
+     - no
+   * - P4
+     - First-stage loads at low gm/ID would lift X1 and X2 to about 0.97 V at slow_cold, where the
+       comparator's preamplifier, the pair's drains at fast_hot and the second stage cannot follow.
+     - high
+     - Noise is taken down by the output filter; the loads stay as they are.
+     - the noise bench's headroom figures, rows on the preamplifier's tail at slow_cold and the
+       pair at fast_hot
+     - yes
+   * - P5
+     - A bypass that opens at DONE filters the step to the trimmed level (46 mV at +-31), and
+       settling ends at 137 to 197 us.
+     - medium
+     - FILTER rises 16 cycles after the search ends, once the core's output has settled at the code
+       found.
+     - row settle_mismatch over 40 tt samples; the startup bench's settle figures at codes +31
+       and -31
      - yes
 
 Suspected, not shown
