@@ -3,20 +3,21 @@
 .subckt amavref VDD VSS VREF CLK RST_N DONE
 
 * ANALOG
-Xanalog VDD VSS VREF CAL STROBE SIGN MAG4 MAG3 MAG2 MAG1 MAG0 CMP amavref_analog
+Xanalog VDD VSS VREF CAL STROBE SIGN MAG4 MAG3 MAG2 MAG1 MAG0 CMP FILTER amavref_analog
 
 * INPUT BUFFERS
 Xclk_buffer CLK VSS VSS VDD VDD CLK_BUFFERED sky130_fd_sc_hd__buf_1
 Xreset_buffer RST_N VSS VSS VDD VDD RST_N_BUFFERED sky130_fd_sc_hd__buf_1
 
 * SEQUENCER
-* d_cosim maps each list onto its vector from the top bit down, as in[2:0] and out[8:0] of amavref_seq_cosim.
+* d_cosim maps each list onto its vector from the top bit down, as in[2:0] and out[9:0] of amavref_seq_cosim.
 Ainput_bridge [CLK_BUFFERED RST_N_BUFFERED CMP] [clk_digital rst_n_digital cmp_digital] amavref_logic_in
 Asequencer [clk_digital rst_n_digital cmp_digital]
-+ [cal_digital strobe_digital sign_digital mag4_digital mag3_digital mag2_digital mag1_digital mag0_digital done_digital]
++ [cal_digital strobe_digital sign_digital mag4_digital mag3_digital mag2_digital mag1_digital mag0_digital done_digital filter_digital]
 + amavref_seq_model
-Aout_bridge [cal_digital strobe_digital sign_digital mag4_digital mag3_digital mag2_digital mag1_digital mag0_digital done_digital]
-+ [CAL_DRIVE STROBE_DRIVE SIGN_DRIVE MAG4_DRIVE MAG3_DRIVE MAG2_DRIVE MAG1_DRIVE MAG0_DRIVE DONE_DRIVE] amavref_logic_out
+Aout_bridge [cal_digital strobe_digital sign_digital mag4_digital mag3_digital mag2_digital mag1_digital mag0_digital done_digital
++ filter_digital]
++ [CAL_DRIVE STROBE_DRIVE SIGN_DRIVE MAG4_DRIVE MAG3_DRIVE MAG2_DRIVE MAG1_DRIVE MAG0_DRIVE DONE_DRIVE FILTER_DRIVE] amavref_logic_out
 
 * OUTPUT BUFFERS
 Xcal_buffer CAL_DRIVE VSS VSS VDD VDD CAL sky130_fd_sc_hd__buf_1
@@ -28,6 +29,7 @@ Xmag2_buffer MAG2_DRIVE VSS VSS VDD VDD MAG2 sky130_fd_sc_hd__buf_1
 Xmag1_buffer MAG1_DRIVE VSS VSS VDD VDD MAG1 sky130_fd_sc_hd__buf_1
 Xmag0_buffer MAG0_DRIVE VSS VSS VDD VDD MAG0 sky130_fd_sc_hd__buf_1
 Xdone_buffer DONE_DRIVE VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_1
+Xfilter_buffer FILTER_DRIVE VSS VSS VDD VDD FILTER sky130_fd_sc_hd__buf_1
 
 * BRIDGE AND COSIM MODELS
 * One threshold at half the supply. Two thresholds pass an unknown state on every slow edge, and

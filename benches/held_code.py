@@ -14,7 +14,7 @@ import measure  # noqa: E402
 CALIBRATION_TEMP = 27.0
 # DONE rises about 52.0 us after the ramp starts at every corner, since the sequence counts clock cycles.
 CALIBRATION_STOP = "56u"
-LEAVES = ("amavref_core", "amavref_pair", "amavref_startup", "amavref_dac", "amavref_comp")
+LEAVES = ("amavref_core", "amavref_pair", "amavref_startup", "amavref_dac", "amavref_comp", "amavref_out")
 DRAWN = ("amavref_core", "amavref_pair")
 
 # STARTED POINT
@@ -279,15 +279,17 @@ def calibrate(env):
 
 # HELD-CODE DECKS
 def held_top(code, subckt="amavref_analog", extra_ports=""):
-    """An analog top with its code pins held through 1 kOhm to the rails and CAL, STROBE low."""
+    """An analog top with its code pins held through 1 kOhm to the rails, CAL and STROBE low, and FILTER
+    high, as the sequencer leaves them once the output filter is in."""
     name = code.label
     bits = [(code.magnitude >> shift) & 1 for shift in (4, 3, 2, 1, 0)]
     lines = [f"* CODE {code.value:+d} (SIGN = {code.sign}), {name.upper()}"]
     lines.append(f"rcal_{name} cal_{name} 0 1k")
     lines.append(f"rstrobe_{name} strobe_{name} 0 1k")
+    lines.append(f"rfilter_{name} vdd filter_{name} 1k")
     for pin, bit in zip(["sign", "mag4", "mag3", "mag2", "mag1", "mag0"], [code.sign] + bits):
         lines.append(f"r{pin}_{name} {'vdd' if bit else '0'} {pin}_{name} 1k")
-    pins = " ".join(f"{pin}_{name}" for pin in ["cal", "strobe", "sign", "mag4", "mag3", "mag2", "mag1", "mag0", "cmp"])
+    pins = " ".join(f"{pin}_{name}" for pin in ["cal", "strobe", "sign", "mag4", "mag3", "mag2", "mag1", "mag0", "cmp", "filter"])
     ports = f" {extra_ports}" if extra_ports else ""
     lines.append(f"xheld_{name} vdd 0 vref_{name} {pins}{ports} {subckt}")
     lines.append(f"cload_{name} vref_{name} 0 2p")

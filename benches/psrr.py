@@ -91,6 +91,23 @@ def psrr_min(frequency, gain, band=BAND):
     return float(rejection_db(np.asarray(gain)[inside]).min())
 
 
+def lowest_psrr(frequency, gains, labels, band=BAND):
+    """The lowest PSRR over the band among the codes labelled, with its frequency and its code's label."""
+    frequency = np.real(np.asarray(frequency))
+    worst = None
+    for label in labels:
+        if label not in gains:
+            raise BenchError(f"no supply gain for code {label}")
+        value = psrr_min(frequency, gains[label], band)
+        if worst is None or value < worst[0]:
+            inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+            rejection = rejection_db(np.asarray(gains[label])[inside])
+            worst = (value, float(frequency[inside][int(np.argmin(rejection))]), label)
+    if worst is None:
+        raise BenchError("no code to search for the lowest PSRR")
+    return worst
+
+
 def line_mv_per_v(supply, vref_mv, span=SUPPLY_RANGE):
     """(max - min) of VREF over the supply sweep, per volt of the sweep."""
     supply = np.real(np.asarray(supply))
@@ -121,9 +138,12 @@ def supply_figures(frequency, gains, supply, vref_mv, found):
     figures["psrr_code_plus31_db"] = psrr_at(frequency, gains["plus31"], FREQUENCY)
     figures["psrr_code_minus31_db"] = psrr_at(frequency, gains["minus31"], FREQUENCY)
     figures["psrr_code31_db"] = min(figures["psrr_code_plus31_db"], figures["psrr_code_minus31_db"])
-    figures["psrr_min_db"] = psrr_min(frequency, gains["found"])
-    minimum = int(np.argmin(rejection_db(gains["found"])))
-    figures["psrr_min_hz"] = float(np.real(frequency[minimum]))
+    for label in ("found", "plus31", "minus31"):
+        figures[f"psrr_min_code_{label}_db"] = psrr_min(frequency, gains[label])
+    value, where, label = lowest_psrr(frequency, gains, ("found", "plus31", "minus31"))
+    figures["psrr_min_db"] = value
+    figures["psrr_min_hz"] = where
+    figures["psrr_min_code"] = {"found": found.value, "plus31": 31, "minus31": -31}[label]
     lines = {label: line_mv_per_v(supply, vref_mv[label]) for label in ("found", "zero", "plus31", "minus31")}
     figures["line_code_found_mv_per_v"] = lines["found"]
     figures["line_code0_mv_per_v"] = lines["zero"]

@@ -15,7 +15,7 @@ DESIGN = ROOT / "rtl/amavref_seq.sv"
 # The bench fixes the stuck-comparator cases and the reset phases, so they are repeated here.
 STUCK_CASES = 4
 RESET_PHASES = 8
-CHECKS_PER_CASE = 10
+CHECKS_PER_CASE = 11
 
 
 class BenchError(RuntimeError):
@@ -28,7 +28,7 @@ class Plan:
     half_lsb_uv: float
     steps_per_lsb: int = 8
     sweep_lsb: int = 36
-    reset_edges: int = 48
+    reset_edges: int = 64
 
     @property
     def cases(self):
@@ -68,7 +68,7 @@ LINES = {
         rf"case (\d+) (sweep|stuck|reset) offset_uv=(-?\d+\.\d+) code=({CODE}) expected=({CODE})"
         r" checks=(\d+) failed=(\d+)"),
     "fail": re.compile(r"fail (\d+) (\w+) \S.*"),
-    "unknown": re.compile(r"unknown time_ns=\d+\.\d+ rst_n=\S cal=\S strobe=\S sign=\S mag=\S{5} done=\S"),
+    "unknown": re.compile(r"unknown time_ns=\d+\.\d+ rst_n=\S cal=\S strobe=\S sign=\S mag=\S{5} done=\S filter=\S"),
     "end": re.compile(r"end cases=(\d+) checks=(\d+) failed=(\d+) unknown=(\d+)"),
 }
 

@@ -1,8 +1,11 @@
-.subckt amavref_analog VDD VSS VREF CAL STROBE SIGN MAG4 MAG3 MAG2 MAG1 MAG0 CMP
+.subckt amavref_analog VDD VSS VREF CAL STROBE SIGN MAG4 MAG3 MAG2 MAG1 MAG0 CMP FILTER
 
 * REFERENCE CORE
-xcore VDD VSS pg ta tb VREF amavref_core
+xcore VDD VSS pg ta tb vcore amavref_core
 xstartup VDD VSS pg amavref_startup
+
+* OUTPUT FILTER
+xout VDD VSS vcore VREF FILTER amavref_out
 
 * ERROR AMPLIFIER
 xamp VDD VSS ta tb pg x1 x2 CAL rdy amavref_amp
@@ -19,5 +22,6 @@ Cw_tb tb VSS 8f
 Cw_x1 x1 VSS 6f
 Cw_x2 x2 VSS 6f
 Cw_rdy rdy VSS 4f
+Cw_vcore vcore VSS 10f
 Cw_vref VREF VSS 20f
 .ends amavref_analog

@@ -7,7 +7,8 @@ module amavref_seq (
   output logic       strobe,
   output logic       sign,
   output logic [4:0] mag,
-  output logic       done
+  output logic       done,
+  output logic       filter
 );
 
   typedef enum logic [2:0] {
@@ -20,6 +21,7 @@ module amavref_seq (
 
   localparam int WAIT_CYCLES   = 32;
   localparam int SETTLE_CYCLES = 2;
+  localparam int FILTER_CYCLES = 16;
 
   logic [1:0] reset_sync;
   logic       run;
@@ -29,6 +31,7 @@ module amavref_seq (
   logic       strobing;
   logic       strobe_rise_toggle;  // negedge side of the strobe pair
   logic       strobe_fall_toggle;  // posedge side of the strobe pair
+  logic [4:0] filter_count;
 
   // RESET RELEASE
   // Reset is asserted asynchronously and released two edges later, so no
@@ -96,6 +99,19 @@ module amavref_seq (
     else if (state == FINISHED) done <= 1'b1;
 
   assign cal = calibrating & ~done;
+
+  // OUTPUT FILTER
+  // The core moves to its trimmed level only once CAL falls, so the output filter stays bypassed
+  // until that step has settled. FILTER rises on the rising edge FILTER_CYCLES after the one that
+  // ended the search, FILTER_CYCLES - 1/2 cycles after DONE.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      filter_count <= '0;
+      filter       <= 1'b0;
+    end else if (state == FINISHED && !filter) begin
+      if (filter_count == 5'(FILTER_CYCLES - 1)) filter <= 1'b1;
+      else                                       filter_count <= filter_count + 5'd1;
+    end
 
   // STROBE
   // Each edge of strobe comes from exactly one flop changing, so the XOR

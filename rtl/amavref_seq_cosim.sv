@@ -3,18 +3,19 @@
 
 module amavref_seq_cosim (
   input  logic [2:0] in,   // clk, rst_n, cmp
-  output logic [8:0] out   // cal, strobe, sign, mag[4:0], done
+  output logic [9:0] out   // cal, strobe, sign, mag[4:0], done, filter
 );
 
   amavref_seq sequencer (
     .clk    (in[2]),
     .rst_n  (in[1]),
     .cmp    (in[0]),
-    .cal    (out[8]),
-    .strobe (out[7]),
-    .sign   (out[6]),
-    .mag    (out[5:1]),
-    .done   (out[0])
+    .cal    (out[9]),
+    .strobe (out[8]),
+    .sign   (out[7]),
+    .mag    (out[6:2]),
+    .done   (out[1]),
+    .filter (out[0])
   );
 
 endmodule

@@ -40,6 +40,8 @@ def test_held_top_drives_the_code_pins():
     assert "rmag1_found 0 mag1_found 1k" in lines
     assert "rmag0_found vdd mag0_found 1k" in lines
     assert "rcal_found cal_found 0 1k" in lines
+    assert "rfilter_found vdd filter_found 1k" in lines
+    assert lines[-2].split()[-3:] == ["cmp_found", "filter_found", "amavref_analog"]
     negative = held_code.held_top(held_code.held(-5, "minus")).splitlines()
     assert "rsign_minus 0 sign_minus 1k" in negative
 

@@ -140,3 +140,52 @@ def test_output_impedance_outside_the_run_or_zero_fails():
         psrr.impedance_kohm(FREQUENCY[FREQUENCY > 100], np.ones(np.sum(FREQUENCY > 100)), 10.0)
     with pytest.raises(held_code.BenchError):
         psrr.impedance_kohm(FREQUENCY, np.zeros_like(FREQUENCY), 10.0)
+
+
+# LOWEST PSRR OVER THE CODES
+def peaked(peak, at):
+    """Rejection of 40 dB with a resonant peak of the given gain at the frequency given."""
+    return 0.01 + peak / (1 + 1j * 4 * (FREQUENCY / at - at / FREQUENCY))
+
+
+@pytest.mark.parametrize("worst", ["found", "plus31", "minus31"])
+def test_lowest_psrr_picks_the_worst_code_and_its_frequency(worst):
+    gains = {label: peaked(0.1, 1e4) for label in ("found", "plus31", "minus31")}
+    gains[worst] = peaked(1.5, 10 ** 5.65)
+    value, where, label = psrr.lowest_psrr(FREQUENCY, gains, ("found", "plus31", "minus31"))
+    assert label == worst
+    assert value == pytest.approx(-20 * np.log10(1.51), abs=1e-6)
+    assert where == pytest.approx(10 ** 5.65, rel=1e-6)
+
+
+@pytest.mark.parametrize("plus, minus", [(0.3, 0.5), (0.5, 0.3)])
+def test_lowest_psrr_in_either_order(plus, minus):
+    gains = {"found": peaked(0.05, 1e5), "plus31": peaked(plus, 10 ** 5.3), "minus31": peaked(minus, 10 ** 5.5)}
+    value, where, label = psrr.lowest_psrr(FREQUENCY, gains, ("found", "plus31", "minus31"))
+    assert label == ("minus31" if minus > plus else "plus31")
+    assert value == pytest.approx(-20 * np.log10(0.51), abs=1e-6)
+    assert where == pytest.approx(10 ** (5.5 if minus > plus else 5.3), rel=1e-6)
+
+
+def test_lowest_psrr_reads_only_the_band():
+    gains = {"found": peaked(3.0, 5e6)}
+    value, where, _ = psrr.lowest_psrr(FREQUENCY, gains, ("found",), band=(10.0, 1e5))
+    assert where <= 1e5
+    assert value > 20.0
+
+
+def test_lowest_psrr_fails_without_a_code():
+    with pytest.raises(held_code.BenchError, match="plus31"):
+        psrr.lowest_psrr(FREQUENCY, {"found": peaked(0.1, 1e4)}, ("found", "plus31"))
+    with pytest.raises(held_code.BenchError):
+        psrr.lowest_psrr(FREQUENCY, {}, ())
+
+
+def test_figures_name_the_worst_code():
+    gains, vref = results()
+    gains["minus31"] = peaked(2.0, 10 ** 5.5)
+    figures = psrr.supply_figures(FREQUENCY, gains, SUPPLY, vref, FOUND)
+    assert figures["psrr_min_code"] == -31
+    assert figures["psrr_min_db"] == pytest.approx(-20 * np.log10(2.01), abs=1e-6)
+    assert figures["psrr_min_hz"] == pytest.approx(10 ** 5.5, rel=1e-6)
+    assert figures["psrr_min_code_found_db"] == pytest.approx(-20 * np.log10(1.2), abs=0.05)

@@ -19,12 +19,12 @@ def output(failed=None, unknown=0, end=True):
     """Bench output for SMALL, with failed checks by case index."""
     failed = failed or {}
     lines = [f"plan cases={SMALL.cases} checks={SMALL.checks} lsb_uv=150.000 half_lsb_uv=75.000"]
-    lines += [f"unknown time_ns={1000.001 + index:.3f} rst_n=1 cal=x strobe=0 sign=0 mag=00000 done=0"
+    lines += [f"unknown time_ns={1000.001 + index:.3f} rst_n=1 cal=x strobe=0 sign=0 mag=00000 done=0 filter=0"
               for index in range(unknown)]
     for index in range(SMALL.cases):
         names = failed.get(index, [])
         lines += [f"fail {index} {name} found +3, expected +4" for name in names]
-        lines.append(f"case {index} sweep offset_uv=-75.000 code=-0 expected=-0 checks=10 failed={len(names)}")
+        lines.append(f"case {index} sweep offset_uv=-75.000 code=-0 expected=-0 checks=11 failed={len(names)}")
     total = sum(len(names) for names in failed.values())
     if end:
         lines.append(f"end cases={SMALL.cases} checks={SMALL.checks} failed={total} unknown={unknown}")
@@ -35,16 +35,16 @@ def output(failed=None, unknown=0, end=True):
 # PLAN
 def test_plan_counts_cases_and_checks():
     assert SMALL.cases == 2 + 4 + 8
-    assert SMALL.checks == 140
-    assert Plan(150.0, 75.0).cases == 576 + 4 + 384
+    assert SMALL.checks == 154
+    assert Plan(150.0, 75.0).cases == 576 + 4 + 512
     assert "+half_lsb_uv=75.000000" in SMALL.plusargs()
 
 
 # PARSING
 def test_parse_counts_failed_checks_and_unknown_outputs():
     figures = sar_bench.parse(output({3: ["code", "trials"], 9: ["wait"]}, unknown=2), SMALL)
-    assert figures == {"failures": 3, "unknown_outputs": 2, "checks": 140}
-    assert sar_bench.parse(output(), SMALL) == {"failures": 0, "unknown_outputs": 0, "checks": 140}
+    assert figures == {"failures": 3, "unknown_outputs": 2, "checks": 154}
+    assert sar_bench.parse(output(), SMALL) == {"failures": 0, "unknown_outputs": 0, "checks": 154}
 
 
 def test_parse_fails_without_the_end_line():
@@ -71,12 +71,12 @@ def test_parse_fails_on_garbled_lines():
 def test_parse_fails_when_counts_disagree():
     text = output({2: ["code"]})
     with pytest.raises(BenchError, match="lists 1"):
-        sar_bench.parse(text.replace("checks=10 failed=1", "checks=10 failed=0"), SMALL)
+        sar_bench.parse(text.replace("checks=11 failed=1", "checks=11 failed=0"), SMALL)
     with pytest.raises(BenchError, match="counted"):
         sar_bench.parse(text.replace("failed=1 unknown=0", "failed=0 unknown=0"), SMALL)
-    with pytest.raises(BenchError, match="not of 10"):
-        sar_bench.parse(output().replace("case 7 sweep offset_uv=-75.000 code=-0 expected=-0 checks=10",
-                                         "case 7 sweep offset_uv=-75.000 code=-0 expected=-0 checks=9"), SMALL)
+    with pytest.raises(BenchError, match="not of 11"):
+        sar_bench.parse(output().replace("case 7 sweep offset_uv=-75.000 code=-0 expected=-0 checks=11",
+                                         "case 7 sweep offset_uv=-75.000 code=-0 expected=-0 checks=10"), SMALL)
 
 
 def test_parse_fails_on_another_plan_and_on_a_fatal_stop():
@@ -113,7 +113,7 @@ def test_failing_simulator_fails(tmp_path, monkeypatch):
 
 
 def test_silent_simulator_fails(tmp_path, monkeypatch):
-    fake_tools(tmp_path / "bin", 0, "plan cases=14 checks=140 lsb_uv=150.000 half_lsb_uv=75.000\\n")
+    fake_tools(tmp_path / "bin", 0, "plan cases=14 checks=154 lsb_uv=150.000 half_lsb_uv=75.000\\n")
     monkeypatch.setenv("PATH", str(tmp_path / "bin"))
     text = sar_bench.simulate(SMALL, tmp_path / "run")
     with pytest.raises(BenchError, match="after 0 of 14 cases"):
@@ -124,7 +124,7 @@ def test_silent_simulator_fails(tmp_path, monkeypatch):
 @NEEDS_ICARUS
 def test_bench_passes_the_sequencer(tmp_path):
     figures = sar_bench.parse(sar_bench.simulate(SMALL, tmp_path), SMALL)
-    assert figures == {"failures": 0, "unknown_outputs": 0, "checks": 140}
+    assert figures == {"failures": 0, "unknown_outputs": 0, "checks": 154}
 
 
 @NEEDS_ICARUS
@@ -138,3 +138,15 @@ def test_bench_catches_a_late_comparator(tmp_path, monkeypatch):
     figures = sar_bench.parse(sar_bench.simulate(SMALL, tmp_path / "run"), SMALL)
     assert figures["failures"] > 0
     assert figures["unknown_outputs"] == 0
+
+
+@NEEDS_ICARUS
+def test_bench_catches_an_early_filter(tmp_path, monkeypatch):
+    copy = tmp_path / "amavref_seq.sv"
+    text = (ROOT / "rtl/amavref_seq.sv").read_text()
+    assert "localparam int FILTER_CYCLES = 16;" in text
+    copy.write_text(text.replace("localparam int FILTER_CYCLES = 16;", "localparam int FILTER_CYCLES = 8;"))
+    monkeypatch.setattr(sar_bench, "DESIGN", copy)
+    output = sar_bench.simulate(SMALL, tmp_path / "run")
+    assert sar_bench.parse(output, SMALL)["failures"] == SMALL.cases
+    assert all(line.split()[2] == "filter" for line in output.splitlines() if line.startswith("fail "))

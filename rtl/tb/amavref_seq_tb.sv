@@ -9,12 +9,13 @@ module amavref_seq_tb;
   localparam int WAIT_EDGES     = 34;         // two synchroniser edges, then the 32-cycle wait
   localparam int STROBES        = 8;          // two settle cycles, the sign, five magnitude bits
   localparam int SETTLE_STROBES = 2;
-  localparam int HOLD_CYCLES    = 12;
+  localparam int FILTER_CYCLES  = 16;         // rising edges from the end of the search to FILTER
+  localparam int HOLD_CYCLES    = 20;
   localparam int TIMEOUT_CYCLES = 80;
   localparam int STUCK_CASES    = 4;
   localparam int RESET_PHASES   = 8;
   localparam int RELEASE_PHASES = 5;
-  localparam int CHECKS         = 10;
+  localparam int CHECKS         = 11;
   localparam int SHOWN_UNKNOWN  = 20;
 
   typedef enum {WORKING, STUCK_LOW, STUCK_HIGH} comparator_t;
@@ -27,6 +28,7 @@ module amavref_seq_tb;
   wire        sign;
   wire  [4:0] mag;
   wire        done;
+  wire        filter;
 
   amavref_seq dut (
     .clk    (clk),
@@ -36,7 +38,8 @@ module amavref_seq_tb;
     .strobe (strobe),
     .sign   (sign),
     .mag    (mag),
-    .done   (done)
+    .done   (done),
+    .filter (filter)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -60,7 +63,7 @@ module amavref_seq_tb;
 
   // Icarus 13 reports a concatenation that holds a wire as unknown in $isunknown, so the bits are
   // passed through an argument first.
-  function automatic logic unknown_bits(logic [8:0] value);
+  function automatic logic unknown_bits(logic [9:0] value);
     return $isunknown(value);
   endfunction
 
@@ -105,15 +108,15 @@ module amavref_seq_tb;
   int   unknown = 0;
 
   task automatic sample_outputs();
-    if (armed && unknown_bits({cal, strobe, sign, mag, done})) begin
+    if (armed && unknown_bits({cal, strobe, sign, mag, done, filter})) begin
       unknown++;
       if (unknown <= SHOWN_UNKNOWN)
-        $display("unknown time_ns=%0.3f rst_n=%b cal=%b strobe=%b sign=%b mag=%b done=%b",
-                 $realtime, rst_n, cal, strobe, sign, mag, done);
+        $display("unknown time_ns=%0.3f rst_n=%b cal=%b strobe=%b sign=%b mag=%b done=%b filter=%b",
+                 $realtime, rst_n, cal, strobe, sign, mag, done, filter);
     end
   endtask
 
-  always @(cal or strobe or sign or mag or done or rst_n or clk)
+  always @(cal or strobe or sign or mag or done or filter or rst_n or clk)
     if (armed)
       fork
         begin
@@ -138,6 +141,9 @@ module amavref_seq_tb;
   int      done_rises;
   int      done_falls;
   realtime done_rise_time;
+  int      filter_rises;
+  int      filter_falls;
+  realtime filter_rise_time;
   int      strobe_rises;
   int      strobe_off_edge;
   realtime strobe_time [STROBES];
@@ -159,6 +165,9 @@ module amavref_seq_tb;
     done_rises = 0;
     done_falls = 0;
     done_rise_time = -1.0;
+    filter_rises = 0;
+    filter_falls = 0;
+    filter_rise_time = -1.0;
     strobe_rises = 0;
     strobe_off_edge = 0;
     last_strobe_fall = -1.0;
@@ -171,7 +180,7 @@ module amavref_seq_tb;
     after_done_changes = 0;
   endtask
 
-  always @(cal or strobe or sign or mag or done)
+  always @(cal or strobe or sign or mag or done or filter)
     if (in_reset && $realtime > reset_time) reset_changes++;
 
   always @(posedge clk)
@@ -200,6 +209,15 @@ module amavref_seq_tb;
 
   always @(negedge done)
     if (watching) done_falls++;
+
+  always @(posedge filter)
+    if (watching) begin
+      filter_rises++;
+      filter_rise_time = $realtime;
+    end
+
+  always @(negedge filter)
+    if (watching) filter_falls++;
 
   always @(posedge strobe)
     if (watching) begin
@@ -260,7 +278,7 @@ module amavref_seq_tb;
   endfunction
 
   function automatic logic reset_state();
-    return {cal, strobe, sign, mag, done} === 9'b0;
+    return {cal, strobe, sign, mag, done, filter} === 10'b0;
   endfunction
 
   // CHECKS
@@ -323,6 +341,13 @@ module amavref_seq_tb;
     check(index, "done", done_rises == 1 && done_falls == 0 && done === 1'b1 && same_time(done_rise_time, cal_fall_time),
           $sformatf("DONE rose %0d times, fell %0d times, rose at %0.3f ns with CAL falling at %0.3f ns",
                     done_rises, done_falls, done_rise_time, cal_fall_time));
+
+    // FILTER rises on a rising edge, so half a cycle less than FILTER_CYCLES after DONE.
+    check(index, "filter",
+          filter_rises == 1 && filter_falls == 0 && filter === 1'b1
+            && same_time(filter_rise_time, done_rise_time + (FILTER_CYCLES - 0.5) * PERIOD),
+          $sformatf("FILTER rose %0d times, fell %0d times, rose at %0.3f ns with DONE rising at %0.3f ns",
+                    filter_rises, filter_falls, filter_rise_time, done_rise_time));
 
     check(index, "code", found === expected,
           $sformatf("found %s, expected %s", code_text(found), code_text(expected)));
@@ -459,8 +484,9 @@ module amavref_seq_tb;
     end
 
     // RESET POINTS
-    // Edge 1 after the release is the first synchroniser edge, CAL rises at edge 34 and DONE half
-    // a cycle after edge 42, so the points cover the wait, the search and the held code.
+    // Edge 1 after the release is the first synchroniser edge, CAL rises at edge 34, DONE half a
+    // cycle after edge 42 and FILTER at edge 58, so the points cover the wait, the search, the held
+    // code and the filter's release.
     for (int edge_index = 1; edge_index <= reset_edges; edge_index++)
       for (int phase = 0; phase < RESET_PHASES; phase++) begin
         start_run((index % 2 ? 1.0 : -1.0) * (index % 29 + 0.3) * lsb_uv);
