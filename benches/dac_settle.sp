@@ -13,10 +13,11 @@ rsupply supply_source vdd {rsource}
 * (with the half LSB, 3.5 LSB) runs the ladder's lowest branches, which carry 1 to 2 nA.
 rcal cal 0 1k
 rstrobe strobe 0 1k
+rfilter filter 0 1k
 rsign vdd sign 1k
 rmag_on vdd mag_on 1k
 rmag_off mag_off 0 1k
-xtop vdd 0 vref cal strobe sign mag_off mag_off mag_off mag_on mag_on cmp amavref_analog
+xtop vdd 0 vref cal strobe sign mag_off mag_off mag_off mag_on mag_on cmp filter amavref_analog
 
 .control
 set num_threads=1

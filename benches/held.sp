@@ -4,6 +4,7 @@ Amavref analog top on the supply ramp, trim code held at 0
 .include cells/amavref_startup.spice
 .include cells/amavref_dac.spice
 .include cells/amavref_comp.spice
+.include cells/amavref_out.spice
 .include cells/amavref_amp.spice
 .include cells/amavref_analog.spice
 
@@ -15,9 +16,10 @@ rsupply supply_source vdd {rsource}
 * ANALOG TOP AT CODE 0
 rcal cal 0 1k
 rstrobe strobe 0 1k
+rfilter filter 0 1k
 rsign sign 0 1k
 rmag mag 0 1k
-xdut vdd 0 vref cal strobe sign mag mag mag mag mag cmp amavref_analog
+xdut vdd 0 vref cal strobe sign mag mag mag mag mag cmp filter amavref_analog
 cload vref 0 2p
 
 .control

@@ -15,24 +15,30 @@ xdut vdd 0 vref clk rst_n done amavref
 
 * ANALOG TOP AT CODE +31 AND -31
 * The code pins follow the supply through 1 kOhm, so the DAC is at full scale from the start of the ramp.
+* FILTER rises where the sequencer would raise it, 15.5 cycles after DONE at 52 us.
+.param filter_at={ramp + 57.5u}
+vfilter filter_phase 0 pwl(0 0 {filter_at} 0 {filter_at + tedge} 1)
+bfilter filter_source 0 v = v(vdd) * v(filter_phase)
+rfilter_plus filter_source filter_plus 1k
+rfilter_minus filter_source filter_minus 1k
 rcal_plus cal_plus 0 1k
 rstrobe_plus strobe_plus 0 1k
 rsign_plus vdd sign_plus 1k
 rmag_plus vdd mag_plus 1k
-xplus vdd 0 vref_plus cal_plus strobe_plus sign_plus mag_plus mag_plus mag_plus mag_plus mag_plus cmp_plus amavref_analog
+xplus vdd 0 vref_plus cal_plus strobe_plus sign_plus mag_plus mag_plus mag_plus mag_plus mag_plus cmp_plus filter_plus amavref_analog
 cload_plus vref_plus 0 2p
 
 rcal_minus cal_minus 0 1k
 rstrobe_minus strobe_minus 0 1k
 rsign_minus sign_minus 0 1k
 rmag_minus vdd mag_minus 1k
-xminus vdd 0 vref_minus cal_minus strobe_minus sign_minus mag_minus mag_minus mag_minus mag_minus mag_minus cmp_minus amavref_analog
+xminus vdd 0 vref_minus cal_minus strobe_minus sign_minus mag_minus mag_minus mag_minus mag_minus mag_minus cmp_minus filter_minus amavref_analog
 cload_minus vref_minus 0 2p
 
 .control
 set num_threads=1
 save v(vref) v(vref_plus) v(vref_minus) v(xdut.xanalog.ta) v(xdut.xanalog.tb) v(xplus.ta) v(xplus.tb) v(xminus.ta) v(xminus.tb) @m.xdut.xanalog.xamp.xmb1.msky130_fd_pr__pfet_01v8_lvt[id]
-tran 100n 40u
+tran 100n 100u
 rusage time
 
 * SETTLED WINDOW
@@ -62,6 +68,21 @@ let started_code_minus31 = (vref_minus_low gt 0.5) * ((vref_minus_high - vref_mi
 meas tran amp_bias avg @m.xdut.xanalog.xamp.xmb1.msky130_fd_pr__pfet_01v8_lvt[id] from=30u to=40u
 let amp_bias_ua = abs(amp_bias) * 1e6
 
+* SETTLING AT THE HELD CODES
+* Ramp start to the last time VREF is outside 0.5% of its mean over the last 5 us. The run ends
+* 22.5 us after FILTER rises, so the bypass's opening kick is inside the window.
+meas tran vref_plus_final avg v(vref_plus) from=95u to=100u
+meas tran vref_minus_final avg v(vref_minus) from=95u to=100u
+let index = vector(length(time))
+let outside_plus = abs(v(vref_plus) - vref_plus_final) gt 0.005 * vref_plus_final
+let outside_minus = abs(v(vref_minus) - vref_minus_final) gt 0.005 * vref_minus_final
+let last_plus = vecmax(outside_plus * index)
+let last_minus = vecmax(outside_minus * index)
+let settle_code_plus31_us = time[last_plus + 1] * 1e6
+let settle_code_minus31_us = time[last_minus + 1] * 1e6
+let end_plus = outside_plus[length(time) - 1]
+let end_minus = outside_minus[length(time) - 1]
+
 let vref_end = v(vref)[length(v(vref)) - 1]
 let vref_mv = vref_end * 1000
 echo "started = $&started"
@@ -69,5 +90,11 @@ echo "started_code_plus31 = $&started_code_plus31"
 echo "started_code_minus31 = $&started_code_minus31"
 echo "vref_mv = $&vref_mv"
 echo "amp_bias_ua = $&amp_bias_ua"
+if end_plus = 0
+  echo "settle_code_plus31_us = $&settle_code_plus31_us"
+end
+if end_minus = 0
+  echo "settle_code_minus31_us = $&settle_code_minus31_us"
+end
 .endc
 .end
