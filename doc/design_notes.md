@@ -306,3 +306,51 @@ every one of 40 samples at slow_cold, at 1.4 V and again at 1.8 V. We record eac
     0.117 mV at 1.4 V and 0.114 mV at 1.8 V (sigma 0.063 and 0.050 mV), and the shift between the
     supplies within 0.30% (signoff sim of the equalize commit). The clean-clone .ci/run at commit
     2a17a1c gave the same figures, and lowv_calibrated is met on the schematic.
+
+## Output filter
+The core's M3 drains into R3 at the core's output node, and the VREF pin now sits behind an output
+cell (amavref_out) between that node and the pin. Above the loop's bandwidth (0.22 to 0.33 MHz) the
+Miller loop holds PG to ground, so the supply reached the core's output with a gain above one from
+200 to 800 kHz (lowest PSRR -3.6 dB at 447 kHz at tt, psrr bench at commit 71217ba). The cell has
+three parts:
+
+- A low-pass outside the loop, 1 MOhm of res_high_po_0p35 into 20 pF of cap_mim_m3_1. With the
+  core's own 120 kOhm the pole sits near 7 kHz, well above 1 kHz, so the psrr row at 1 kHz is held
+  by the loop as before.
+- A bypass transmission gate across the resistor, closed while the sequencer's new FILTER output
+  is low. FILTER rises on the 16th rising clock edge after the search ends, 15.5 us after DONE. The
+  core's output moves to the trimmed level only as CAL falls, by about 1.5 mV per code step (46 mV
+  at +-31), and it settles with about 3 us (R3 against the 22 pF). Sixteen cycles leave e^-5 of
+  that step, 0.3 mV at +-31, for the filter to finish. With FILTER at eight cycles, as first
+  planned, 3.8 mV would be left at slow_cold, above the settle band of 3 mV, and the filter's
+  25 to 53 us would then set the settling.
+- A power-up hold. An RC timer from VDD (2 MOhm and 5 pF) drives an inverter whose output gates an
+  NMOS from the core's output to VSS, so the core's output, and the pin through the closed bypass,
+  stay low while the core starts. It needs no reset, because the untrimmed reference must reach the
+  pin with RST_N held. The hold lets go 0.5 to 1.5 us after the end of a 10 us ramp, while the
+  amplifier pulls the core back from its start-up overshoot, and the pin then rises with about
+  3.5 us to the core's level.
+
+We chose the filter over a stage that makes PG follow VDD, because the amplifier belongs to another
+block and the review's figures for a feedforward resistor of 100 kOhm alone (27.3 dB at 100 kHz, but
+still 3 dB of gain at 631 kHz) left the peak in place. The review's ideal 1 MOhm and 20 pF gave 28
+to 31 dB, and 500 kOhm with 20 pF 23.1 dB.
+
+Figures with the filter in (the core and pair extracted, the other blocks schematic, the nominal
+sample at each corner):
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Lowest PSRR, 10 Hz to 10 MHz, code found and +-31 (dB) | 29.3 | 29.8 | 29.6 |
+| where (kHz), code | 200, +31 | 126, +31 | 282, +31 |
+| PSRR at 1 kHz (dB) | 68.6 | 57.1 | 71.0 |
+| Output resistance at 10 Hz (kOhm) | 1118 | 1209 | 1016 |
+| Supply step of 100 mV, largest excursion (mV) | 2.58 | 2.58 | 2.41 |
+| Supply step, back within 0.1% (us) | 4.5 | 5.7 | 3.6 |
+| Highest VREF on the 10 us ramp (mV) | 599.6 | 599.8 | 597.8 |
+| Ramp start to settled and done (us) | 52.0 | 52.0 | 52.0 |
+
+The psrr and supply_step figures come from `signoff sim signoff/amavref.toml psrr` and
+`supply_step` at commit 5116197, the ramp figures from calibrate at the same commit. The output
+resistance at the pin is now the filter's 1 MOhm, which the pin's load (2 pF and a MOS gate) does
+not mind, but a user who puts a DC load on VREF would see it.
