@@ -5,7 +5,7 @@ xcore VDD VSS pg ta tb vcore amavref_core
 xstartup VDD VSS pg amavref_startup
 
 * OUTPUT FILTER
-xout VDD VSS vcore VREF FILTER amavref_out
+xout VDD VSS vcore VREF FILTER pg amavref_out
 
 * ERROR AMPLIFIER
 xamp VDD VSS ta tb pg x1 x2 CAL rdy amavref_amp

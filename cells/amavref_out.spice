@@ -1,4 +1,4 @@
-.subckt amavref_out VDD VSS CORE VREF FILTER
+.subckt amavref_out VDD VSS CORE VREF FILTER PG
 
 * LOW-PASS
 * The pole sits outside the reference loop, so it attenuates the supply ripple and noise that the
@@ -21,21 +21,25 @@ XMBN CORE BYPASS VREF VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12
 XMBP CORE FILTER VREF VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMBN, its charge cancels part of the NMOS's
 
 * POWER-UP HOLD
-* An RC timer from VDD keeps CORE, and through the closed bypass VREF, at VSS until about 7 us
-* after the supply is up, while the core's own start-up overshoots. It needs no reset, since the
-* untrimmed reference must reach the pin with RST_N held.
+* HOLD keeps CORE, and VREF through the closed bypass, at VSS while the RC timer from VDD is low or
+* the amplifier still has PG near VSS. The timer covers fast ramps, where the core overshoots before
+* the amplifier catches up. PG covers slow ones, where the timer follows VDD and the amplifier holds
+* PG at its rail below about 1.1 V. Neither needs RST_N, which the untrimmed reference must not wait for.
 XRT1 VDD T1 VSS sky130_fd_pr__res_high_po_0p35 L=500 $ 2 MOhm in four with 5 pF, 10 us
 XRT2 T1 T2 VSS sky130_fd_pr__res_high_po_0p35 L=500
 XRT3 T2 T3 VSS sky130_fd_pr__res_high_po_0p35 L=500
 XRT4 T3 TIMER VSS sky130_fd_pr__res_high_po_0p35 L=500
 XCT TIMER VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 XITP HOLD TIMER VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, so HOLD follows VDD from about 0.5 V
-XITN HOLD TIMER VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, to limit the crossover current
+XIGP HOLD PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ratioed: about 0.1 uA at the core's gate drive, 30 fF on PG
+XITN HOLD TIMER STACK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, to limit the crossover current
+XIGN STACK PG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt: PG is 0.64 V at 1.4 V, slow, -20 C
 XMH CORE HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the core's overshoot, and off leaks pA into 120 kOhm
 
 * WIRE LOADS
 Cw_BYPASS BYPASS VSS 3f
 Cw_TIMER TIMER VSS 3f
 Cw_HOLD HOLD VSS 3f
+Cw_STACK STACK VSS 2f
 
 .ends amavref_out
