@@ -31,15 +31,17 @@ XRT3 T2 T3 VSS sky130_fd_pr__res_high_po_0p35 L=500
 XRT4 T3 TIMER VSS sky130_fd_pr__res_high_po_0p35 L=500
 XCT TIMER VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 XITP HOLD TIMER VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, so HOLD follows VDD from about 0.5 V
-XIGP HOLD PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=8 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ ratioed: about 0.1 uA at the core's gate drive, 30 fF on PG
-XITN HOLD TIMER STACK VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, to limit the crossover current
-XIGN STACK PG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt: PG is 0.64 V at 1.4 V, slow, -20 C
-XMH CORE HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the core's overshoot, and off leaks pA into 120 kOhm
+XIGP1 HOLD PG PULLUP VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, weak against XIGN
+XIGP2 PULLUP PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XITN HOLD TIMER STACK VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIGN STACK PG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ trips at PG of 0.40 V at 1.4 V, slow, -20 C, where PG sits at 0.48 V
+XMH CORE HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks the core's full current from 0.7 V of VDD, and off leaks pA into 120 kOhm
 
 * WIRE LOADS
 Cw_BYPASS BYPASS VSS 3f
 Cw_TIMER TIMER VSS 3f
 Cw_HOLD HOLD VSS 3f
 Cw_STACK STACK VSS 2f
+Cw_PULLUP PULLUP VSS 2f
 
 .ends amavref_out
