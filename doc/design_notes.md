@@ -324,12 +324,24 @@ three parts:
   that step, 0.3 mV at +-31, for the filter to finish. With FILTER at eight cycles, as first
   planned, 3.8 mV would be left at slow_cold, above the settle band of 3 mV, and the filter's
   25 to 53 us would then set the settling.
-- A power-up hold. An RC timer from VDD (2 MOhm and 5 pF) drives an inverter whose output gates an
-  NMOS from the core's output to VSS, so the core's output, and the pin through the closed bypass,
-  stay low while the core starts. It needs no reset, because the untrimmed reference must reach the
-  pin with RST_N held. The hold lets go 0.5 to 1.5 us after the end of a 10 us ramp, while the
-  amplifier pulls the core back from its start-up overshoot, and the pin then rises with about
-  3.5 us to the core's level.
+- A power-up hold. An NMOS from the core's output to VSS keeps that node, and the pin through the
+  closed bypass, low while either of two conditions holds. An RC timer from VDD (2 MOhm and 5 pF)
+  covers fast ramps, where the core overshoots before the amplifier catches up. A ratioed gate on PG
+  covers slow ramps, where the amplifier holds PG at VSS until VDD reaches about 1.1 V. The hold
+  needs no reset, because the untrimmed reference must reach the pin with RST_N held. On the 10 us
+  ramp it lets go 0.5 to 1.5 us after the end of the ramp, and the pin then rises with about 3.5 us
+  to the core's level.
+
+- The first hold had the timer alone. On a 1 ms ramp at tt the timer followed VDD, let go at about
+  0.5 V, and VREF peaked at 685.8 mV with VDD near 0.9 V, where the amplifier still held PG at
+  0.002 V and the core ran at the current its headroom allowed (calibrate deck with a 1 ms ramp,
+  outside CI, at commit 5116197). The hold now also stays on while PG is near VSS.
+- The first PG gate (one L = 8 PMOS against a W = 1, L = 1 lvt NMOS) kept the pin at 13.3 mV through
+  a whole calibrate run at slow_cold (signoff sim calibrate --corner slow_cold at commit fea7d57).
+  PG sits at 0.48 V there, and the gate's trip point was within 40 mV of it. Two L = 20 PMOS in
+  series against a W = 8, L = 0.5 lvt NMOS trip at 0.40 V at slow_cold and 1.4 V, 0.40 V at tt and
+  0.34 V at fast_hot, and at 0.22 to 0.34 V with VDD at 0.8 to 1.0 V, where PG stays under 0.08 V
+  while the amplifier is railed (DC sweeps of the gate alone at each corner).
 
 We chose the filter over a stage that makes PG follow VDD, because the amplifier belongs to another
 block and the review's figures for a feedforward resistor of 100 kOhm alone (27.3 dB at 100 kHz, but
