@@ -14,14 +14,15 @@ XCF4 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 
 * BYPASS
 * Closed while FILTER is low, so VREF follows the core through start-up, calibration and the step
-* to the trimmed level. Both halves are small, so their channel charge on opening stays tiny.
+* to the trimmed level. At minimum width it was about 250 kOhm at slow_cold, and VREF trailed the core
+* by 10 mV 20 us after the hold let go. At W = 4 the opening kick is still under 0.1 mV.
 XIFN BYPASS FILTER VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIFP BYPASS FILTER VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMBN CORE BYPASS VREF VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt: 0.8 V of drive at 1.4 V, slow, -20 C
-XMBP CORE FILTER VREF VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMBN, its charge cancels part of the NMOS's
+XMBN CORE BYPASS VREF VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 25 kOhm at 1.4 V, slow, -20 C, where body effect leaves it near threshold
+XMBP CORE FILTER VREF VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMBN, its charge cancels part of the NMOS's
 
 * POWER-UP HOLD
-* HOLD keeps CORE, and VREF through the closed bypass, at VSS while the RC timer from VDD is low or
+* HOLD pulls CORE down, and VREF through the closed bypass, while the RC timer from VDD is low or
 * the amplifier still has PG near VSS. The timer covers fast ramps, where the core overshoots before
 * the amplifier catches up. PG covers slow ones, where the timer follows VDD and the amplifier holds
 * PG at its rail below about 1.1 V. Neither needs RST_N, which the untrimmed reference must not wait for.
@@ -30,18 +31,31 @@ XRT2 T1 T2 VSS sky130_fd_pr__res_high_po_0p35 L=500
 XRT3 T2 T3 VSS sky130_fd_pr__res_high_po_0p35 L=500
 XRT4 T3 TIMER VSS sky130_fd_pr__res_high_po_0p35 L=500
 XCT TIMER VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
-XITP HOLD TIMER VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, so HOLD follows VDD from about 0.5 V
-XIGP1 HOLD PG PULLUP VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series, weak against XIGN
-XIGP2 PULLUP PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XITN HOLD TIMER STACK VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XIGN STACK PG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ trips at PG of 0.40 V at 1.4 V, slow, -20 C, where PG sits at 0.48 V
-XMH CORE HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ sinks the core's full current from 0.7 V of VDD, and off leaks pA into 120 kOhm
+XITP DETECT TIMER VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, so DETECT follows VDD from about 0.5 V
+XIGP1 DETECT PG PULLUP1 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ three in series, weak against XIGN
+XIGP2 PULLUP1 PG PULLUP2 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIGP3 PULLUP2 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XITN DETECT TIMER STACK VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XIGN STACK PG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ trips at PG of 0.34 V at 1.4 V, slow, -20 C, where PG sits at 0.44 to 0.48 V
+XIDP DETECT_B DETECT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two inverters, so a DETECT near its trip point never leaves the hold half on
+XIDN DETECT_B DETECT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIHP HOLD DETECT_B VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIHN HOLD DETECT_B VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The hold halves CORE through a resistor near R3 instead of shorting it, so M3 stays saturated.
+* Pulled to VSS, M3 went into triode, and its drain's return to 0.6 V kicked PG through the
+* triode gate charge, which the loop took about 20 us to recover from at slow_cold.
+XRH CORE SINK VSS sky130_fd_pr__res_high_po_0p35 L=120 $ 120 kOhm, about R3: CORE at half its level, 0.36 V at the worst overshoot
+XMH SINK HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few kOhm on, against 120 kOhm
 
 * WIRE LOADS
 Cw_BYPASS BYPASS VSS 3f
 Cw_TIMER TIMER VSS 3f
+Cw_DETECT DETECT VSS 3f
+Cw_DETECT_B DETECT_B VSS 2f
 Cw_HOLD HOLD VSS 3f
+Cw_SINK SINK VSS 2f
 Cw_STACK STACK VSS 2f
-Cw_PULLUP PULLUP VSS 2f
+Cw_PULLUP1 PULLUP1 VSS 2f
+Cw_PULLUP2 PULLUP2 VSS 2f
 
 .ends amavref_out

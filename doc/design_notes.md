@@ -338,10 +338,16 @@ three parts:
   outside CI, at commit 5116197). The hold now also stays on while PG is near VSS.
 - The first PG gate (one L = 8 PMOS against a W = 1, L = 1 lvt NMOS) kept the pin at 13.3 mV through
   a whole calibrate run at slow_cold (signoff sim calibrate --corner slow_cold at commit fea7d57).
-  PG sits at 0.48 V there, and the gate's trip point was within 40 mV of it. Two L = 20 PMOS in
-  series against a W = 8, L = 0.5 lvt NMOS trip at 0.40 V at slow_cold and 1.4 V, 0.40 V at tt and
-  0.34 V at fast_hot, and at 0.22 to 0.34 V with VDD at 0.8 to 1.0 V, where PG stays under 0.08 V
-  while the amplifier is railed (DC sweeps of the gate alone at each corner).
+  PG sits at 0.48 V there, and the gate's trip point was within 40 mV of it.
+- The second (two L = 20 PMOS against a W = 8, L = 0.5 lvt NMOS, trip at 0.40 V at slow_cold) still
+  left the hold half on at slow_cold with the code held at +31, where PG is lower. VREF crept from
+  630 to 648 mV between 30 and 40 us, so started_code_plus31 read 0 (signoff sim startup --corner
+  slow_cold at commit 3cbded2), and the held bench of the drawn core read 594.9 mV at code 0.
+- The gate now has three L = 20 PMOS in series against a W = 40, L = 0.5 lvt NMOS, and two inverters
+  after it, so HOLD is either on or off. DC sweeps of the gate alone put its trip point at 0.34 V at
+  slow_cold and 1.4 V, 0.32 V at tt and 0.25 V at fast_hot, and at 0.13 to 0.27 V with VDD at 0.6
+  to 1.0 V, where PG stays under 0.08 V while the amplifier is railed. The extra gate area on PG is
+  about 0.4 pF, against some 20 pF of mirror gates.
 
 We chose the filter over a stage that makes PG follow VDD, because the amplifier belongs to another
 block and the review's figures for a feedforward resistor of 100 kOhm alone (27.3 dB at 100 kHz, but
