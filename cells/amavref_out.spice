@@ -41,9 +41,8 @@ XIDP DETECT_B DETECT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.12
 XIDN DETECT_B DETECT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIHP HOLD DETECT_B VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIHN HOLD DETECT_B VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* The hold halves CORE through a resistor near R3 instead of shorting it, so M3 stays saturated.
-* Pulled to VSS, M3 went into triode, and its drain's return to 0.6 V kicked PG through the
-* triode gate charge, which the loop took about 20 us to recover from at slow_cold.
+* The hold halves CORE through a resistor near R3 instead of shorting it, so M3 stays saturated
+* and its gate charge does not change when the hold lets go.
 XRH CORE SINK VSS sky130_fd_pr__res_high_po_0p35 L=120 $ 120 kOhm, about R3: CORE at half its level, 0.36 V at the worst overshoot
 XMH SINK HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few kOhm on, against 120 kOhm
 

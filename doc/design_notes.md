@@ -348,6 +348,17 @@ three parts:
   slow_cold and 1.4 V, 0.32 V at tt and 0.25 V at fast_hot, and at 0.13 to 0.27 V with VDD at 0.6
   to 1.0 V, where PG stays under 0.08 V while the amplifier is railed. The extra gate area on PG is
   about 0.4 pF, against some 20 pF of mirror gates.
+- With that gate the +31 instance at slow_cold still crept from 634 to 649 mV between 30 and 40 us
+  (startup at slow_cold, first with the core node held at VSS and then through a resistor). The
+  same run with the hold disabled crept as much, and VREF trailed the core node by 10 mV. The
+  minimum-width bypass had about 250 kOhm at slow_cold, where body effect leaves the NMOS near its
+  threshold, so the 22 pF followed the core's own slow approach at +31 with another 5 us. At W = 4
+  the window reads 6.5 mV and started_code_plus31 is 1 (signoff sim startup --corner slow_cold
+  before commit 1850566), and the opening kick is 0.06 mV at slow_cold.
+- The hold first shorted the core node to VSS, which puts M3 into triode and changes its gate charge
+  on PG as it lets go. It now pulls the node through 120 kOhm, about R3, which halves it and keeps
+  M3 saturated (0.36 V at the largest overshoot current). The slow_cold runs above showed the same
+  creep either way, so this change is a precaution, not a repair.
 
 We chose the filter over a stage that makes PG follow VDD, because the amplifier belongs to another
 block and the review's figures for a feedforward resistor of 100 kOhm alone (27.3 dB at 100 kHz, but
