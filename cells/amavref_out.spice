@@ -15,7 +15,7 @@ XCF4 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 * BYPASS
 * Closed while FILTER is low, so VREF follows the core through start-up, calibration and the step
 * to the trimmed level. At minimum width it was about 250 kOhm at slow_cold, and VREF trailed the core
-* by 10 mV 20 us after the hold let go. At W = 4 the opening kick is still under 0.1 mV.
+* by 10 mV 20 us after the hold let go. At W = 4 the opening kick is 0.06 to 0.12 mV.
 XIFN BYPASS FILTER VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIFP BYPASS FILTER VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMBN CORE BYPASS VREF VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 25 kOhm at 1.4 V, slow, -20 C, where body effect leaves it near threshold

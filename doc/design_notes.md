@@ -324,13 +324,15 @@ three parts:
   that step, 0.3 mV at +-31, for the filter to finish. With FILTER at eight cycles, as first
   planned, 3.8 mV would be left at slow_cold, above the settle band of 3 mV, and the filter's
   25 to 53 us would then set the settling.
-- A power-up hold. An NMOS from the core's output to VSS keeps that node, and the pin through the
-  closed bypass, low while either of two conditions holds. An RC timer from VDD (2 MOhm and 5 pF)
+- A power-up hold. An NMOS with 120 kOhm in series pulls the core's output to half its level, and
+  the pin with it through the closed bypass, while either of two conditions holds. An RC timer from VDD (2 MOhm and 5 pF)
   covers fast ramps, where the core overshoots before the amplifier catches up. A ratioed gate on PG
   covers slow ramps, where the amplifier holds PG at VSS until VDD reaches about 1.1 V. The hold
   needs no reset, because the untrimmed reference must reach the pin with RST_N held. On the 10 us
-  ramp it lets go 0.5 to 1.5 us after the end of the ramp, and the pin then rises with about 3.5 us
-  to the core's level.
+  ramp it lets go within about 4 us of the end of the ramp (13 us at slow_cold), and the pin then
+  rises with about 3.5 us to the core's level.
+
+The hold took four attempts:
 
 - The first hold had the timer alone. On a 1 ms ramp at tt the timer followed VDD, let go at about
   0.5 V, and VREF peaked at 685.8 mV with VDD near 0.9 V, where the amplifier still held PG at
@@ -354,7 +356,7 @@ three parts:
   minimum-width bypass had about 250 kOhm at slow_cold, where body effect leaves the NMOS near its
   threshold, so the 22 pF followed the core's own slow approach at +31 with another 5 us. At W = 4
   the window reads 6.5 mV and started_code_plus31 is 1 (signoff sim startup --corner slow_cold
-  before commit 1850566), and the opening kick is 0.06 mV at slow_cold.
+  on the cell of commit 1850566), and the opening kick is 0.06 mV at slow_cold and 0.12 mV at tt and fast_hot.
 - The hold first shorted the core node to VSS, which puts M3 into triode and changes its gate charge
   on PG as it lets go. It now pulls the node through 120 kOhm, about R3, which halves it and keeps
   M3 saturated (0.36 V at the largest overshoot current). The slow_cold runs above showed the same
@@ -365,21 +367,48 @@ block and the review's figures for a feedforward resistor of 100 kOhm alone (27.
 still 3 dB of gain at 631 kHz) left the peak in place. The review's ideal 1 MOhm and 20 pF gave 28
 to 31 dB, and 500 kOhm with 20 pF 23.1 dB.
 
-Figures with the filter in (the core and pair extracted, the other blocks schematic, the nominal
-sample at each corner):
+Figures with the filter in, at the nominal sample of each corner (`signoff sim signoff/amavref.toml
+BENCH --corner CORNER --samples 0` at commit 1850566; the commits after it change comments and
+documents only). The psrr, supply_step, loop and noise benches simulate the extracted core and pair,
+the transients the schematics.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Lowest PSRR, 10 Hz to 10 MHz, code found and +-31 (dB) | 29.3 | 29.8 | 29.6 |
+| Lowest PSRR, 10 Hz to 10 MHz, code found and +-31 (dB) | 29.3 | 29.7 | 29.5 |
 | where (kHz), code | 200, +31 | 126, +31 | 282, +31 |
-| PSRR at 1 kHz (dB) | 68.6 | 57.1 | 71.0 |
+| PSRR at 1 kHz, code found (dB) | 68.3 | 57.0 | 70.7 |
+| PSRR at 1 kHz, the worse of +31 and -31 (dB) | 50.7 | 45.1 | 51.0 |
+| DC line sensitivity, the worst code (mV/V) | 3.27 | 3.63 | 3.44 |
 | Output resistance at 10 Hz (kOhm) | 1118 | 1209 | 1016 |
-| Supply step of 100 mV, largest excursion (mV) | 2.58 | 2.58 | 2.41 |
-| Supply step, back within 0.1% (us) | 4.5 | 5.7 | 3.6 |
-| Highest VREF on the 10 us ramp (mV) | 599.6 | 599.8 | 597.8 |
+| 100 mV supply step, largest excursion, up / down (mV) | 2.47 / -2.60 | 2.60 / -2.52 | 2.32 / -2.42 |
+| Supply step, back within 0.1% (us) | 4.6 | 5.7 | 3.6 |
+| Output noise at 10 kHz (uV/rtHz) | 0.586 | 0.500 | 0.692 |
+| Phase margin, worst of the code found and +-31 (deg) | 66.4 | 72.8 | 64.3 |
+| Gain margin, worst of the code found and +-31 (dB) | 14.95 | 13.02 | 14.31 |
+| Highest VREF on the 10 us ramp (mV) | 599.6 | 600.0 | 597.8 |
 | Ramp start to settled and done (us) | 52.0 | 52.0 | 52.0 |
+| Supply current after calibration (uA) | 26.64 | 20.88 | 33.64 |
+| Settling with the code held at +31 / -31, FILTER at 67.5 us (us) | 27.5 / 22.7 | 34.0 / 26.7 | 21.8 / 20.3 |
+| Untrimmed VREF at 40 us, reset held (mV) | 599.38 | 599.52 | 597.71 |
 
-The psrr and supply_step figures come from `signoff sim signoff/amavref.toml psrr` and
-`supply_step` at commit 5116197, the ramp figures from calibrate at the same commit. The output
-resistance at the pin is now the filter's 1 MOhm, which the pin's load (2 pF and a MOS gate) does
-not mind, but a user who puts a DC load on VREF would see it.
+The output resistance at the pin is now the filter's 1 MOhm, which the pin's load (2 pF and a MOS
+gate) does not mind, but a user who puts a DC load on VREF would see it. The supply current rose by
+about 0.01 uA at tt, the PG gate's pull-up. The gain margin at slow_cold and code -31 moved from
+13.03 to 13.02 dB with the PG gate's area on PG.
+
+### Supply ramps of 100 ns and 1 ms
+We ran the calibrate deck once with each ramp at each corner, outside CI (the deck signoff writes for
+calibrate at commit 1850566, with the ramp and the run's length changed). VREF never passed 630 mV:
+
+| Ramp | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 100 ns, highest VREF (mV) | 599.6 | 601.5 | 597.8 |
+| 100 ns, VREF after calibration (mV) | 599.41 | 601.52 | 597.71 |
+| 1 ms, highest VREF (mV) | 608.3 | 602.2 | 600.5 |
+| 1 ms, VREF after calibration (mV) | 599.41 | 599.74 | 597.71 |
+
+With the 1 ms ramp VREF passes 300 mV at 430 us (tt), 673 us (slow_cold) and 304 us (fast_hot),
+where VDD is 0.77, 0.94 and 0.59 V. The 100 ns ramp at slow_cold ends 1.8 mV higher than the
+10 us ramp, at code 0 with -0.10 mV of amplifier offset left against +0.06 mV. We have not found the cause. The
+calibration waits 32 cycles after reset whatever the ramp, so with a 100 ns ramp it begins about
+10 us sooner after the supply rose.
