@@ -409,6 +409,8 @@ calibrate at commit 1850566, with the ramp and the run's length changed). VREF n
 
 With the 1 ms ramp VREF passes 300 mV at 430 us (tt), 673 us (slow_cold) and 304 us (fast_hot),
 where VDD is 0.77, 0.94 and 0.59 V. The 100 ns ramp at slow_cold ends 1.8 mV higher than the
-10 us ramp, at code 0 with -0.10 mV of amplifier offset left against +0.06 mV. We have not found the cause. The
-calibration waits 32 cycles after reset whatever the ramp, so with a 100 ns ramp it begins about
-10 us sooner after the supply rose.
+10 us ramp, at code 0 with -0.10 mV of amplifier offset left against +0.06 mV. The design before the output cell
+ends the same way with the same 100 ns ramp (601.52 mV and -0.10 mV at commit a0c538d, where VREF
+peaked at 643.9 mV on the way), so this comes from the calibration, not from the filter. We have not
+found its cause. The calibration waits 32 cycles after reset whatever the ramp, so with a 100 ns
+ramp it begins about 10 us sooner after the supply rose.
