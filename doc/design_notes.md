@@ -391,6 +391,11 @@ the transients the schematics.
 | Settling with the code held at +31 / -31, FILTER at 67.5 us (us) | 27.5 / 22.7 | 34.0 / 26.7 | 21.8 / 20.3 |
 | Untrimmed VREF at 40 us, reset held (mV) | 599.38 | 599.52 | 597.71 |
 
+Over the 40 tt samples (`signoff sim signoff/amavref.toml calibrate --corner tt --samples 40` at
+commit 738cb14) VREF peaks at 597.6 to 619.0 mV and settles at 52.0 to 57.4 us. Both extremes are
+sample 14, which ends at code -12. Its peak is its untrimmed level during calibration, 18 mV above
+the trimmed 600.8 mV, and its settling is the step to the trimmed level after DONE.
+
 The output resistance at the pin is now the filter's 1 MOhm, which the pin's load (2 pF and a MOS
 gate) does not mind, but a user who puts a DC load on VREF would see it. The supply current rose by
 about 0.01 uA at tt, the PG gate's pull-up. The gain margin at slow_cold and code -31 moved from
