@@ -101,11 +101,18 @@ def corner_temperature(parameters):
     raise BenchError(f"the corner's {temperature:g} C is not one of the model's temperatures")
 
 
-def noise_figures(env, parameters, found):
+def noise_figures(env, structure, parameters, found):
     temperature = corner_temperature(parameters)
     frequency, density, seconds = model_blocks.run_noise(env, parameters.amplifier.point[temperature], found,
                                                          temperature)
-    total, terms = model.noise_spectrum(parameters, frequency, density, temperature)
+    point = model.core_point(parameters, temperature)
+    current = point.vref / (parameters.counts["r3"] * parameters.unit[temperature])
+    output_frequency, shaping, own, output_seconds = model_blocks.run_output(
+        env, structure, (current, point.pg), temperature)
+    if not np.allclose(output_frequency, frequency):
+        raise BenchError("the output block and the amplifier's noise ran at different frequencies")
+    total, terms = model.noise_spectrum(parameters, frequency, density, temperature, model.Output(shaping, own))
+    seconds += output_seconds
     write_columns(env["folder"] / "model_noise.txt", {"frequency": frequency, "vref_noise": total,
                                                       **{f"term_{name}": term for name, term in terms.items()}})
     figures = {}
@@ -161,7 +168,7 @@ def bench():
     figures["model_code"] = int(magnitude if sign else -magnitude)
     figures["model_code_sign"] = int(sign)
     figures.update(population_figures(env, structure, parameters))
-    noise, noise_seconds = noise_figures(env, parameters, found)
+    noise, noise_seconds = noise_figures(env, structure, parameters, found)
     figures.update(noise)
     write_columns(env["folder"] / "model_vref.txt",
                   {"temperature": temperature, "model": model_vref, "circuit": circuit_vref})

@@ -441,6 +441,88 @@ def run_noise(env, point, found, temperature):
     return frequency, density, held_code.analysis_seconds(log)
 
 
+# OUTPUT BLOCK
+def output_deck(env, structure, point, temperature):
+    """The output cell with its filter in, fed by a current into the core's node as M3 feeds it, over
+    the core's own R3 string and the pin's load. point is M3's current and PG at the core's point."""
+    current, pg = point
+    chain = ["vcore"] + [f"r3_{index}" for index in range(1, len(structure.sizes["r3"]))] + ["0"]
+    string = []
+    for index, key in enumerate(structure.sizes["r3"]):
+        fields = unit_line(structure.size_lines[key], index).split()
+        fields[0] = f"xr3_{index}"
+        fields[1], fields[2] = chain[index], chain[index + 1]
+        string.append(" ".join(fields))
+    return "\n".join([
+        "Amavref model blocks: output cell",
+        f".include {env['header']}",
+        f".temp {temperature:g}",
+        f".include {env['netlist']}",
+        held_code.includes(env["netlist"]),
+        "",
+        "vsupply vdd 0 dc {vdd}",
+        f"vpg pg 0 dc {pg:.6f}",
+        "rfilter vdd filter 1k",
+        "* R3 and the current that holds the core's node at VREF",
+        *string,
+        f"iin 0 vcore dc {current:.6e} ac 1",
+        "xout vdd 0 vcore vref filter pg amavref_out",
+        "cload vref 0 2p",
+        "xgate 0 vref 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        "wrdata output_point v(vcore) v(vref)",
+        f"ac {NOISE_SWEEP}",
+        "wrdata output_gain v(vref)",
+        f"noise v(vref) iin {NOISE_SWEEP} 1",
+        "setplot noise1",
+        "wrdata output_noise all",
+        "rusage time",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def run_output(env, structure, point, temperature):
+    """The output block: returns (frequency, shaping |Z(f)|/Z(0), the output cell's own noise at the pin)."""
+    log = held_code.run(output_deck(env, structure, point, temperature), "output.sp", env["folder"])
+    held_code_temperatures(log, "the output block", [temperature])
+    folder = Path(env["folder"])
+    levels = held_code.read_columns(folder / "output_point")
+    core = float(np.real(held_code.column(levels, "v(vcore)"))[0])
+    pin = float(np.real(held_code.column(levels, "v(vref)"))[0])
+    if abs(pin - core) > 1e-3 or core <= 0:
+        raise BenchError(f"the output block's pin sits at {pin:.4f} V against the core's {core:.4f} V,"
+                         " so its filter is not in")
+    gain = held_code.read_columns(folder / "output_gain")
+    frequency = np.real(held_code.column(gain, "frequency"))
+    impedance = np.abs(held_code.column(gain, "v(vref)"))
+    noise = held_code.read_columns(folder / "output_noise")
+    if not np.allclose(np.real(held_code.column(noise, "frequency")), frequency):
+        raise BenchError("the output block's noise and gain ran at different frequencies")
+    own = [values for name, values in device_totals(noise).items() if ".xout." in name]
+    if not own:
+        raise BenchError("the output block's noise names no device of the output cell")
+    own_density = np.sqrt(sum(np.real(values) ** 2 for values in own))
+    return frequency, impedance / impedance[0], own_density, held_code.analysis_seconds(log)
+
+
+def device_totals(columns):
+    """Each device's own output noise from a .noise run's vectors, without the parts (thermal,
+    flicker, ...) that ngspice also writes under the device's name with a suffix."""
+    names = [name for name in columns if name.startswith("onoise") and name != "onoise_spectrum"]
+    totals = {}
+    for name in names:
+        if not any(name != other and name.startswith(other) and name[len(other)] in "._" for other in names):
+            totals[name] = columns[name]
+    return totals
+
+
 # KIT MISMATCH
 # The amplifier's NMOS loads work at gm/ID 20 against 17 for the pair (their size notes in
 # cells/amavref_amp.spice and cells/amavref_pair.spice), so a load threshold counts 20/17 at the input.

@@ -563,15 +563,25 @@ def spread_mv(values):
 
 
 # NOISE
-def noise_spectrum(parameters, frequency, amplifier_noise, temperature=ROOM, load=2e-12):
+@dataclass
+class Output:
+    """The path from the core's output node to the VREF pin, read from the output block at the
+    noise run's frequencies: |Z(f)| / Z(0) of a current into the core's node, and the output cell's
+    own noise at the pin."""
+    shaping: np.ndarray
+    own: np.ndarray
+
+
+def noise_spectrum(parameters, frequency, amplifier_noise, temperature=ROOM, output=None, load=2e-12):
     """Output noise density at VREF (V/rtHz) by term, at one of the model's temperatures.
 
     amplifier_noise: input-referred density of the amplifier block at the same frequencies. The
     resistor strings give 4kTR in series, the mirrors' degeneration moves their currents by G/I of
     it, and each PNP group gives shot noise 2qIE as a VEB noise of n VT / IE. Every term reaches
-    VREF through the core equations' DC sensitivity and then the output pole of R3 and the load.
-    The reference loop's own roll-off above its crossover is left out, so above about 0.2 MHz the
-    loop-borne terms are an upper bound.
+    the core's output through the core equations' DC sensitivity, and the pin through the output
+    block's shaping, where the output cell adds its own noise. Without an output block the pin is
+    the core's output with the load alone. The reference loop's own roll-off above its crossover is
+    left out, so above about 0.2 MHz the loop-borne terms are an upper bound.
     """
     frequency = np.asarray(frequency, dtype=float)
     room = temperature
@@ -600,9 +610,16 @@ def noise_spectrum(parameters, frequency, amplifier_noise, temperature=ROOM, loa
         slope = parameters.pnp[group].slope[room]
         white[f"pnp_{name}"] = abs(slopes[name][index]) * slope * math.sqrt(2 * CHARGE / current)
 
-    pole = 1 / (2 * math.pi * counts["r3"] * unit * load)
-    shaping = 1 / np.sqrt(1 + (frequency / pole) ** 2)
+    if output is None:
+        pole = 1 / (2 * math.pi * counts["r3"] * unit * load)
+        shaping = 1 / np.sqrt(1 + (frequency / pole) ** 2)
+    else:
+        shaping = np.asarray(output.shaping, dtype=float)
+        if shaping.shape != frequency.shape:
+            raise ModelError("the output block ran at other frequencies than the noise run")
     terms = {name: value * shaping for name, value in white.items()}
     terms["amplifier"] = abs(slopes["amplifier"][index]) * np.asarray(amplifier_noise, dtype=float) * shaping
+    if output is not None:
+        terms["output_cell"] = np.asarray(output.own, dtype=float)
     total = np.sqrt(sum(term ** 2 for term in terms.values()))
     return total, terms

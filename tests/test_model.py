@@ -344,3 +344,34 @@ def test_dac_fault_moves_the_most_significant_bit(tmp_path):
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
     text = (copy / "cells/amavref_dac.spice").read_text()
     assert "XSON4 BRANCH4 MAG4B POLE" in text and "XSOFF4 BRANCH4 MAG4 PARK" in text
+
+
+# OUTPUT BLOCK
+def test_device_totals_leave_out_the_parts():
+    columns = {
+        "frequency": np.array([1e4]), "onoise_spectrum": np.array([5.0]),
+        "onoise_r.xout.xrf1.x0.rbody": np.array([3.0]),
+        "onoise_r.xout.xrf1.x0.rbody_thermal": np.array([3.0]),
+        "onoise_r.xout.xrf1.x0.rbody_1overf": np.array([0.1]),
+        "onoise.m.xout.xmh.msky130_fd_pr__nfet_01v8": np.array([4.0]),
+        "onoise.m.xout.xmh.msky130_fd_pr__nfet_01v8.id": np.array([4.0]),
+    }
+    totals = model_blocks.device_totals(columns)
+    assert sorted(totals) == ["onoise.m.xout.xmh.msky130_fd_pr__nfet_01v8", "onoise_r.xout.xrf1.x0.rbody"]
+
+
+def test_output_block_shapes_every_term_and_adds_its_own():
+    parameters = ideal_parameters()
+    parameters.amplifier = None
+    frequency = np.array([10.0, 1e4])
+    amplifier = np.array([50e-9, 50e-9])
+    flat, flat_terms = model.noise_spectrum(parameters, frequency, amplifier, 27,
+                                            model.Output(np.ones(2), np.zeros(2)))
+    shaped, shaped_terms = model.noise_spectrum(parameters, frequency, amplifier, 27,
+                                                model.Output(np.array([1.0, 0.5]), np.array([0.0, 3e-7])))
+    assert shaped_terms["amplifier"][1] == pytest.approx(0.5 * flat_terms["amplifier"][1])
+    assert shaped_terms["resistor_r3"][1] == pytest.approx(0.5 * flat_terms["resistor_r3"][1])
+    assert shaped[1] ** 2 == pytest.approx(0.25 * flat[1] ** 2 + 9e-14)
+    assert shaped[0] == pytest.approx(flat[0])
+    with pytest.raises(model.ModelError):
+        model.noise_spectrum(parameters, frequency, amplifier, 27, model.Output(np.ones(3), np.zeros(3)))
