@@ -43,9 +43,11 @@ XSZ2 LATCH2 STROBE STORE2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12
 XSR2 STORE2 RDY LREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XSZ1
 
 * TAIL
-* Kept weak so that integration outlasts the STROBE edge. A wide short tail decided
-* during the edge and gave inverted decisions at fast_hot.
-XM0 TAIL STROBE_B VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A current source that stays on, so the input pair keeps its channel through the strobe. A switched
+* tail lifted TAIL by about 1.5 V at each strobe, and the pair's gate charge threw the floating latch
+* gates up by 0.4 to 0.5 V, the lower gate further, which erased all but a few mV of a 126 mV input
+* (fast_hot, mismatch seed 4): decisions then followed the latch's mismatch, 1 to 2 LSB at the input.
+XM0 TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMPB, 0.6 uA at tt; it decides tens of ns after the edge
 
 * INPUT PAIR
 * Gates crossed because the preamplifier inverts. 4 um2 each, its offset divided by the preamplifier gain
