@@ -10,21 +10,23 @@ XMsn STROBE_B STROBE VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 
 * Two stages, because the latch's own offset is not stored and is divided only by their gain. One
 * stage has a gain of 4.4 at slow_cold and 1.4 V, which left 1 to 3 mV of offset at X1/X2 and a
 * window of inverted decisions at fast_hot; two stages leave about 1 mV or less (three mismatch seeds).
+* The first pair's n-well is on PCOM. With it on VDD and the tail at W=4, PCOM sat so high at slow_cold
+* that the tail kept only 47 mV of VSD - VDSAT (noise bench operating point).
 XRPB PBIAS VSS VSS sky130_fd_pr__res_high_po_0p35 l=2000 $ 0.6 uA at tt
-XMPB PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP0 PCOM PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the bias, weak inversion for 0.2 V headroom at slow_cold
-XMP1 MID1 INP PCOM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, kept small for X2's capacitance since its offset is stored
-XMP2 MID2 INN PCOM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMP1, its match
+XMPB PBIAS PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ W=4 for a low VDSAT in the tails it sets
+XMP0 PCOM PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the bias; at W=4 it kept 47 mV of VSD - VDSAT at slow_cold
+XMP1 MID1 INP PCOM PCOM sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, kept small for X2's capacitance since its offset is stored
+XMP2 MID2 INN PCOM PCOM sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMP1, its match
 XRL1 MID1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=960 $ 0.26 to 0.63 V over the corners, gain 4.4 at slow_cold
 XRL2 MID2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=960 $ as XRL1
 * The second stage is the first again, its gates crossed so that PRE2 - PRE1 keeps its sign.
 * Its input pair sits at MID, 0.26 V at slow_cold and 1.4 V, which leaves its tail 0.4 V.
-XMQ0 QCOM PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMP0
+XMQ0 QCOM PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMP0
 XMQ1 PRE1 MID2 QCOM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMP1; its offset is stored too
 XMQ2 PRE2 MID1 QCOM VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMQ1, its match
 XRQ1 PRE1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=960 $ as XRL1
 XRQ2 PRE2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=960 $ as XRQ1
-XMPR LREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMPB, half the tail: one side's current
+XMPR LREF PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMPB, half the tail: one side's current
 XRLR LREF VSS VSS sky130_fd_pr__res_high_po_0p35 l=960 $ as XRQ1, so LREF tracks the PRE level over the corners
 
 * OFFSET STORAGE
@@ -47,7 +49,7 @@ XSR2 STORE2 RDY LREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0
 * tail lifted TAIL by about 1.5 V at each strobe, and the pair's gate charge threw the floating latch
 * gates up by 0.4 to 0.5 V, the lower gate further, which erased all but a few mV of a 126 mV input
 * (fast_hot, mismatch seed 4): decisions then followed the latch's mismatch, 1 to 2 LSB at the input.
-XM0 TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMPB, 0.6 uA at tt; it decides tens of ns after the edge
+XM0 TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMPB, 0.6 uA at tt; it decides tens of ns after the edge
 
 * INPUT PAIR
 * Gates crossed because the preamplifier inverts. 4 um2 each, its offset divided by the preamplifier gain
