@@ -229,6 +229,18 @@ def residual_offset_mv(columns):
     return 1e3 * (final_value(time, tap_a) - final_value(time, tap_b))
 
 
+def residual_lsb(residual_mv):
+    """Size of the offset left after trim in LSB.
+
+    It divides by LSB_INPUT_MV, the design's step of 0.15 mV at the amplifier input, as the lowv
+    verdict does. The DAC's real step follows the corner (about 0.135 mV at fast_hot and 0.17 mV at
+    slow_cold and 1.4 V), so at fast_hot one of these LSB is about 1.1 real steps.
+    """
+    if not math.isfinite(residual_mv):
+        raise MeasureError(f"offset left after trim is {residual_mv}")
+    return abs(residual_mv) / LSB_INPUT_MV
+
+
 def calibrated(figures, residual_mv):
     """1 when the run started, DONE rose, the code ended inside its range and the offset left is within one LSB."""
     started = figures["vref_mv"] > 300.0
@@ -323,6 +335,7 @@ def main(argv):
         figures["offset_before_mv"] = offset
         figures["code_expected"] = expected_code(offset)
         figures["residual_mv"] = residual_offset_mv(columns)
+        figures["residual_lsb"] = residual_lsb(figures["residual_mv"])
         for reason in undefined:
             print(f"measure: not printed: {reason}", file=sys.stderr)
         log = folder / "run.log"

@@ -300,3 +300,45 @@ def test_offset_before_calibration_reads_the_window_before_cal():
     assert measure.offset_before_calibration_mv(columns, SUPPLY) == pytest.approx(0.8, abs=1e-6)
     columns["ta"], columns["tb"] = columns["tb"], columns["ta"]
     assert measure.offset_before_calibration_mv(columns, SUPPLY) == pytest.approx(-0.8, abs=1e-6)
+
+
+# OFFSET LEFT AFTER TRIM IN LSB
+def test_residual_lsb_divides_the_size_by_the_design_lsb():
+    assert measure.residual_lsb(0.24) == pytest.approx(1.6)
+    assert measure.residual_lsb(-0.24) == pytest.approx(1.6)
+    assert measure.residual_lsb(0.075) == pytest.approx(0.5)
+    assert measure.residual_lsb(0.0) == 0.0
+
+
+def test_residual_lsb_fails_on_a_value_that_is_not_finite():
+    with pytest.raises(measure.MeasureError):
+        measure.residual_lsb(float("nan"))
+
+
+def calibration_with_taps(residual_v):
+    columns = synthetic_calibration()
+    time = columns["time"]
+    columns["v(xdut.xanalog.ta)"] = np.where(time < 150e-6, 0.3310, 0.3300 + residual_v)
+    columns["v(xdut.xanalog.tb)"] = np.full_like(time, 0.3300)
+    return columns
+
+
+@pytest.mark.parametrize("residual_v, expected", [(0.24e-3, 1.6), (-0.06e-3, 0.4)])
+def test_calibrate_prints_residual_lsb_from_the_end_of_the_run(tmp_path, monkeypatch, capsys, residual_v, expected):
+    write_run(tmp_path / "calibrate.txt", calibration_with_taps(residual_v))
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
+    assert measure.main(["measure.py", "calibrate"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["residual_lsb"]) == pytest.approx(expected, rel=1e-3)
+    assert float(printed["residual_mv"]) == pytest.approx(1e3 * residual_v, rel=1e-3)
+
+
+def test_calibrate_without_the_taps_fails(tmp_path, monkeypatch):
+    write_run(tmp_path / "calibrate.txt", synthetic_calibration())
+    (tmp_path / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
+    with pytest.raises(measure.MeasureError):
+        measure.main(["measure.py", "calibrate"])
