@@ -306,3 +306,85 @@ every one of 40 samples at slow_cold, at 1.4 V and again at 1.8 V. We record eac
     0.117 mV at 1.4 V and 0.114 mV at 1.8 V (sigma 0.063 and 0.050 mV), and the shift between the
     supplies within 0.30% (signoff sim of the equalize commit). The clean-clone .ci/run at commit
     2a17a1c gave the same figures, and lowv_calibrated is met on the schematic.
+
+## Calibration accuracy at fast_hot
+Review S6 found 2 of 40 fast_hot samples more than one LSB off after trim. The project row
+residual_lsb now holds the offset left after trim, TA - TB at the end of the calibrate run, to one
+LSB over the 40 fast_hot samples. It divides by the design LSB of 0.15 mV at the amplifier input.
+The real step at fast_hot is about 0.135 mV (0.132 to 0.149 mV between the samples of one run).
+
+- At the commit before this work (signoff sim calibrate --corner fast_hot --samples 40 at a0c538d,
+  stopped after 16 samples), sample 4 ended at code +1 with -0.227 mV (1.51 LSB), where +0 leaves
+  -0.03 mV. Four other samples in those 16 ended one code off with 0.09 to 0.11 mV.
+- Waveforms of samples 3 and 4 showed a comparator fault, not an integration fault. X2 - X1 at the
+  strobe followed the trial code in a straight line (5.75 mV per code at the nominal fast_hot
+  sample), but in sample 4 the comparator answered as if the input were positive for every value
+  below about +7 to +13 mV, and in sample 3 for every value above about -9 to -2 mV.
+- The cause was the latch's switched tail. At each strobe it lifted TAIL by about 1.5 V, and the
+  input pair's gate charge threw both floating latch gates up by 0.4 to 0.5 V, the lower gate
+  further. A latch input of -126 mV was down to -5 mV within 0.8 ns, so the decision followed the
+  latch's own mismatch. The stored preamplifier offset (-587 mV in sample 4, +367 mV in sample 3 at
+  the preamplifier's output) set which way.
+- The latch's tail is now a current source from the preamplifier's bias that stays on, so the
+  input pair keeps its channel through the strobe. Samples 3 and 4 then ended at +5 (-0.030 mV)
+  and -0 (+0.104 mV). Sample 4 still misses the better code +0 by its sign decision. The offset
+  in calibration differs from the closed-loop offset by about 0.05 mV there. The supply current
+  rises by 0.6 uA at tt (27.2 uA, signoff sim calibrate at commit 4ef83ab).
+- With that change alone the 40 fast_hot samples ended within 0.69 LSB (0.104 mV, sample 4), with
+  VREF within 594.1 to 602.0 mV at 3 sigma (signoff sim calibrate --corner fast_hot --samples 40 at
+  commit 4ef83ab). With the comparator's headroom change below they end within the same 0.69 LSB
+  (sample 4 again), and VREF within 593.7 to 602.3 mV at 3 sigma (the same run at commit 09002cc).
+- The offset left is still skewed. Eleven of those 40 samples end beyond half an LSB, ten of them
+  one code off with +0.08 to +0.10 mV left, whatever the sign of the code. Calibration therefore
+  sees an offset about 0.035 mV (a quarter LSB, about 1.5 mV at X2 - X1) below the closed-loop
+  one. The half LSB cannot cause it, since it would skew the two signs opposite ways, nor can the
+  DAC's settling. A systematic offset of the stored comparator is the likely cause and is not
+  isolated yet.
+
+## Integrate gain
+The architecture budgets an integrate gain of 100, so that a comparator offset of 10 mV at X1/X2
+costs 0.1 mV at the input. We read it from the decisions of one calibrate run as the move of
+X2 - X1 at the strobe per trial code, over the step at the input. The gain is set by gm1, the
+400 ns between the equalize release and the strobe, and about 155 fF on X2, most of it on the
+drawn input pair's drains (estimate from the charge of one step).
+
+| Corner | X2 - X1 per code (mV) | Step at the input (mV) | Integrate gain |
+|---|---|---|---|
+| tt | 5.09 | 0.141 | 36 |
+| slow_cold (1.4 V) | 4.46 | 0.15 to 0.17 | 26 to 30 |
+| fast_hot | 5.80 | 0.137 | 42 |
+
+The moves come from the nominal calibrate decks of signoff sim calibrate, rerun at commit 09002cc
+with X1, X2 and the comparator's nodes saved. The steps at the input are the trim step at VREF
+over the offset-to-VREF gain of 10.6 at tt, the lowv samples at slow_cold (Calibration accuracy at
+the low supply) and 40 fast_hot samples. Three attempts to raise the gain, each on the same decks:
+
+- Attempt 1 (comparator of commit a0c538d). An equalize release about 75 ns earlier, with a hold
+  resistor of 135 kOhm in place of 270. The move per code rose from 4.42 to 4.89 mV at slow_cold
+  and from 5.75 to 6.01 mV at fast_hot (+11% and +5%). Dropped, because the hold lets the DAC's
+  code change settle on X1 before X2 integrates.
+- Attempt 2 (the same comparator). Twice the tail (16 units and 16 cascodes), Cc and CFF of
+  3.2 pF, Rz of 55 kOhm, and the DAC's current copy 1.8 times larger so that the step at the input
+  stays near 0.15 mV. The move per code rose to 7.99 mV at slow_cold and 8.65 mV at fast_hot (1.8
+  and 1.5 times). If gm1 rose as much, the gain is about 47 to 53 and 63. Dropped for now. The
+  budget needs about four times the tail (8 uA more at tt), and the loop, supply and trim rows
+  would all need to be shown again.
+- Attempt 3 (commit 09002cc). Less capacitance on X2. The preamplifier's input pair at W = 2,
+  L = 0.5 in place of W = 4, L = 1, and the DAC's sign switches at W = 0.42 in place of 1. The move
+  per code rose from 4.46 to 4.62 mV at slow_cold and from 5.80 to 6.16 mV at fast_hot (+4% and
+  +6%), since the pair's drains hold most of X2. Dropped.
+
+With the comparator repaired, the 40 fast_hot samples end within 0.69 LSB at a gain of about 42,
+so the budget of 100 stays open in signoff/pending with these three attempts.
+
+## Headroom of the comparator and the input pair
+Review P4 asked for the headroom of the comparator preamplifier's tail at slow_cold and of the input
+pair at fast_hot. The noise bench reads VSD - VDSAT of both preamplifier tails and of every input
+device of the pair at its operating point, with the code found held, and prints the least of each.
+The project rows ask for 50 mV at slow_cold and fast_hot respectively.
+
+- The first preamplifier stage's tail kept 47 mV at slow_cold (0.170 V of VSD against 0.123 V of
+  VDSAT, signoff sim noise at commit 4ef83ab with the new figures of the noise bench). Its input
+  pair's n-well is now on its own common source, and the comparator's bias devices are twice as
+  wide (same ratios). That gives 118 mV (signoff sim noise --corner slow_cold, the working tree
+  of commit 09002cc).
