@@ -386,5 +386,34 @@ The project rows ask for 50 mV at slow_cold and fast_hot respectively.
 - The first preamplifier stage's tail kept 47 mV at slow_cold (0.170 V of VSD against 0.123 V of
   VDSAT, signoff sim noise at commit 4ef83ab with the new figures of the noise bench). Its input
   pair's n-well is now on its own common source, and the comparator's bias devices are twice as
-  wide (same ratios). That gives 118 mV (signoff sim noise --corner slow_cold, the working tree
-  of commit 09002cc).
+  wide (same ratios). That gives 118 mV at slow_cold.
+
+| Corner | Preamplifier tails (mV) | Input pair (mV) |
+|---|---|---|
+| tt | 515 | 366 |
+| slow_cold | 118 | 443 |
+| fast_hot | 601 | 219 |
+
+The table comes from signoff sim noise at the three corners at commit dccd3e5 (extracted core and
+pair, code found held). The tail that limits is the first stage's (XMP0). The pair's least margin is
+at fast_hot, where the taps sit at about 0.3 V.
+
+## Noise contributors
+The noise bench groups ngspice's per-device terms at 10 kHz by the block and the units that act as
+one device (the four first-stage load units, the input pair, the core's poly units, the core's
+PNPs, and so on), sums their power, and prints the share of the three largest. It fails unless the
+devices add up to the total within 2%, so no term can be lost to the grouping. Each device's total
+is used, not its parts (thermal, flicker and the series resistances), which ngspice writes beside it.
+
+| Corner | Output noise at 10 kHz (uV/rtHz) | First-stage load | Core poly resistors | Input pair |
+|---|---|---|---|---|
+| tt | 1.077 | 0.597 | 0.248 | 0.115 |
+| slow_cold | 1.051 | 0.605 | 0.240 | 0.108 |
+| fast_hot | 1.110 | 0.587 | 0.250 | 0.125 |
+
+The shares are of the noise power (signoff sim noise at the three corners at commit dccd3e5, code
+found held, extracted core and pair). The PNPs follow with about 3%, and everything else is under 1%. We left
+the amplifier as it is, since a low-pass filter between the core and the VREF pin
+attenuates every one of these sources above its pole. Twice the tail would lower the amplifier's
+thermal part by about 3 dB, but the loop, supply and trim rows would all need to be shown again
+(attempt 2 under Integrate gain).
