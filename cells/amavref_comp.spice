@@ -48,8 +48,8 @@ XSR2 STORE2 RDY LREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0
 * A current source that stays on, so the input pair keeps its channel through the strobe. A switched
 * tail lifted TAIL by about 1.5 V at each strobe, and the pair's gate charge threw the floating latch
 * gates up by 0.4 to 0.5 V, the lower gate further, which erased all but a few mV of a 126 mV input
-* (fast_hot, mismatch seed 4): decisions then followed the latch's mismatch, 1 to 2 LSB at the input.
-XM0 TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMPB, 0.6 uA at tt; it decides tens of ns after the edge
+* (fast_hot, mismatch seed 4), so the decisions followed the latch's own mismatch, 1 to 2 LSB at the input.
+XM0 TAIL PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMPB; the latch decides 90 to 180 ns after the strobe, inside the half cycle before the next clock edge
 
 * INPUT PAIR
 * Gates crossed because the preamplifier inverts. 4 um2 each, its offset divided by the preamplifier gain

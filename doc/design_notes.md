@@ -329,7 +329,9 @@ The real step at fast_hot is about 0.135 mV (0.132 to 0.149 mV between the sampl
   input pair keeps its channel through the strobe. Samples 3 and 4 then ended at +5 (-0.030 mV)
   and -0 (+0.104 mV). Sample 4 still misses the better code +0 by its sign decision. The offset
   in calibration differs from the closed-loop offset by about 0.05 mV there. The supply current
-  rises by 0.6 uA at tt (27.2 uA, signoff sim calibrate at commit 4ef83ab).
+  rises by 0.6 uA at tt (27.2 uA, signoff sim calibrate at commit 4ef83ab). The latch now decides
+  90 to 180 ns after the strobe, where the switched tail took about 5 ns, which leaves at least
+  320 ns of offset storage before the next clock edge (nominal decks at the three corners).
 - With that change alone the 40 fast_hot samples ended within 0.69 LSB (0.104 mV, sample 4), with
   VREF within 594.1 to 602.0 mV at 3 sigma (signoff sim calibrate --corner fast_hot --samples 40 at
   commit 4ef83ab). With the comparator's headroom change below they end within the same 0.69 LSB
