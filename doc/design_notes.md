@@ -315,7 +315,7 @@ The real step at fast_hot is about 0.135 mV (0.132 to 0.149 mV between the sampl
 
 - At the commit before this work (signoff sim calibrate --corner fast_hot --samples 40 at a0c538d,
   stopped after 16 samples), sample 4 ended at code +1 with -0.227 mV (1.51 LSB), where +0 leaves
-  -0.03 mV. Four other samples in those 16 ended one code off with 0.09 to 0.11 mV.
+  -0.03 mV. Four other samples in those 16 ended one code off with 0.08 to 0.11 mV.
 - Waveforms of samples 3 and 4 showed a comparator fault, not an integration fault. X2 - X1 at the
   strobe followed the trial code in a straight line (5.75 mV per code at the nominal fast_hot
   sample), but in sample 4 the comparator answered as if the input were positive for every value
@@ -336,6 +336,12 @@ The real step at fast_hot is about 0.135 mV (0.132 to 0.149 mV between the sampl
   VREF within 594.1 to 602.0 mV at 3 sigma (signoff sim calibrate --corner fast_hot --samples 40 at
   commit 4ef83ab). With the comparator's headroom change below they end within the same 0.69 LSB
   (sample 4 again), and VREF within 593.7 to 602.3 mV at 3 sigma (the same run at commit 09002cc).
+- The other calibrating rows hold with both comparator changes. All 40 lowv samples calibrate at
+  slow_cold, with the offset left within 0.105 mV at 1.4 V and 0.108 mV at 1.8 V and a shift of at
+  most 0.33% (signoff sim lowv --corner slow_cold --samples 40 at commit 09002cc). The 40 tt samples
+  end within 0.67 LSB, with VREF within 595.6 to 604.1 mV at 3 sigma, PG's kick at most 8.6 mV (the
+  trim move of code +9) and its hold at most 0.15 mV (signoff sim calibrate --corner tt --samples 40
+  at commit dccd3e5).
 - The offset left is still skewed. Eleven of those 40 samples end beyond half an LSB, ten of them
   one code off with +0.08 to +0.10 mV left, whatever the sign of the code. Calibration therefore
   sees an offset about 0.035 mV (a quarter LSB, about 1.5 mV at X2 - X1) below the closed-loop
@@ -344,7 +350,7 @@ The real step at fast_hot is about 0.135 mV (0.132 to 0.149 mV between the sampl
   isolated yet.
 
 ## Integrate gain
-The architecture budgets an integrate gain of 100, so that a comparator offset of 10 mV at X1/X2
+Our calibration budget asks for an integrate gain of 100 or more, so that a comparator offset of 10 mV at X1/X2
 costs 0.1 mV at the input. We read it from the decisions of one calibrate run as the move of
 X2 - X1 at the strobe per trial code, over the step at the input. The gain is set by gm1, the
 400 ns between the equalize release and the strobe, and about 155 fF on X2, most of it on the
@@ -414,8 +420,8 @@ is used, not its parts (thermal, flicker and the series resistances), which ngsp
 | fast_hot | 1.110 | 0.587 | 0.250 | 0.125 |
 
 The shares are of the noise power (signoff sim noise at the three corners at commit dccd3e5, code
-found held, extracted core and pair). The PNPs follow with about 3%, and everything else is under 1%. We left
-the amplifier as it is, since a low-pass filter between the core and the VREF pin
+found held, extracted core and pair). The PNPs follow with about 3%, and everything else is under
+1%. We left the amplifier as it is, since a low-pass filter between the core and the VREF pin
 attenuates every one of these sources above its pole. Twice the tail would lower the amplifier's
-thermal part by about 3 dB, but the loop, supply and trim rows would all need to be shown again
-(attempt 2 under Integrate gain).
+thermal part by about 3 dB (estimate), but the loop, supply and trim rows would all need to be
+shown again (attempt 2 under Integrate gain).
