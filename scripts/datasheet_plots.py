@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import held_code  # noqa: E402
 import measure  # noqa: E402
+import supply_step as step_bench  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
@@ -133,6 +134,31 @@ def model_agreement(run, out):
     save(figure, out, "model_agreement.png")
 
 
+def supply_step(run, out):
+    """VREF's move from its level before each step of the supply_step bench, up and down."""
+    figure, (rise, fall) = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    for corner in CORNERS:
+        columns = held_code.read_columns(folder(run, "supply_step", corner) / "step.txt")
+        time = np.real(columns["time"])
+        vref = np.real(columns["v(vref_found)"])
+        for axes, start in ((rise, step_bench.RISE_AT_S), (fall, step_bench.FALL_AT_S)):
+            window = (time >= start - 5e-6) & (time <= start + 40e-6)
+            before = vref[(time >= start - 2e-6) & (time < start)]
+            if before.size == 0 or not np.any(window):
+                raise PlotError(f"the supply_step run at {corner} holds no points around {start:g} s")
+            axes.plot(1e6 * (time[window] - start), 1e3 * (vref[window] - before.mean()), color=COLOURS[corner],
+                      label=AT_SUPPLY[corner])
+    rise.set_title("VDD up by 100 mV in 1 us", fontsize=9)
+    fall.set_title("VDD down by 100 mV in 1 us", fontsize=9)
+    for axes in (rise, fall):
+        axes.set_xlabel("time from the step (us)")
+        axes.grid(alpha=0.3)
+    rise.set_ylabel("VREF change (mV)")
+    rise.legend(fontsize=7)
+    figure.suptitle("Supply step after calibration, code held (extracted core and pair)", fontsize=9)
+    save(figure, out, "supply_step.png")
+
+
 def calibration(run, out):
     columns = measure.load(folder(run, "calibrate", "tt") / "calibrate.txt")
     time = 1e6 * columns["time"]
@@ -140,10 +166,13 @@ def calibration(run, out):
     upper.plot(time, columns["vdd"], color="tab:gray", label="VDD")
     upper.plot(time, columns["cal"], color="tab:orange", label="CAL")
     upper.plot(time, columns["done"], color="tab:purple", label="DONE")
+    upper.plot(time, columns["filter"], color="tab:green", label="FILTER")
     upper.set_ylabel("V")
     upper.legend(fontsize=7, loc="right")
     upper.grid(alpha=0.3)
-    lower.plot(time, 1e3 * columns["vref"], color="tab:blue")
+    lower.plot(time, 1e3 * columns["vcore"], color="tab:gray", linewidth=0.8, label="core output")
+    lower.plot(time, 1e3 * columns["vref"], color="tab:blue", label="VREF pin")
+    lower.legend(fontsize=7, loc="lower right")
     lower.set_ylim(560, 640)
     lower.set_ylabel("VREF (mV)")
     lower.set_xlabel("time (us)")
@@ -198,6 +227,7 @@ def main(argv):
         noise(arguments.run, arguments.out)
         model_agreement(arguments.run, arguments.out)
         calibration(arguments.run, arguments.out)
+        supply_step(arguments.run, arguments.out)
         spread(arguments.run, arguments.out)
     except (PlotError, held_code.BenchError, measure.MeasureError, KeyError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)

@@ -68,6 +68,14 @@ def row_over_corners(rows, name):
     return min(by_corner.values()), by_corner.get("tt"), max(by_corner.values())
 
 
+def row_range(rows, name):
+    """The least and greatest value of a row over every corner and sample it was judged at."""
+    if name not in rows:
+        raise TableError(f"the run holds no row {name}")
+    values = [value for _, value in rows[name]]
+    return min(values), None, max(values)
+
+
 def row_spread(rows, name):
     """The low and high 3-sigma points of a mismatch row, with the mean between them."""
     if name not in rows or len(rows[name]) != 2:
@@ -129,11 +137,15 @@ def lines(run, layout):
     add("PSRR at 1 kHz", "code found", "dB", "psrr; extracted core and pair", row_over_corners(rows, "psrr"))
     add("PSRR at 1 kHz", "codes +31 and -31, the worse", "dB", "psrr; extracted core and pair",
         row_over_corners(rows, "psrr_code31"))
-    add("PSRR, lowest from 10 Hz to 10 MHz", "code found", "dB", "psrr; extracted core and pair",
-        over_corners(run, "psrr", "psrr_min_db"))
-    add("Frequency of the lowest PSRR", "code found", "kHz", "psrr; extracted core and pair",
+    add("PSRR, lowest from 10 Hz to 10 MHz", "code found and +-31, the worst", "dB", "psrr; extracted core and pair",
+        row_over_corners(rows, "psrr_min"))
+    add("Frequency of the lowest PSRR", "code found and +-31", "kHz", "psrr; extracted core and pair",
         tuple(value / 1e3 for value in over_corners(run, "psrr", "psrr_min_hz")))
-    add("Output resistance at VREF", "10 Hz, code found", "kOhm", "psrr; extracted core and pair",
+    add("VREF excursion on a supply step", "100 mV up and down in 1 us, code found held", "mV",
+        "supply_step; extracted core and pair", row_over_corners(rows, "supply_step"))
+    add("Recovery from a supply step", "back within 0.1%", "us", "supply_step; extracted core and pair",
+        over_corners(run, "supply_step", "step_recover_us"))
+    add("Output resistance at VREF", "10 Hz, code found, filter in", "kOhm", "psrr; extracted core and pair",
         over_corners(run, "psrr", "vref_rout_10hz_kohm"))
     add("Output noise density", "10 kHz, code held", "uV/rtHz", ".noise in noise; extracted core and pair",
         row_over_corners(rows, "noise"))
@@ -155,8 +167,13 @@ def lines(run, layout):
         over_corners(run, "calibrate", "idd_ua"))
     add("Ramp start to VREF within 0.5%, DONE high", "10 us ramp", "us", f"calibrate; {EXTRACTED}",
         row_over_corners(rows, "settle"))
-    add("VREF peak on power-up", "10 us ramp", "mV", f"calibrate; {EXTRACTED}",
-        over_corners(run, "calibrate", "vref_peak_mv"))
+    add("Ramp start to VREF within 0.5%, DONE high", "10 us ramp, tt, 40 mismatch runs", "us",
+        f"calibrate; {EXTRACTED}", row_range(rows, "settle_mismatch"))
+    add("VREF peak on power-up", "10 us ramp", "mV", f"calibrate; {EXTRACTED}", row_over_corners(rows, "vref_peak"))
+    add("VREF peak on power-up", "10 us ramp, tt, 40 mismatch runs", "mV", f"calibrate; {EXTRACTED}",
+        row_range(rows, "vref_peak_mismatch"))
+    add("Offset left after calibration", "fast_hot, 40 mismatch runs, in LSB of 0.15 mV", "LSB",
+        f"calibrate; {EXTRACTED}", row_range(rows, "residual_lsb"))
     add("Area, core", "drawn", "um2", "layout script", (None, area_um2(layout / "amavref_core.gds"), None))
     add("Area, input pair", "drawn", "um2", "layout script", (None, area_um2(layout / "amavref_pair.gds"), None))
     add("Area, sequencer", "placed and routed, sky130hd", "um2", "sar_flow",

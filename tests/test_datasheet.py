@@ -41,3 +41,12 @@ def test_printed_figure_is_the_last_one_and_a_missing_one_fails(tmp_path):
     assert table.printed(tmp_path, "psrr", "tt", "psrr_db") == 68.5
     with pytest.raises(table.TableError):
         table.printed(tmp_path, "psrr", "tt", "vref_rout_10hz_kohm")
+
+
+def test_row_range_spans_every_value_in_both_orders():
+    rows = {"peak": [("tt sample 2", 612.0), ("tt sample 1", 598.0), ("tt sample 3", 605.0)]}
+    assert table.row_range(rows, "peak") == (598.0, None, 612.0)
+    rows = {"peak": [("tt sample 1", 598.0), ("tt sample 2", 612.0)]}
+    assert table.row_range(rows, "peak") == (598.0, None, 612.0)
+    with pytest.raises(table.TableError):
+        table.row_range(rows, "missing")
