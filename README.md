@@ -11,15 +11,20 @@ An error amplifier holds the two divider taps equal. After reset a SystemVerilog
 mirror gates on a capacitor, ties both amplifier inputs to one tap, and decides one trim bit per
 clock cycle from a StrongARM comparator on the first-stage outputs. While the gates are held, a
 small tracker keeps the amplifier's output at their level, so the loop closes again without a kick.
-The code then stays static. The core and the amplifier's input pair are drawn (doc/layout.md), and
-every bench simulates their extracted netlists.
+The code then stays static. The VREF pin sits behind a 1 MOhm and 20 pF low-pass outside the loop,
+which rejects supply ripple and noise above the loop's bandwidth. The filter is bypassed from
+power-up until 16 clock cycles after the search, so the step to the trimmed level is not filtered,
+and the pin is held low while the core starts, so VREF rises without overshoot. The core and the
+amplifier's input pair are drawn (doc/layout.md), and every bench simulates their extracted
+netlists.
 
 ```
                      PG (mirror gates)
-        +-----------+      +----------------------------------------------+
- VDD -->| startup   |----->| core: M1 M2 M3 degenerated mirror, Q1 (x1)  |--> VREF (2 pF load)
-        +-----------+      | Q2 (x8), R1, dividers on A and B, R3         |
-                           +----------------------------------------------+
+        +-----------+      +----------------------------------------------+      +--------------+
+ VDD -->| startup   |----->| core: M1 M2 M3 degenerated mirror, Q1 (x1)  |----->| output: RC,  |--> VREF
+        +-----------+      | Q2 (x8), R1, dividers on A and B, R3         | core | bypass, hold |    (2 pF load)
+                           +----------------------------------------------+      +--------------+
+                                                                                        ^ FILTER
                  OUT  [S_hold]  ^ PG              | TA, TB (taps at VEB/2)
         +------------------+----+                 v
         | amp: PMOS lvt pair, NMOS mirror load, Miller stage, cal switches |
@@ -29,9 +34,9 @@ every bench simulates their extracted netlists.
         | trim DAC  |                    | comparator |  preamp, StrongARM, SR latch, ready
         +-----------+                    +------------+
              ^ SIGN, MAG[4:0]                  | CMP
-        +------------------------------------------------+
-        | sequencer (SystemVerilog SAR)  CAL STROBE      |<-- CLK (1 MHz), RST_N
-        +------------------------------------------------+--> DONE
+        +--------------------------------------------------+
+        | sequencer (SystemVerilog SAR)  CAL STROBE FILTER |<-- CLK (1 MHz), RST_N
+        +--------------------------------------------------+--> DONE
 ```
 
 ## Results
@@ -197,6 +202,7 @@ Each is a patch in tests/faults/ that signoff applies to a copy and that must fa
 | dac_msb_inverted | the DAC's MSB switches driven from the wrong phase of MAG4; the model's fitted LSB falls from 135 to 4.6 uV (tests/test_model_fault.py) | vref_typical (amavref) |
 | divider_wrong_string | one B divider unit wired into the A string in the layout | LVS (amavref_core) |
 | cmp_registered_late | CMP registered one cycle late in the sequencer | logic_bench (amavref) |
+| bypass_gate_on_filter | the output filter's bypass NMOS gated from FILTER instead of its inverse, so the bypass never opens | psrr_min (amavref) |
 
 ## Ports
 

@@ -4,15 +4,19 @@ Amavref is a 600 mV bandgap reference on SKY130 for the ADC and synthesizer of a
 from 1.4 to 1.95 V over -20 to 85 C and draws about 27 uA. The core sums a CTAT and a PTAT current
 into one res_high_po resistor through lvt PMOS mirrors, so VREF is a current-mode output with no DC
 load allowed. An error amplifier holds two divider taps equal. At every power-up a 6-bit SAR trims
-the amplifier's offset, after which the code stays static and DONE rises.
+the amplifier's offset, after which the code stays static and DONE rises. The VREF pin sits behind
+a 1 MOhm and 20 pF low-pass outside the loop, which rejects supply ripple and noise above the
+loop's bandwidth. The filter is bypassed from power-up until the loop has settled at the trimmed
+level, and the pin is held low while the core starts, so VREF rises without overshoot.
 
 ## Block diagram
 
 ```
-        +-----------+   PG    +---------------------------------------------+
- VDD -->| start-up  |-------->| core: M1 M2 M3 mirrors, Q1 (x1), Q2 (x8),    |--> VREF
-        +-----------+         | R1, dividers A and B, R3                     |
-                              +---------------------------------------------+
+        +-----------+   PG    +---------------------------------------------+        +--------------+
+ VDD -->| start-up  |-------->| core: M1 M2 M3 mirrors, Q1 (x1), Q2 (x8),    |------->| output: RC,  |--> VREF
+        +-----------+         | R1, dividers A and B, R3                     | core   | bypass, hold |
+                              +---------------------------------------------+        +--------------+
+                                                                                          ^ FILTER
                           PG ^                      | TA, TB
         +--------------------+----------------------v----------------------+
         | amplifier: PMOS lvt pair, NMOS load, Miller stage, CAL switches  |
@@ -23,7 +27,7 @@ the amplifier's offset, after which the code stays static and DONE rises.
         +-----------+                     +------------+
              ^ SIGN, MAG[4:0]                   | CMP
         +----------------------------------------------+
- CLK -->| sequencer (SAR)            CAL, STROBE       |--> DONE
+ CLK -->| sequencer (SAR)     CAL, STROBE, FILTER      |--> DONE
  RST_N->|                                              |
         +----------------------------------------------+
 ```
@@ -50,8 +54,9 @@ the amplifier's offset, after which the code stays static and DONE rises.
 | Load at VREF | | 2 | | pF |
 | DC load at VREF | | | 0 | A |
 
-VREF comes from a resistor fed by a current mirror, so its output resistance is about that of R3
-(the table below gives it). Any DC load moves VREF by the load current times that resistance.
+VREF comes from a resistor fed by a current mirror through the output filter's 1 MOhm, so its
+output resistance is about 1.1 MOhm once the filter is in (the table below gives it). Any DC load
+moves VREF by the load current times that resistance.
 
 ## Calibration
 
@@ -60,7 +65,9 @@ sequencer waits 32 clock cycles for the core to settle, then raises CAL. The mir
 on a capacitor, both amplifier inputs move to one tap, and after two settling cycles six decisions
 are made, the sign first and then magnitude bits 4 to 0. CAL falls and DONE rises half a cycle
 after the last decision, about 42 cycles after reset is released. The final code carries half an
-LSB, so the search rounds to the nearest step. One LSB is 0.13 to 0.14 mV at the amplifier input
+LSB, so the search rounds to the nearest step. The core's output then moves to the trimmed level,
+by about 1.5 mV per code, while the output filter is still bypassed. The sequencer's FILTER output
+rises 16 cycles after the search ends (15.5 us after DONE), and the filter is in from then on. One LSB is 0.13 to 0.14 mV at the amplifier input
 and 1.4 to 1.6 mV at VREF over the corners. A stuck comparator ends the search at code +31 or -31,
 and DONE still rises.
 
@@ -112,11 +119,11 @@ Run: the clean-clone .ci/run at commit 71217ba on 2026-12-25.
 | Area, sequencer | placed and routed, sky130hd |  | 8,100 |  | um2 | sar_flow |
 <!-- END TABLE -->
 
-Note that PSRR falls to about -3.6 dB near 450 kHz, where the reference loop has run out of gain
-and the supply reaches VREF through the mirrors. Supply ripple from about 100 kHz to 2 MHz reaches
-VREF with little or no attenuation, so the supply must be filtered in that band. On power-up
-VREF overshoots the supply ramp before the loop takes hold (up to 718 mV at fast_hot), and it settles
-well before calibration starts.
+Above the reference loop's bandwidth (0.2 to 0.3 MHz) the loop no longer rejects the supply, and
+the core's output follows it with a gain near one. The output filter takes that to the PSRR floor in
+the table, which is lowest at code +31 between 0.1 and 0.3 MHz. On power-up the output cell holds
+the core's output low until an RC timer from VDD has run out and PG has left VSS, then lets the pin
+follow through the closed bypass, on supply ramps from 100 ns to 1 ms (design notes, Output filter).
 
 ## Curves
 
@@ -135,6 +142,8 @@ The model's spectrum runs from 10 Hz to 1 MHz, the .noise runs from 1 to 100 kHz
 ![Model against circuit](plots/model_agreement.png)
 
 ![Power-up and calibration](plots/calibration.png)
+
+![Supply step](plots/supply_step.png)
 
 ![Spread over mismatch](plots/spread.png)
 
