@@ -537,6 +537,25 @@ the low supply) and 40 fast_hot samples. Three attempts to raise the gain, each 
 With the comparator repaired, the 40 fast_hot samples end within 0.69 LSB at a gain of about 42,
 so the budget of 100 stays open in signoff/pending with these three attempts.
 
+After the output cell and the comparator repair were merged, the mismatch draws of the 40 lowv
+samples changed, and slow_cold sample 9 ended its 1.4 V calibration at code -11 with -0.150026 mV
+left, 26 nV beyond the LSB of 0.15 mV, where the 1.8 V calibration of the same part ended at -12
+with -0.071 mV (signoff run of signoff/amavref.toml at commit cc8b687). Three more samples ended
+between 0.115 and 0.123 mV. The search's last decision there is off by about 0.08 mV at the input,
+about 2 mV at X2 - X1 with an integrate gain of 26 to 30, which is the size of the comparator's
+residual offset. lowv_calibrated therefore stands in signoff/pending until the gain is raised.
+
+- Attempt 4 (a trial of the cells on top of commit cc8b687, not kept). Attempt 2 built whole:
+  sixteen tail units and cascodes, Cc and CFF of 3.2 pF, RFF of 500 kOhm (the same 1.6 us), Rz of 55
+  kOhm, and the DAC's current copy and parking copy 1.8 times wider with their degeneration scaled
+  to match. The first-stage loads were left as they are. At the nominal samples (signoff sim
+  calibrate loop psrr at the three corners) the supply current rose from 27.4 to 34.7 uA at tt and
+  to 45.3 uA at fast_hot, because X1 rose and took the second stage's current with it. The gain
+  margin fell to 8.2 dB at slow_cold (the row asks for 10), the line sensitivity rose to 4.4 to 5.1
+  mV/V (the row asks for 4), and the nominal slow_cold part ended with -0.10 mV left against +0.06
+  mV. Dropped. A second try would widen the loads with the tail, so that X1 and the second stage
+  stay where they are, and move Rz and Cc for the margin at slow_cold.
+
 ## Headroom of the comparator and the input pair
 Review P4 asked for the headroom of the comparator preamplifier's tail at slow_cold and of the input
 pair at fast_hot. The noise bench reads VSD - VDSAT of both preamplifier tails and of every input
