@@ -239,7 +239,9 @@ is in the project now.
      - Two of 40 fast_hot samples ended beyond one LSB, and the integrate gain was about 32 against
        100.
      - medium
-     - See the design notes, Calibration accuracy at the fast corner.
+     - The comparator's latch tail switched with the strobe and threw the stored latch gates by
+       0.4 to 0.5 V. It is now a current source that stays on. The integrate gain is still 26 to 42
+       against 100 (pending, four attempts in the design notes).
      - calibrate's residual_lsb, row residual_lsb over 40 fast_hot samples
      - yes
    * - S7
@@ -274,8 +276,8 @@ is in the project now.
        comparator's preamplifier, the pair's drains at fast_hot and the second stage cannot follow.
      - high
      - Noise is taken down by the output filter; the loads stay as they are.
-     - the noise bench's headroom figures, rows on the preamplifier's tail at slow_cold and the
-       pair at fast_hot
+     - the noise bench's headroom figures, rows comparator_tail_headroom (slow_cold) and
+       pair_headroom (fast_hot)
      - yes
    * - P5
      - A bypass that opens at DONE filters the step to the trimmed level (46 mV at +-31), and
