@@ -127,12 +127,13 @@ XCTRACK GATE OUT sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ about 100 fF, follower ban
 
 * MILLER COMPENSATION
 * Cc returns to PG, not OUT, so S_hold sits outside the Miller loop and its resistance adds no pole
-* against the mirror gates. Rz is 100 kOhm, above 1/gm of MCS. Its zero buys phase against the
+* against the mirror gates. Rz is 85 kOhm, above 1/gm of MCS. Its zero buys phase against the
 * core's own lag, but it also lifts the gain near 1.5 MHz: at 220 kOhm with 1.25 pF the gain margin
-* was 10.4 dB at fast_hot. In calibration the Cc plate floats and keeps its charge. Parked on X1 it
+* was 10.4 dB at fast_hot, and at 100 kOhm 12.8 dB at slow_cold once the drawn core and the output
+* cell's PG gate were in. In calibration the Cc plate floats and keeps its charge. Parked on X1 it
 * tripled the X1 time constant that the equalize hold has to wait out.
-XRZ PG MILLER VSS sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kOhm
-XCC MILLER ZERO sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3 $ 1.6 pF, gain margin 15.8 dB and phase margin 67 deg at the worst corner and code
+XRZ PG MILLER VSS sky130_fd_pr__res_high_po_0p35 l=85 $ 85 kOhm: gain margin 13.3 dB at slow_cold, phase margin 62 deg at fast_hot, the worst codes
+XCC MILLER ZERO sky130_fd_pr__cap_mim_m3_1 W=28.3 L=28.3 $ 1.6 pF
 XSCN ZERO CALB X2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum as XSGN; tens of kOhm in series with Rz
 XSCP ZERO CAL X2 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, as XSCN
 

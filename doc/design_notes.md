@@ -459,6 +459,15 @@ peaked at 643.9 mV on the way), so this comes from the calibration, not from the
 found its cause. The calibration waits 32 cycles after reset whatever the ramp, so with a 100 ns
 ramp it begins about 10 us sooner after the supply rose.
 
+## Loop margins after the output cell and the redrawn core
+With the redrawn core, the output cell's PG gate and the comparator repair in place, the gain
+margin at slow_cold and code -31 fell to 12.81 dB against the 13 dB we design for (signoff run at
+commit cc8b687), while the phase margin kept 63.8 deg at fast_hot. Rz of 80, 85 and 88 kOhm in
+place of 100 gave 13.41, 13.27 and 13.18 dB at slow_cold and 61.6, 62.2 and 62.5 deg at fast_hot,
+the worst codes of each (signoff sim loop at the three corners on the cells of commit 4ef23f2 with
+Rz changed). We took 85 kOhm. With it the lowest PSRR from 10 Hz to 10 MHz is 28.9 to 29.4 dB and
+PSRR at 1 kHz 56.9 dB or more (signoff sim psrr, the same cells).
+
 ## Calibration accuracy at fast_hot
 Review S6 found 2 of 40 fast_hot samples more than one LSB off after trim. The project row
 residual_lsb now holds the offset left after trim, TA - TB at the end of the calibrate run, to one
