@@ -94,7 +94,7 @@ def psrr(run, out):
                       linestyle="--", linewidth=0.8, label=f"{corner}, code +31")
     axes.set_xlabel("frequency (Hz)")
     axes.set_ylabel("PSRR (dB)")
-    axes.set_title("Supply rejection at VREF, 2 pF load (extracted core and pair)")
+    axes.set_title("Supply rejection at the VREF pin, 2 pF load, filter in (extracted core and pair)", fontsize=10)
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=7, ncol=2)
     save(figure, out, "psrr.png")

@@ -73,48 +73,53 @@ and DONE still rises.
 
 ## Electrical characteristics
 
-Figures are over the three corners of the sign-off (tt at 1.8 V and 27 C, ss with high resistors
-at 1.4 V and -20 C, ff with low resistors at 1.95 V and 85 C), and over 40 fixed-seed mismatch runs
+Figures are over the three corners of the sign-off (tt at 1.8 V and 27 C, ss with high resistors at
+1.4 V and -20 C, ff with low resistors at 1.95 V and 85 C), and over 40 fixed-seed mismatch runs
 where stated. The core and the amplifier's input pair are simulated from their extracted layouts
 (capacitance only), the other analog blocks as schematics with junction areas and estimated wire
-loads. Typ is the tt figure, or the mean for a spread. Rows marked model come from the Python model
-(doc/model.md), fitted at each corner from block benches of the same run. Every figure comes from
-the run named above the table.
+loads (the output cell among them). Typ is the tt figure, or the mean for a spread. Rows marked
+model come from the Python model (doc/model.md), fitted at each corner from block benches of the
+same run. Every figure comes from the run named above the table.
 
 <!-- BEGIN TABLE: written by scripts/datasheet_table.py from one sign-off run; do not edit by hand -->
-Run: the clean-clone .ci/run at commit 71217ba on 2026-12-25.
+Run: the clean-clone .ci/run at commit e7b6537 on 2026-12-26.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run and netlist |
 |---|---|---|---|---|---|---|
 | VREF after calibration | corners | 597.7 | 599.4 | 599.7 | mV | calibrate; extracted core and pair, other blocks schematic |
-| VREF after calibration, mean and 3 sigma | tt, 40 mismatch runs | 595.8 | 599.9 | 604.1 | mV | calibrate; extracted core and pair, other blocks schematic |
+| VREF after calibration, mean and 3 sigma | tt, 40 mismatch runs | 595.4 | 600.1 | 604.7 | mV | calibrate; extracted core and pair, other blocks schematic |
 | VREF after calibration, mean and 3 sigma | 1000 mismatch draws, each trimmed by the model's search | 595.1 | 600.1 | 605.4 | mV | model, fitted from block benches at each corner |
-| VREF before calibration, mean and 3 sigma | tt, reset held, code 0, 40 mismatch runs | 575.5 | 597.5 | 619.6 | mV | untrimmed; extracted core and pair, other blocks schematic |
-| Temperature coefficient, box | -20 to 85 C, code found at 27 C held | 19.19 | 20.67 | 22.91 | ppm/C | tc; extracted core and pair |
-| Temperature coefficient, box, 3 sigma | 1000 mismatch draws, trimmed at 27 C | 36.76 | 39.65 | 44.48 | ppm/C | model |
-| Temperature coefficient, box, worst draw | 1000 mismatch draws, trimmed at 27 C | 47.38 | 49.63 | 53.53 | ppm/C | model |
-| Temperature coefficient, box | codes +16 and -16 held, the worse | 22.65 | 22.65 | 23.27 | ppm/C | tc; extracted core and pair |
-| Trim step drift | -20 to 85 C against 27 C, codes +16 and -16 | 0.6038 | 0.6038 | 1.921 | % | tc; extracted core and pair |
-| Line sensitivity | 1.4 to 1.95 V, code found, 0 and +-31, the worst | 3.275 | 3.275 | 3.666 | mV/V | psrr; extracted core and pair |
-| VREF at 1.4 V against 1.8 V | slow_cold process and temperature, 40 mismatch runs | 0.004123 |  | 0.3069 | % | lowv; extracted core and pair, other blocks schematic |
-| PSRR at 1 kHz | code found | 56.91 | 68.52 | 70.94 | dB | psrr; extracted core and pair |
-| PSRR at 1 kHz | codes +31 and -31, the worse | 44.99 | 50.6 | 50.94 | dB | psrr; extracted core and pair |
-| PSRR, lowest from 10 Hz to 10 MHz | code found | -3.589 | -3.588 | -2.649 | dB | psrr; extracted core and pair |
-| Frequency of the lowest PSRR | code found | 446.7 | 446.7 | 562.3 | kHz | psrr; extracted core and pair |
-| Output resistance at VREF | 10 Hz, code found | 105 | 118.9 | 132.1 | kOhm | psrr; extracted core and pair |
-| Output noise density | 10 kHz, code held | 1.051 | 1.077 | 1.11 | uV/rtHz | .noise in noise; extracted core and pair |
-| Output noise density | 10 Hz, code held | 9.206 | 9.259 | 9.38 | uV/rtHz | model |
-| Output noise density | 10 kHz, code held | 1.033 | 1.058 | 1.092 | uV/rtHz | model |
-| Output noise density | 1 MHz, code held, loop roll-off left out | 0.5096 | 0.5596 | 0.6202 | uV/rtHz | model |
-| Model against circuit | VREF from -20 to 85 C, largest difference | 0.04343 | 0.05018 | 0.05492 | mV | model against tc's sweep; extracted core and pair |
-| Trim step at VREF | one LSB at 27 C | 1.426 | 1.497 | 1.576 | mV | tc; extracted core and pair |
+| VREF before calibration, mean and 3 sigma | tt, reset held, code 0, 40 mismatch runs | 578.3 | 601 | 623.8 | mV | untrimmed; extracted core and pair, other blocks schematic |
+| Temperature coefficient, box | -20 to 85 C, code found at 27 C held | 19.24 | 20.65 | 23.12 | ppm/C | tc; extracted core and pair |
+| Temperature coefficient, box, 3 sigma | 1000 mismatch draws, trimmed at 27 C | 36.83 | 39.68 | 44.37 | ppm/C | model |
+| Temperature coefficient, box, worst draw | 1000 mismatch draws, trimmed at 27 C | 47.47 | 49.74 | 53.45 | ppm/C | model |
+| Temperature coefficient, box | codes +16 and -16 held, the worse | 22.63 | 22.63 | 23.53 | ppm/C | tc; extracted core and pair |
+| Trim step drift | -20 to 85 C against 27 C, codes +16 and -16 | 0.6044 | 0.6044 | 1.92 | % | tc; extracted core and pair |
+| Line sensitivity | 1.4 to 1.95 V, code found, 0 and +-31, the worst | 3.273 | 3.273 | 3.654 | mV/V | psrr; extracted core and pair |
+| VREF at 1.4 V against 1.8 V | slow_cold process and temperature, 40 mismatch runs | 0.000414 |  | 0.3659 | % | lowv; extracted core and pair, other blocks schematic |
+| PSRR at 1 kHz | code found | 56.88 | 67.19 | 69.36 | dB | psrr; extracted core and pair |
+| PSRR at 1 kHz | codes +31 and -31, the worse | 45.13 | 50.7 | 51.01 | dB | psrr; extracted core and pair |
+| PSRR, lowest from 10 Hz to 10 MHz | code found and +-31, the worst | 28.85 | 28.85 | 29.36 | dB | psrr; extracted core and pair |
+| Frequency of the lowest PSRR | code found and +-31 | 141.3 | 223.9 | 354.8 | kHz | psrr; extracted core and pair |
+| VREF excursion on a supply step | 100 mV up and down in 1 us, code found held | 2.534 | 2.713 | 2.722 | mV | supply_step; extracted core and pair |
+| Recovery from a supply step | back within 0.1% | 3.65 | 4.55 | 5.75 | us | supply_step; extracted core and pair |
+| Output resistance at VREF | 10 Hz, code found, filter in | 1,016 | 1,118 | 1,209 | kOhm | psrr; extracted core and pair |
+| Output noise density | 10 kHz, code held | 0.4998 | 0.5863 | 0.6922 | uV/rtHz | .noise in noise; extracted core and pair |
+| Output noise density | 10 Hz, code held | 9.207 | 9.26 | 9.381 | uV/rtHz | model |
+| Output noise density | 10 kHz, code held | 0.4909 | 0.5758 | 0.6805 | uV/rtHz | model |
+| Output noise density | 1 MHz, code held, loop roll-off left out | 0.004865 | 0.006166 | 0.00793 | uV/rtHz | model |
+| Model against circuit | VREF from -20 to 85 C, largest difference | 0.03428 | 0.04551 | 0.04551 | mV | model against tc's sweep; extracted core and pair |
+| Trim step at VREF | one LSB at 27 C | 1.425 | 1.498 | 1.576 | mV | tc; extracted core and pair |
 | Trim step at the amplifier input | one LSB at 27 C | 128.6 | 135.2 | 142.3 | uV | model's DAC-step block |
-| Phase margin | reference loop, the worst of code found and +-31 | 64.6 | 66.73 | 73.05 | deg | loop; extracted core and pair |
-| Gain margin | reference loop, the worst of code found and +-31 | 12.98 | 14.96 | 14.96 | dB | loop; extracted core and pair |
-| Supply current | after calibration | 20.86 | 26.63 | 33.59 | uA | calibrate; extracted core and pair, other blocks schematic |
+| Phase margin | reference loop, the worst of code found and +-31 | 62.17 | 64.34 | 70.99 | deg | loop; extracted core and pair |
+| Gain margin | reference loop, the worst of code found and +-31 | 13.27 | 14.63 | 14.63 | dB | loop; extracted core and pair |
+| Supply current | after calibration | 21.27 | 27.41 | 34.77 | uA | calibrate; extracted core and pair, other blocks schematic |
 | Ramp start to VREF within 0.5%, DONE high | 10 us ramp | 52.01 | 52.01 | 52.01 | us | calibrate; extracted core and pair, other blocks schematic |
-| VREF peak on power-up | 10 us ramp | 600.2 | 627.5 | 717.6 | mV | calibrate; extracted core and pair, other blocks schematic |
-| Area, core | drawn |  | 138,424 |  | um2 | layout script |
+| Ramp start to VREF within 0.5%, DONE high | 10 us ramp, tt, 40 mismatch runs | 52.01 |  | 57.66 | us | calibrate; extracted core and pair, other blocks schematic |
+| VREF peak on power-up | 10 us ramp | 597.8 | 599.6 | 600 | mV | calibrate; extracted core and pair, other blocks schematic |
+| VREF peak on power-up | 10 us ramp, tt, 40 mismatch runs | 597 |  | 621 | mV | calibrate; extracted core and pair, other blocks schematic |
+| Offset left after calibration | fast_hot, 40 mismatch runs, in LSB of 0.15 mV | 0.001364 |  | 0.8223 | LSB | calibrate; extracted core and pair, other blocks schematic |
+| Area, core | drawn |  | 134,955 |  | um2 | layout script |
 | Area, input pair | drawn |  | 3,684 |  | um2 | layout script |
 | Area, sequencer | placed and routed, sky130hd |  | 8,100 |  | um2 | sar_flow |
 <!-- END TABLE -->
@@ -156,5 +161,5 @@ The model's spectrum runs from 10 Hz to 1 MHz, the .noise runs from 1 to 100 kHz
 ![sequencer](amavref_seq.png)
 
 The core and the input pair are drawn (doc/layout.md), and the sequencer is placed and routed by the
-stock OpenROAD flow on sky130hd. The start-up circuit, trim DAC, comparator and the rest of the
-amplifier are not drawn yet.
+stock OpenROAD flow on sky130hd. The start-up circuit, trim DAC, comparator, output cell and the
+rest of the amplifier are not drawn yet.

@@ -72,44 +72,47 @@ gradient bench holds under 0.03 mV at VREF (doc/layout.md).
 
 ## Noise
 
-Each term reaches VREF through the DC sensitivity of the core equations and then the output pole
-of R3 and the 2 pF load:
+Each term reaches the core's output through the DC sensitivity of the core equations, and the
+VREF pin through the output block:
 
 - the amplifier's input noise, from its .noise block;
 - 4kTR of each resistor string;
 - the degeneration strings, through G/I of each mirror branch;
 - shot noise of each PNP group, as a VEB noise of n VT / IE.
 
+The output block runs the output cell with its filter in, fed by a current into the core's node
+over the core's own R3 string and the pin's load. Its AC run gives the shaping from the core's node
+to the pin (R3 and the filter, a pole near 7 kHz), and its .noise run the output cell's own noise
+at the pin, which the model adds as a term of its own.
+
 The mirrors' channel noise and the loop's roll-off above its crossover (about 0.2 MHz) are left out,
 so above that the figures bound the terms that pass through the loop.
 
 ## Results
 
-All figures come from the model bench in the clean-clone .ci/run at commit 71217ba.
+All figures come from the model bench in the clean-clone .ci/run at commit e7b6537.
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| Largest model - circuit difference, -20 to 85 C (mV) | 0.050 | 0.055 | 0.043 |
-| VREF at 27 C, model / circuit (mV) | 599.36 / 599.41 | 600.05 / 600.08 | 598.86 / 598.90 |
-| Box TC, model / circuit (ppm/C) | 20.76 / 20.79 | 23.40 / 22.91 | 19.20 / 19.19 |
-| Amplifier offset at the code found (uV) and DC gain (dB) | 62.8, 71.8 | 53.0, 71.0 | 72.8, 71.3 |
+| Largest model - circuit difference at the 8 temperatures no block saw (mV) | 0.046 | 0.041 | 0.034 |
+| The same at -20, 27 and 85 C, where the blocks ran (mV) | 0.042 | 0.046 | 0.043 |
+| VREF at 27 C, model / circuit (mV) | 599.36 / 599.40 | 600.05 / 600.07 | 598.86 / 598.91 |
+| Box TC, model / circuit (ppm/C) | 20.76 / 20.84 | 23.33 / 22.97 | 19.28 / 19.24 |
+| Amplifier offset at the code found (uV) and DC gain (dB) | 62.8, 71.8 | 53.0, 71.0 | 72.2, 72.4 |
 | LSB and half LSB at the input (uV) | 135.2, 77.2 | 142.3, 82.2 | 128.6, 72.6 |
 | LSB change from -20 to 85 C (%) | -1.3 | -2.6 | 0.0 |
 | Code found by the model's search / by the chip | 0 / 0 | 0 / 0 | 0 / 0 |
-| TC over 1000 draws, mean / mean + 3 sigma / worst (ppm/C) | 21.2 / 39.7 / 49.6 | 23.4 / 44.5 / 53.5 | 19.9 / 36.8 / 47.4 |
-| Trimmed VREF over 1000 draws, mean - 3 sigma to mean + 3 sigma (mV) | 595.52 to 604.70 | 595.97 to 605.40 | 595.12 to 604.33 |
+| TC over 1000 draws, mean / mean + 3 sigma / worst (ppm/C) | 21.2 / 39.7 / 49.7 | 23.3 / 44.4 / 53.4 | 20.0 / 36.8 / 47.5 |
+| Trimmed VREF over 1000 draws, mean - 3 sigma to mean + 3 sigma (mV) | 595.52 to 604.70 | 595.97 to 605.40 | 595.13 to 604.34 |
 | Codes found over 1000 draws | -16 to +20 | -15 to +19 | -17 to +21 |
-| Output noise at 10 kHz, model / .noise (uV/rtHz) | 1.058 / 1.077 | 1.033 / 1.051 | 1.092 / 1.110 |
+| Output noise at 10 kHz, model / .noise (uV/rtHz) | 0.576 / 0.586 | 0.491 / 0.500 | 0.681 / 0.692 |
 
-The model follows the extracted circuit within 0.06 mV at every temperature of every corner, and
-the difference is nearly flat, so most of it is a constant offset of about -0.04 mV.
+The model follows the extracted circuit within 0.05 mV at every temperature of every corner, as
+closely at the temperatures no block saw as at those the blocks ran at, so the laws in temperature
+add nothing visible to the small constant offset the model has.
 
-The 40 calibrated samples of the same run give 595.78 to 604.06 mV at tt (mean and 3 sigma). The
-model's 1000 draws give 595.52 to 604.70 mV, a 3 sigma of 4.59 mV against 4.14 mV, or 11% wider.
-A sigma taken from 40 samples has a standard error of 11%, so the two agree within it. The model's
-mean is 0.19 mV higher.
+The 40 calibrated samples of the same run give 595.37 to 604.73 mV at tt (mean and 3 sigma), against
+the model's 595.52 to 604.70 mV over 1000 draws.
 
-At 10 kHz the model's noise is 1.7% under .noise at each corner. Both give the poly resistors about
-a quarter of the noise power (.noise: 0.49 to 0.50 of the density in root-sum-square, the model:
-24% of the power in the dividers, R1 and R3), and the model gives the amplifier 74 to 75%. Below
-1 kHz the amplifier's flicker noise rises to 9.3 uV/rtHz at 10 Hz, where .noise is not run.
+At 10 kHz the model's noise is 1.7% under .noise at each corner. The output cell adds 1.4 to 1.5%
+of the noise power of its own, and the model gives the amplifier 73 to 74% of it.
