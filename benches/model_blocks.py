@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import amavref_model as model  # noqa: E402
 import held_code  # noqa: E402
+import noise as noise_bench  # noqa: E402
 import tc  # noqa: E402
 from held_code import BenchError  # noqa: E402
 
@@ -505,22 +506,11 @@ def run_output(env, structure, point, temperature):
     noise = held_code.read_columns(folder / "output_noise")
     if not np.allclose(np.real(held_code.column(noise, "frequency")), frequency):
         raise BenchError("the output block's noise and gain ran at different frequencies")
-    own = [values for name, values in device_totals(noise).items() if ".xout." in name]
+    own = [values for name, values in noise_bench.device_totals(noise).items() if ".xout." in name]
     if not own:
         raise BenchError("the output block's noise names no device of the output cell")
     own_density = np.sqrt(sum(np.real(values) ** 2 for values in own))
     return frequency, impedance / impedance[0], own_density, held_code.analysis_seconds(log)
-
-
-def device_totals(columns):
-    """Each device's own output noise from a .noise run's vectors, without the parts (thermal,
-    flicker, ...) that ngspice also writes under the device's name with a suffix."""
-    names = [name for name in columns if name.startswith("onoise") and name != "onoise_spectrum"]
-    totals = {}
-    for name in names:
-        if not any(name != other and name.startswith(other) and name[len(other)] in "._" for other in names):
-            totals[name] = columns[name]
-    return totals
 
 
 # KIT MISMATCH

@@ -347,19 +347,6 @@ def test_dac_fault_moves_the_most_significant_bit(tmp_path):
 
 
 # OUTPUT BLOCK
-def test_device_totals_leave_out_the_parts():
-    columns = {
-        "frequency": np.array([1e4]), "onoise_spectrum": np.array([5.0]),
-        "onoise_r.xout.xrf1.x0.rbody": np.array([3.0]),
-        "onoise_r.xout.xrf1.x0.rbody_thermal": np.array([3.0]),
-        "onoise_r.xout.xrf1.x0.rbody_1overf": np.array([0.1]),
-        "onoise.m.xout.xmh.msky130_fd_pr__nfet_01v8": np.array([4.0]),
-        "onoise.m.xout.xmh.msky130_fd_pr__nfet_01v8.id": np.array([4.0]),
-    }
-    totals = model_blocks.device_totals(columns)
-    assert sorted(totals) == ["onoise.m.xout.xmh.msky130_fd_pr__nfet_01v8", "onoise_r.xout.xrf1.x0.rbody"]
-
-
 def test_output_block_shapes_every_term_and_adds_its_own():
     parameters = ideal_parameters()
     parameters.amplifier = None
