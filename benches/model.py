@@ -108,7 +108,7 @@ def noise_figures(env, structure, parameters, found):
     point = model.core_point(parameters, temperature)
     current = point.vref / (parameters.counts["r3"] * parameters.unit[temperature])
     output_frequency, shaping, own, output_seconds = model_blocks.run_output(
-        env, structure, (current, point.pg), temperature)
+        env, structure, (current, point.pg), temperature, point.vref)
     if not np.allclose(output_frequency, frequency):
         raise BenchError("the output block and the amplifier's noise ran at different frequencies")
     total, terms = model.noise_spectrum(parameters, frequency, density, temperature, model.Output(shaping, own))

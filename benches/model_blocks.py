@@ -399,36 +399,44 @@ def dac_step_bench(env, point=None):
 NOISE_SWEEP = "dec 10 10 1meg"
 
 
-def noise_deck(env, point, found, temperature):
-    """The code found, with a source in series with TB as the input of .noise."""
-    instance = amplifier_instance("found", found).replace(
-        "etb_found tb_found ", "vtbn_found tb_found tb_loop dc 0 ac 1\netb_found tb_loop ")
-    ta, pg = point
+def block_deck(title, env, temperature, circuit, analyses):
+    """A block deck at one temperature with the corner's models and netlists, and its control block."""
     return "\n".join([
-        "Amavref model blocks: amplifier input noise",
+        f"Amavref model blocks: {title}",
         f".include {env['header']}",
         f".temp {temperature:g}",
         f".include {env['netlist']}",
         held_code.includes(env["netlist"]),
         "",
-        ".options gminsteps=0",
-        "vsupply vdd 0 dc {vdd}",
-        f"vtalevel ta_level 0 dc {ta:.9f}",
-        f"vpglevel pg_level 0 dc {pg:.9f}",
-        instance,
+        *circuit,
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"noise v(pg_found) vtbn_found {NOISE_SWEEP} 1",
-        "setplot noise1",
-        "wrdata amplifier_noise inoise_spectrum",
+        *analyses,
         "rusage time",
         ".endc",
         ".end",
         "",
     ])
+
+
+def noise_deck(env, point, found, temperature):
+    """The code found, with a source in series with TB as the input of .noise."""
+    instance = amplifier_instance("found", found).replace(
+        "etb_found tb_found ", "vtbn_found tb_found tb_loop dc 0 ac 1\netb_found tb_loop ")
+    ta, pg = point
+    circuit = [
+        ".options gminsteps=0",
+        "vsupply vdd 0 dc {vdd}",
+        f"vtalevel ta_level 0 dc {ta:.9f}",
+        f"vpglevel pg_level 0 dc {pg:.9f}",
+        instance,
+    ]
+    analyses = [f"noise v(pg_found) vtbn_found {NOISE_SWEEP} 1", "setplot noise1",
+                "wrdata amplifier_noise inoise_spectrum"]
+    return block_deck("amplifier input noise", env, temperature, circuit, analyses)
 
 
 def run_noise(env, point, found, temperature):
@@ -454,13 +462,7 @@ def output_deck(env, structure, point, temperature):
         fields[0] = f"xr3_{index}"
         fields[1], fields[2] = chain[index], chain[index + 1]
         string.append(" ".join(fields))
-    return "\n".join([
-        "Amavref model blocks: output cell",
-        f".include {env['header']}",
-        f".temp {temperature:g}",
-        f".include {env['netlist']}",
-        held_code.includes(env["netlist"]),
-        "",
+    circuit = [
         "vsupply vdd 0 dc {vdd}",
         f"vpg pg 0 dc {pg:.6f}",
         "rfilter vdd filter 1k",
@@ -468,41 +470,37 @@ def output_deck(env, structure, point, temperature):
         *string,
         f"iin 0 vcore dc {current:.6e} ac 1",
         "xout vdd 0 vcore vref filter pg amavref_out",
+        "* the pin's load, as benches/stimulus.spice gives it",
         "cload vref 0 2p",
         "xgate 0 vref 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "op",
-        "wrdata output_point v(vcore) v(vref)",
-        f"ac {NOISE_SWEEP}",
-        "wrdata output_gain v(vref)",
-        f"noise v(vref) iin {NOISE_SWEEP} 1",
-        "setplot noise1",
-        "wrdata output_noise all",
-        "rusage time",
-        ".endc",
-        ".end",
-        "",
-    ])
+    ]
+    analyses = ["op", "wrdata output_point v(vcore) v(vref)", f"ac {NOISE_SWEEP}", "wrdata output_gain v(vref)",
+                f"noise v(vref) iin {NOISE_SWEEP} 1", "setplot noise1", "wrdata output_noise all"]
+    return block_deck("output cell", env, temperature, circuit, analyses)
 
 
-def run_output(env, structure, point, temperature):
-    """The output block: returns (frequency, shaping |Z(f)|/Z(0), the output cell's own noise at the pin)."""
+def run_output(env, structure, point, temperature, expected):
+    """The output block: returns (frequency, shaping |Z(f)|/Z(0), the output cell's own noise at the pin).
+    expected is the core's VREF, where the node must sit once the power-up hold is off."""
     log = held_code.run(output_deck(env, structure, point, temperature), "output.sp", env["folder"])
     held_code_temperatures(log, "the output block", [temperature])
-    folder = Path(env["folder"])
+    return (*read_output(env["folder"], expected), held_code.analysis_seconds(log))
+
+
+def read_output(folder, expected):
+    folder = Path(folder)
     levels = held_code.read_columns(folder / "output_point")
     core = float(np.real(held_code.column(levels, "v(vcore)"))[0])
     pin = float(np.real(held_code.column(levels, "v(vref)"))[0])
-    if abs(pin - core) > 1e-3 or core <= 0:
-        raise BenchError(f"the output block's pin sits at {pin:.4f} V against the core's {core:.4f} V,"
-                         " so its filter is not in")
+    if abs(pin - core) > 1e-3 or abs(core - expected) > 0.02 * expected:
+        raise BenchError(f"the output block's pin sits at {pin:.4f} V and the core's node at {core:.4f} V against"
+                         f" {expected:.4f} V, so the power-up hold is still on")
     gain = held_code.read_columns(folder / "output_gain")
     frequency = np.real(held_code.column(gain, "frequency"))
     impedance = np.abs(held_code.column(gain, "v(vref)"))
+    if not impedance[-1] < 0.1 * impedance[0]:
+        raise BenchError("the output block's pin follows the core's node at the top of the sweep, so the filter"
+                         " is bypassed")
     noise = held_code.read_columns(folder / "output_noise")
     if not np.allclose(np.real(held_code.column(noise, "frequency")), frequency):
         raise BenchError("the output block's noise and gain ran at different frequencies")
@@ -510,7 +508,7 @@ def run_output(env, structure, point, temperature):
     if not own:
         raise BenchError("the output block's noise names no device of the output cell")
     own_density = np.sqrt(sum(np.real(values) ** 2 for values in own))
-    return frequency, impedance / impedance[0], own_density, held_code.analysis_seconds(log)
+    return frequency, impedance / impedance[0], own_density
 
 
 # KIT MISMATCH

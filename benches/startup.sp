@@ -92,9 +92,13 @@ echo "vref_mv = $&vref_mv"
 echo "amp_bias_ua = $&amp_bias_ua"
 if end_plus = 0
   echo "settle_code_plus31_us = $&settle_code_plus31_us"
+else
+  echo "startup: VREF at code +31 is still outside 0.5% at the end of the run, no settling time"
 end
 if end_minus = 0
   echo "settle_code_minus31_us = $&settle_code_minus31_us"
+else
+  echo "startup: VREF at code -31 is still outside 0.5% at the end of the run, no settling time"
 end
 .endc
 .end

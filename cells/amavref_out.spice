@@ -16,8 +16,8 @@ XCF4 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
 * Closed while FILTER is low, so VREF follows the core through start-up, calibration and the step
 * to the trimmed level. At minimum width it was about 250 kOhm at slow_cold, and VREF trailed the core
 * by 10 mV 20 us after the hold let go. At W = 4 the opening kick is 0.06 to 0.12 mV.
-XIFN BYPASS FILTER VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIFP BYPASS FILTER VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIFN BYPASS FILTER VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter, it drives one gate
+XIFP BYPASS FILTER VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice XIFN for a balanced trip
 XMBN CORE BYPASS VREF VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 25 kOhm at 1.4 V, slow, -20 C, where body effect leaves it near threshold
 XMBP CORE FILTER VREF VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMBN, its charge cancels part of the NMOS's
 
@@ -30,17 +30,17 @@ XRT1 VDD T1 VSS sky130_fd_pr__res_high_po_0p35 L=500 $ 2 MOhm in four with 5 pF,
 XRT2 T1 T2 VSS sky130_fd_pr__res_high_po_0p35 L=500
 XRT3 T2 T3 VSS sky130_fd_pr__res_high_po_0p35 L=500
 XRT4 T3 TIMER VSS sky130_fd_pr__res_high_po_0p35 L=500
-XCT TIMER VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+XCT TIMER VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 $ 5 pF, the timer's capacitor
 XITP DETECT TIMER VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, so DETECT follows VDD from about 0.5 V
 XIGP1 DETECT PG PULLUP1 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ three in series, weak against XIGN
 XIGP2 PULLUP1 PG PULLUP2 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIGP3 PULLUP2 PG VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XITN DETECT TIMER STACK VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XITN DETECT TIMER STACK VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ in series with XIGN, so both the timer and PG must be up
 XIGN STACK PG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ trips at PG of 0.34 V at 1.4 V, slow, -20 C, where PG sits at 0.44 to 0.48 V
 XIDP DETECT_B DETECT VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two inverters, so a DETECT near its trip point never leaves the hold half on
-XIDN DETECT_B DETECT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIHP HOLD DETECT_B VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIHN HOLD DETECT_B VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIDN DETECT_B DETECT VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XIDP
+XIHP HOLD DETECT_B VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XIDP
+XIHN HOLD DETECT_B VSS VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XIDP
 * The hold halves CORE through a resistor near R3 instead of shorting it, so M3 stays saturated
 * and its gate charge does not change when the hold lets go.
 XRH CORE SINK VSS sky130_fd_pr__res_high_po_0p35 L=120 $ 120 kOhm, about R3: CORE at half its level, 0.36 V at the worst overshoot

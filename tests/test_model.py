@@ -362,3 +362,33 @@ def test_output_block_shapes_every_term_and_adds_its_own():
     assert shaped[0] == pytest.approx(flat[0])
     with pytest.raises(model.ModelError):
         model.noise_spectrum(parameters, frequency, amplifier, 27, model.Output(np.ones(3), np.zeros(3)))
+
+
+def write_output_block(folder, core=0.6, pin=0.6, top_gain=0.01):
+    write(folder / "output_point", ["v(vcore)", "v(vref)"], [[core, pin]])
+    frequency = [10.0, 1e4, 1e6]
+    write(folder / "output_gain", ["frequency", "v(vref)"], [[f, g] for f, g in zip(frequency, [1.2e5, 6e4, 1.2e5 * top_gain])])
+    write(folder / "output_noise", ["frequency", "onoise_spectrum", "onoise_r.xout.xrf1.x0.rbody",
+                                    "onoise_r.xout.xrf1.x0.rbody_thermal", "onoise_r.xcore.xr3.x0.rbody"],
+          [[f, 5e-7, 3e-7, 3e-7, 4e-7] for f in frequency])
+
+
+def test_output_block_reads_its_shaping_and_own_noise(tmp_path):
+    write_output_block(tmp_path)
+    frequency, shaping, own = model_blocks.read_output(tmp_path, 0.6)
+    assert list(shaping) == pytest.approx([1.0, 0.5, 0.01])
+    assert list(own) == pytest.approx([3e-7] * 3)
+
+
+def test_output_block_with_the_hold_on_or_the_filter_bypassed_fails(tmp_path):
+    write_output_block(tmp_path, core=0.3, pin=0.3)
+    with pytest.raises(held_code.BenchError):
+        model_blocks.read_output(tmp_path, 0.6)
+    write_output_block(tmp_path, top_gain=0.9)
+    with pytest.raises(held_code.BenchError):
+        model_blocks.read_output(tmp_path, 0.6)
+    (tmp_path / "output_noise").unlink()
+    write_output_block(tmp_path)
+    (tmp_path / "output_noise").write_text("frequency onoise_spectrum\n10 5e-7\n1e4 5e-7\n1e6 5e-7\n")
+    with pytest.raises(held_code.BenchError):
+        model_blocks.read_output(tmp_path, 0.6)
