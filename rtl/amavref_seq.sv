@@ -26,6 +26,7 @@ module amavref_seq (
   logic [1:0] reset_sync;
   logic       run;
   logic       calibrating;
+  logic       search_over;         // ends CAL, on a falling edge
   state_t     state;
   logic [4:0] count;               // wait and settle cycles, then bit index
   logic       strobing;
@@ -92,18 +93,17 @@ module amavref_seq (
   // LEAVING CALIBRATION
   // CAL falls half a cycle after the last decision, on the falling edge. The comparator's ready
   // signal holds X1 and X2 shorted for about 100 ns after STROBE falls, and the loop must be able to
-  // answer when the output hold closes. DONE rises on the same edge, and the code is static from
-  // the rising edge before it.
+  // answer when the output hold closes. The code is static from the rising edge before it.
   always_ff @(negedge clk or negedge rst_n)
-    if (!rst_n)                  done <= 1'b0;
-    else if (state == FINISHED) done <= 1'b1;
+    if (!rst_n)                  search_over <= 1'b0;
+    else if (state == FINISHED) search_over <= 1'b1;
 
-  assign cal = calibrating & ~done;
+  assign cal = calibrating & ~search_over;
 
   // OUTPUT FILTER
   // The core moves to its trimmed level only once CAL falls, so the output filter stays bypassed
   // until that step has settled. FILTER rises on the rising edge FILTER_CYCLES after the one that
-  // ended the search, FILTER_CYCLES - 1/2 cycles after DONE.
+  // ended the search, FILTER_CYCLES - 1/2 cycles after CAL falls.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       filter_count <= '0;
@@ -112,6 +112,13 @@ module amavref_seq (
       if (filter_count == 5'(FILTER_CYCLES - 1)) filter <= 1'b1;
       else                                       filter_count <= filter_count + 5'd1;
     end
+
+  // DONE
+  // DONE follows FILTER on the next falling edge, once the bypass has opened. Nothing changes after
+  // it, so the clock may stop there for good.
+  always_ff @(negedge clk or negedge rst_n)
+    if (!rst_n)      done <= 1'b0;
+    else if (filter) done <= 1'b1;
 
   // STROBE
   // Each edge of strobe comes from exactly one flop changing, so the XOR

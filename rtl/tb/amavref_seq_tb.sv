@@ -141,6 +141,7 @@ module amavref_seq_tb;
   int      done_rises;
   int      done_falls;
   realtime done_rise_time;
+  logic    filter_at_done;
   int      filter_rises;
   int      filter_falls;
   realtime filter_rise_time;
@@ -151,6 +152,7 @@ module amavref_seq_tb;
   logic [5:0] trial [STROBES];   // sign and magnitude at each STROBE rise
   int      code_off_edge;
   int      code_outside_cal;
+  int      after_cal_changes;
   int      after_done_changes;
 
   task automatic clear_recorders();
@@ -165,6 +167,7 @@ module amavref_seq_tb;
     done_rises = 0;
     done_falls = 0;
     done_rise_time = -1.0;
+    filter_at_done = 1'b0;
     filter_rises = 0;
     filter_falls = 0;
     filter_rise_time = -1.0;
@@ -177,6 +180,7 @@ module amavref_seq_tb;
     end
     code_off_edge = 0;
     code_outside_cal = 0;
+    after_cal_changes = 0;
     after_done_changes = 0;
   endtask
 
@@ -205,6 +209,7 @@ module amavref_seq_tb;
     if (watching) begin
       done_rises++;
       done_rise_time = $realtime;
+      filter_at_done = filter;
     end
 
   always @(negedge done)
@@ -241,7 +246,10 @@ module amavref_seq_tb;
       if (cal !== 1'b1) code_outside_cal++;
     end
 
-  always @(cal or strobe or sign or mag or done)
+  always @(cal or strobe or sign or mag)
+    if (watching && cal_falls > 0 && $realtime > cal_fall_time) after_cal_changes++;
+
+  always @(cal or strobe or sign or mag or done or filter)
     if (watching && done_rises > 0 && $realtime > done_rise_time) after_done_changes++;
 
   // EXPECTED SEARCH
@@ -338,16 +346,19 @@ module amavref_seq_tb;
           $sformatf("CAL fell %0d times, at %0.3f ns, the last STROBE fell at %0.3f ns",
                     cal_falls, cal_fall_time, last_strobe_fall));
 
-    check(index, "done", done_rises == 1 && done_falls == 0 && done === 1'b1 && same_time(done_rise_time, cal_fall_time),
-          $sformatf("DONE rose %0d times, fell %0d times, rose at %0.3f ns with CAL falling at %0.3f ns",
-                    done_rises, done_falls, done_rise_time, cal_fall_time));
-
-    // FILTER rises on a rising edge, so half a cycle less than FILTER_CYCLES after DONE.
+    // FILTER rises on a rising edge, so half a cycle less than FILTER_CYCLES after CAL falls.
     check(index, "filter",
           filter_rises == 1 && filter_falls == 0 && filter === 1'b1
-            && same_time(filter_rise_time, done_rise_time + (FILTER_CYCLES - 0.5) * PERIOD),
-          $sformatf("FILTER rose %0d times, fell %0d times, rose at %0.3f ns with DONE rising at %0.3f ns",
-                    filter_rises, filter_falls, filter_rise_time, done_rise_time));
+            && same_time(filter_rise_time, cal_fall_time + (FILTER_CYCLES - 0.5) * PERIOD),
+          $sformatf("FILTER rose %0d times, fell %0d times, rose at %0.3f ns with CAL falling at %0.3f ns",
+                    filter_rises, filter_falls, filter_rise_time, cal_fall_time));
+
+    // DONE follows FILTER on the next falling edge, and never comes before it.
+    check(index, "done",
+          done_rises == 1 && done_falls == 0 && done === 1'b1 && filter_at_done === 1'b1
+            && same_time(done_rise_time, filter_rise_time + PERIOD / 2),
+          $sformatf("DONE rose %0d times, fell %0d times, rose at %0.3f ns with FILTER %b, FILTER rising at %0.3f ns",
+                    done_rises, done_falls, done_rise_time, filter_at_done, filter_rise_time));
 
     check(index, "code", found === expected,
           $sformatf("found %s, expected %s", code_text(found), code_text(expected)));
@@ -362,8 +373,9 @@ module amavref_seq_tb;
                 || (residual <= bound + 1e-6 && residual >= -bound - 1e-6)),
           $sformatf("trim %0.3f uV leaves %0.3f uV of %0.3f uV", trim, residual, offset));
 
-    check(index, "static", after_done_changes == 0,
-          $sformatf("%0d output changes after DONE", after_done_changes));
+    check(index, "static", after_cal_changes == 0 && after_done_changes == 0,
+          $sformatf("%0d changes of CAL, STROBE or the code after CAL fell, %0d output changes after DONE",
+                    after_cal_changes, after_done_changes));
 
     $display("case %0d %s offset_uv=%0.3f code=%s expected=%s checks=%0d failed=%0d",
              index, kind, offset, code_text(found), code_text(expected), CHECKS, case_failed);
@@ -484,9 +496,9 @@ module amavref_seq_tb;
     end
 
     // RESET POINTS
-    // Edge 1 after the release is the first synchroniser edge, CAL rises at edge 34, DONE half a
-    // cycle after edge 42 and FILTER at edge 58, so the points cover the wait, the search, the held
-    // code and the filter's release.
+    // Edge 1 after the release is the first synchroniser edge, CAL rises at edge 34 and falls half
+    // a cycle after edge 42, FILTER rises at edge 58 and DONE half a cycle after it, so the points
+    // cover the wait, the search, the held code, the filter's release and DONE.
     for (int edge_index = 1; edge_index <= reset_edges; edge_index++)
       for (int phase = 0; phase < RESET_PHASES; phase++) begin
         start_run((index % 2 ? 1.0 : -1.0) * (index % 29 + 0.3) * lsb_uv);
