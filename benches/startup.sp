@@ -15,7 +15,7 @@ xdut vdd 0 vref clk rst_n done amavref
 
 * ANALOG TOP AT CODE +31 AND -31
 * The code pins follow the supply through 1 kOhm, so the DAC is at full scale from the start of the ramp.
-* FILTER rises where the sequencer would raise it, 15.5 cycles after DONE at 52 us.
+* FILTER rises where the sequencer would raise it, 15.5 cycles after CAL falls at 52 us.
 .param filter_at={ramp + 57.5u}
 vfilter filter_phase 0 pwl(0 0 {filter_at} 0 {filter_at + tedge} 1)
 bfilter filter_source 0 v = v(vdd) * v(filter_phase)

@@ -140,9 +140,9 @@ def supply_step(run, out):
     for corner in CORNERS:
         columns = held_code.read_columns(folder(run, "supply_step", corner) / "step.txt")
         time = np.real(columns["time"])
-        vref = np.real(columns["v(vref_found)"])
+        vref = np.real(columns["v(vref)"])
         for axes, start in ((rise, step_bench.RISE_AT_S), (fall, step_bench.FALL_AT_S)):
-            window = (time >= start - 5e-6) & (time <= start + 40e-6)
+            window = (time >= start - 5e-6) & (time <= start + 20e-6)
             before = vref[(time >= start - 2e-6) & (time < start)]
             if before.size == 0 or not np.any(window):
                 raise PlotError(f"the supply_step run at {corner} holds no points around {start:g} s")
@@ -155,7 +155,7 @@ def supply_step(run, out):
         axes.grid(alpha=0.3)
     rise.set_ylabel("VREF change (mV)")
     rise.legend(fontsize=7)
-    figure.suptitle("Supply step after calibration, code held (extracted core and pair)", fontsize=9)
+    figure.suptitle("Supply step after calibration, clock stopped at DONE (extracted core and pair)", fontsize=9)
     save(figure, out, "supply_step.png")
 
 

@@ -141,7 +141,7 @@ def lines(run, layout):
         row_over_corners(rows, "psrr_min"))
     add("Frequency of the lowest PSRR", "code found and +-31", "kHz", "psrr; extracted core and pair",
         tuple(value / 1e3 for value in over_corners(run, "psrr", "psrr_min_hz")))
-    add("VREF excursion on a supply step", "100 mV up and down in 1 us, code found held", "mV",
+    add("VREF excursion on a supply step", "100 mV up and down in 1 us, clock stopped at DONE", "mV",
         "supply_step; extracted core and pair", row_over_corners(rows, "supply_step"))
     add("Recovery from a supply step", "back within 0.1%", "us", "supply_step; extracted core and pair",
         over_corners(run, "supply_step", "step_recover_us"))

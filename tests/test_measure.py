@@ -164,6 +164,21 @@ def test_settle_after_done_follows_the_waveform(tmp_path):
     assert figures["settle_us"] == pytest.approx(1e6 * tau * math.log(200), rel=2e-3)
 
 
+def test_current_and_settling_start_at_done_after_the_filter(tmp_path):
+    # CAL falls at 51 us and DONE rises at 68 us; the core draws 4 uA more until DONE
+    columns = synthetic_calibration(tau=8e-6)
+    time = columns["time"]
+    columns["v(done)"] = np.where(time > 68e-6, SUPPLY, 0.0)
+    columns["i(vsupply)"] = np.where(time > 68e-6, -26e-6, -30e-6)
+    figures, _ = measure.calibrate_figures(measure.load(write_run(tmp_path / "run.txt", columns)), SUPPLY)
+    assert figures["idd_ua"] == pytest.approx(26.0, rel=1e-3)
+    assert figures["settle_us"] == pytest.approx(68.0, abs=0.05)
+    # a VREF that leaves its band after DONE settles later than DONE
+    columns["v(xdut.vref)"] = columns["v(xdut.vref)"] + np.where((time > 70e-6) & (time < 90e-6), 0.006, 0.0)
+    figures, _ = measure.calibrate_figures(measure.load(write_run(tmp_path / "run.txt", columns)), SUPPLY)
+    assert figures["settle_us"] == pytest.approx(90.0, abs=0.05)
+
+
 def test_negative_code_and_sign_of_current(tmp_path):
     columns = synthetic_calibration(current=-31e-6, code=(0, (0, 1, 1, 0, 0)))
     figures, _ = measure.calibrate_figures(measure.load(write_run(tmp_path / "run.txt", columns)), SUPPLY)
