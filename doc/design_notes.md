@@ -357,7 +357,7 @@ three parts:
   core's own 120 kOhm the pole sits near 7 kHz, well above 1 kHz, so the psrr row at 1 kHz is held
   by the loop as before.
 - A bypass transmission gate across the resistor, closed while the sequencer's new FILTER output
-  is low. FILTER rises on the 16th rising clock edge after the search ends, 15.5 us after DONE. The
+  is low. FILTER rises on the 16th rising clock edge after the search ends, 15.5 us after CAL falls. The
   core's output moves to the trimmed level only as CAL falls, by about 1.5 mV per code step (46 mV
   at +-31), and it settles with about 3 us (R3 against the 22 pF). Sixteen cycles leave e^-5 of
   that step, 0.3 mV at +-31, for the filter to finish. With FILTER at eight cycles, as first
@@ -458,6 +458,51 @@ ends the same way with the same 100 ns ramp (601.52 mV and -0.10 mV at commit a0
 peaked at 643.9 mV on the way), so this comes from the calibration, not from the filter. We have not
 found its cause. The calibration waits 32 cycles after reset whatever the ramp, so with a 100 ns
 ramp it begins about 10 us sooner after the supply rose.
+
+## DONE after the output filter
+DONE rose with CAL's fall, while FILTER, which opens the output filter's bypass, followed 15.5
+cycles later and only if the clock kept running. A user who stopped CLK at DONE kept the bypass
+closed for good. The held-code benches drive FILTER high themselves, so no bench saw this. The
+new supply_step bench below, run at tt with the sequencer of commit 4c68f92 compiled in, stopped
+the clock at DONE (52.0 us after the ramp starts), and a 100 mV supply step then moved VREF by
++19.37 / -20.20 mV, against the 6 mV of the supply_step row.
+
+- DONE now follows FILTER on the next falling clock edge, 68.0 us after the ramp starts, so the
+  bypass has been open for half a cycle when DONE rises and no output of the sequencer changes after
+  it. CLK may stop at DONE. CAL has its own falling-edge flop and falls exactly as before, 52.0 us
+  after the ramp starts, and the code is static from the rising edge before.
+- The sequencer testbench checks FILTER 15.5 cycles after CAL's fall, DONE half a cycle after FILTER
+  with FILTER already high, and no change of CAL, STROBE or the code after CAL's fall nor of any
+  output after DONE. sar_bench ran 12012 checks with 0 failed and 0 unknown outputs, and the flow
+  closed with 0 violations, 95.47 ns of setup slack and 0.115 ns of hold slack at the fast corner
+  (`signoff sim signoff/amavref.toml sar_bench` and `sar_flow` at commit 0f98fea).
+- supply_step no longer holds a code. It runs benches/calibrate.sp at the corner with the bench
+  clock gated off at the first clock low after DONE, steps the supply up 20 us after DONE (88 us)
+  and down 25 us later, and fails on any crossing of VDD/2 by CLK after DONE. The gate is a latch
+  in the bench that sets once DONE is high and the clock's phase source has reached 0 V, so the
+  last pulse is whole and CLK keeps its 1 kOhm source and 5 ns edges. The pulse train itself ends
+  at 72 us, because its breakpoints cost about 15 timepoints a cycle even with the gate shut.
+- The calibration in supply_step now runs at the corner's temperature, as a user's would, where
+  the held-code bench calibrated at 27 C. The held-code benches (tc, psrr, noise, loop and the
+  others that calibrate first) stop their calibration at 72 us in place of 56 us.
+
+Figures with the clock stopped at DONE, nominal sample of each corner (`signoff sim
+signoff/amavref.toml supply_step --corner CORNER -j 2` at commit dcd42a7, extracted core and pair).
+The filter-driven bench gave 2.5 to 2.7 mV before.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 100 mV supply step, up / down (mV) | +2.60 / -2.71 | +2.72 / -2.63 | +2.45 / -2.53 |
+| Back within 0.1%, up / down (us) | 4.33 / 4.54 | 5.23 / 5.74 | 3.49 / 3.66 |
+| Code found | 0 | 0 | 0 |
+| VREF before the step (mV) | 599.35 | 599.71 | 597.65 |
+| DONE after the ramp starts (us) | 68.006 | 68.008 | 68.006 |
+| Clock edges after DONE | 0 | 0 | 0 |
+| Transient, CPU (s) | 23.5 | 16.2 | 21.7 |
+
+A calibrate run at tt takes 51.1 s of CPU for its 200 us (`signoff sim signoff/amavref.toml
+calibrate --corner tt --samples 0` at commit dcd42a7). It now reads settle_us = 68.006 us, which is
+DONE itself, with VREF at 599.41 mV, code 0 and 27.41 uA after DONE.
 
 ## Loop margins after the output cell and the redrawn core
 With the redrawn core, the output cell's PG gate and the comparator repair in place, the gain
