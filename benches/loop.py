@@ -34,7 +34,7 @@ def probed_top(text):
     if len(amplifiers) != 1:
         raise BenchError(f"the analog top holds {len(amplifiers)} amplifiers, not one")
     fields = amplifiers[0].split()
-    if len(fields) != 11 or fields[5].lower() != "pg":
+    if len(fields) != 12 or fields[5].lower() != "pg":
         raise BenchError(f"the amplifier's PG pin is not on PG: {amplifiers[0]}")
     fields[5] = "DRIVE"
     text = text.replace(amplifiers[0], " ".join(fields))

@@ -7,7 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-LSB_INPUT_MV = 0.15
+# The offset that counts as calibrated, the specification's "calibrate", and the trim's design step at
+# the amplifier input (the real step follows the corner and the part: trim_step bench).
+CALIBRATED_MV = 0.15
+DESIGN_LSB_MV = 0.10
 NOMINAL_SUPPLY = 1.8
 SETTLE_BAND = 0.005
 KICK_LEAD_S = 0.1e-6
@@ -219,8 +222,8 @@ def expected_code(offset_before_mv):
     TB gives SIGN = 1, a positive code) and truncates its size to whole LSBs; the half LSB of the
     final code then rounds.
     """
-    offset_mv = offset_before_mv - 0.5 * LSB_INPUT_MV
-    return int(math.copysign(min(math.floor(abs(offset_mv) / LSB_INPUT_MV), 31), offset_mv))
+    offset_mv = offset_before_mv - 0.5 * DESIGN_LSB_MV
+    return int(math.copysign(min(math.floor(abs(offset_mv) / DESIGN_LSB_MV), 31), offset_mv))
 
 
 def residual_offset_mv(columns):
@@ -229,23 +232,19 @@ def residual_offset_mv(columns):
     return 1e3 * (final_value(time, tap_a) - final_value(time, tap_b))
 
 
-def residual_lsb(residual_mv):
-    """Size of the offset left after trim in LSB.
-
-    It divides by LSB_INPUT_MV, the design's step of 0.15 mV at the amplifier input, as the lowv
-    verdict does. The DAC's real step follows the corner (about 0.135 mV at fast_hot and 0.17 mV at
-    slow_cold and 1.4 V), so at fast_hot one of these LSB is about 1.1 real steps.
-    """
+def offset_left_mv(residual_mv):
+    """Size of the offset left after trim, in mV at the amplifier input."""
     if not math.isfinite(residual_mv):
         raise MeasureError(f"offset left after trim is {residual_mv}")
-    return abs(residual_mv) / LSB_INPUT_MV
+    return abs(residual_mv)
 
 
 def calibrated(figures, residual_mv):
-    """1 when the run started, DONE rose, the code ended inside its range and the offset left is within one LSB."""
+    """1 when the run started, DONE rose, the code ended inside its range and the offset left is within
+    CALIBRATED_MV."""
     started = figures["vref_mv"] > 300.0
     inside = abs(figures["code"]) < 31
-    return int(started and figures["done"] == 1 and inside and abs(residual_mv) <= LSB_INPUT_MV)
+    return int(started and figures["done"] == 1 and inside and offset_left_mv(residual_mv) <= CALIBRATED_MV)
 
 
 def shift_percent(vref_low, vref_nominal):
@@ -264,6 +263,7 @@ def lowv_figures(low, nominal, supply_low, supply_nominal):
         verdicts.append(calibrated(result, residual) if not undefined else 0)
         figures[f"vref_{label}_mv"] = result["vref_mv"]
         figures[f"residual_{label}_mv"] = residual
+        figures[f"offset_left_{label}_mv"] = offset_left_mv(residual)
         figures[f"code_{label}"] = result["code"]
     figures["calibrated"] = int(all(verdicts))
     figures["shift_pct"] = shift_percent(figures["vref_low_mv"], figures["vref_nominal_mv"])
@@ -335,7 +335,7 @@ def main(argv):
         figures["offset_before_mv"] = offset
         figures["code_expected"] = expected_code(offset)
         figures["residual_mv"] = residual_offset_mv(columns)
-        figures["residual_lsb"] = residual_lsb(figures["residual_mv"])
+        figures["offset_left_mv"] = offset_left_mv(figures["residual_mv"])
         for reason in undefined:
             print(f"measure: not printed: {reason}", file=sys.stderr)
         log = folder / "run.log"

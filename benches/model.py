@@ -82,6 +82,8 @@ def population_figures(env, structure, parameters, count=1000):
         "vref_trimmed_3sigma_high_mv": high,
         "population_code_low": int(codes.min()),
         "population_code_high": int(codes.max()),
+        "population_code_spare": int(model.CODE_LIMIT - np.max(np.abs(codes))),
+        "population_offset_saturated": int(np.count_nonzero(magnitude == model.CODE_LIMIT)),
         "population_parts": count,
     }
     for name, sigma in sigmas.items():

@@ -295,9 +295,9 @@ def amplifier_instance(name, code, gate_offset=0.0, common_offset=0.0):
         f"vta_{name} ta_{name} ta_level dc {common_offset:g}",
         f"vpg_{name} pgset_{name} pg_level dc {gate_offset:g}",
         f"etb_{name} tb_{name} ta_{name} pgset_{name} pg_{name} 1",
-        f"xamp_{name} vdd 0 ta_{name} tb_{name} pg_{name} x1_{name} x2_{name} 0 rdy_{name} amavref_amp",
+        f"xamp_{name} vdd 0 ta_{name} tb_{name} pg_{name} x1_{name} x2_{name} ref_{name} 0 rdy_{name} amavref_amp",
         f"xdac_{name} vdd 0 pg_{name} 0 {sign} {pins} x1_{name} x2_{name} amavref_dac",
-        f"xcomp_{name} vdd 0 x1_{name} x2_{name} 0 cmp_{name} rdy_{name} amavref_comp",
+        f"xcomp_{name} vdd 0 ref_{name} x2_{name} 0 cmp_{name} rdy_{name} amavref_comp",
         f"xstartup_{name} vdd 0 pg_{name} amavref_startup",
     ])
 

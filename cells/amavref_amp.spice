@@ -1,4 +1,4 @@
-.subckt amavref_amp VDD VSS TA TB PG X1 X2 CAL EQ
+.subckt amavref_amp VDD VSS TA TB PG X1 X2 REF CAL EQ
 
 * CONTROL INVERTERS
 XICAL_N CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -154,13 +154,21 @@ XIEQ_N EQD HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.
 XIEQ_P EQD HOLD VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * EQUALIZE
-* One NMOS switch with a sharp gate edge, so its channel charge splits about evenly between X1 and X2
-* and the mirror returns X2 to its start. A PMOS switch would be off at these levels anyway.
+* X2 and REF, the comparator's other input, are shorted to GATE. In calibration the output tracker
+* holds GATE where the closed loop holds X2, the level at which the second stage balances with OUT at
+* PG, so the search nulls the pair's current exactly where the closed loop does. Equalized to X1, it
+* nulled it at X2 = X1, and the second stage's ratio error and mismatch (X2 - X1 of -2.4 mV nominal
+* at the three corners against a first-stage gain of about 130) were left after trim.
+* REF is a capacitor the size of X2's load behind a switch like X2's, so the release's channel charge
+* and the preamplifier's kickback land on both comparator inputs alike. Against GATE directly, X2
+* alone kept about 1 mV of them, 0.023 mV at the input at every corner (decision bench, nominal).
 * Minimum width. At W = 1 the release put X2 2 to 4 mV off X1 (-3.4 mV at slow_cold and 1.4 V, +2.4 mV
 * at fast_hot and 1.8 V), the mirror returned it only over about 150 ns, and the codes found at 1.8 V
 * came out a third of an LSB low. At W = 0.42 the on-resistance, some tens of kOhm against about
 * 150 fF at X2, still shorts the pair in about 10 ns (estimate).
-XSEQ X1 EQD X2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSEQ GATE EQD X2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSEQR GATE EQD REF VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XSEQ, its twin
+XCREF REF VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ about X2's load: 8.7 and 6 um sides left 0.020 and 0.047 mV at fast_hot, 11 um within 0.009 mV at every corner
 
 * WIRE LOADS
 Cw_X1 X1 VSS 10f
@@ -170,6 +178,7 @@ Cw_G2 G2 VSS 10f
 Cw_COMMON COMMON VSS 10f
 Cw_OUT OUT VSS 5f
 Cw_GATE GATE VSS 3f
+Cw_REF REF VSS 2f
 Cw_TRACK TRACK VSS 2f
 Cw_TDIODE TDIODE VSS 2f
 Cw_TCOMMON TCOMMON VSS 2f

@@ -17,9 +17,12 @@ XICAL_N CALB CAL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0
 XICAL_P CALB CAL VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * CORE CURRENT COPY
-* A twenty-second of a core branch at the mirror's density, with 22 times its degeneration.
-XRCOPY VDD SOURCE VSS sky130_fd_pr__res_high_po_0p35 l=980
-XMCOPY BIAS PG SOURCE VDD sky130_fd_pr__pfet_01v8_lvt W=9 L=4 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* A twenty-fourth of a core branch at the mirror's density, with 24 times its degeneration. With the
+* fourth reference unit it sets the step at the amplifier input to 0.106, 0.099 and 0.095 mV at
+* slow_cold, tt and fast_hot (trim_step bench), so the largest step, the sign step of twice the half
+* LSB, stays under 0.13 mV. The copy was a twenty-second of a branch, with three reference units.
+XRCOPY VDD SOURCE VSS sky130_fd_pr__res_high_po_0p35 l=1038 $ 24 times the mirror's degeneration
+XMCOPY BIAS PG SOURCE VDD sky130_fd_pr__pfet_01v8_lvt W=8.5 L=4 nf=1 ad=2.47 as=2.47 pd=17.58 ps=17.58 $ the core mirror's density, a twenty-fourth of its 200 um
 
 * LADDER REFERENCE
 * The units are W=2 L=8. At W=4 L=16 the ladder's low end took 70 us after the supply ramp to reach its
@@ -31,10 +34,13 @@ XMCOPY BIAS PG SOURCE VDD sky130_fd_pr__pfet_01v8_lvt W=9 L=4 nf=1 ad=2.61 as=2.
 XMREFA BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, weak inversion, 16 um2: settles inside the 32-cycle wait (see LADDER REFERENCE)
 XMREFB BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMREFA
 XMREFC BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMREFA
+XMREFD BIAS BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMREFA; the fourth unit sets the step with the copy
 
 * M-2M LADDER
 * Every unit shares BIAS and every branch ends saturated, so each node splits its current in half
-* at any inversion level. The ladder carries a third of the copy, 32 LSB in all.
+* at any inversion level, to within about 2.5% in the kit's models: each bit weighs a little less than
+* twice the one below (the MSB 14.6 times the lowest bit), so the steps at the major carries are small, never large.
+* The ladder carries about a fifth of the copy, 32 LSB in all.
 XML4A MID4 BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA
 XML4B BRANCH4 BIAS MID4 VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA
 XMSTEP2 STEP2 BIAS VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ladder unit, as XMREFA

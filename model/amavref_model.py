@@ -13,6 +13,7 @@ PNP_XTI = 5.0  # the kit's XTI, which scales with the IS mismatch draw
 
 # The typical corner's TA and PG at 27 C (model bench at tt), for the DAC-step block run on its own
 TYPICAL_POINT = (0.35097, 1.04886)
+CODE_LIMIT = 31  # the largest magnitude of the offset code
 
 
 class ModelError(RuntimeError):

@@ -165,7 +165,7 @@ def test_probed_top_moves_only_the_amplifier_pin():
     text = (ROOT / "cells/amavref_analog.spice").read_text()
     probed = loop.probed_top(text)
     assert ".subckt amavref_analog_probed VDD VSS VREF CAL STROBE SIGN MAG4 MAG3 MAG2 MAG1 MAG0 CMP FILTER DRIVE PG" in probed
-    assert "xamp VDD VSS ta tb DRIVE x1 x2 CAL rdy amavref_amp" in probed
+    assert "xamp VDD VSS ta tb DRIVE x1 x2 ref CAL rdy amavref_amp" in probed
     assert "xcore VDD VSS pg ta tb vcore amavref_core" in probed
     assert "xdac VDD VSS pg CAL" in probed
     assert ".ends amavref_analog_probed" in probed

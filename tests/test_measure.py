@@ -295,11 +295,12 @@ def test_split_power_cycle_fails_without_reset():
 
 # CODE AGAINST THE OFFSET BEFORE CALIBRATION
 def test_expected_code_removes_the_reset_half_lsb_and_keeps_the_sign():
-    # offset before = own offset + 0.075 mV; the search truncates the own offset to whole LSBs
-    assert measure.expected_code(0.795) == 4
-    assert measure.expected_code(0.83) == 5
-    assert measure.expected_code(-1.905) == -13
+    # offset before = own offset + 0.05 mV; the search truncates the own offset to whole design steps
+    assert measure.expected_code(0.47) == 4
+    assert measure.expected_code(0.56) == 5
+    assert measure.expected_code(-1.27) == -13
     assert measure.expected_code(0.05) == 0
+    assert measure.expected_code(5.0) == 31
     assert measure.expected_code(0.075) == 0
     assert measure.expected_code(9.0) == 31
     assert measure.expected_code(-9.0) == -31
@@ -317,17 +318,24 @@ def test_offset_before_calibration_reads_the_window_before_cal():
     assert measure.offset_before_calibration_mv(columns, SUPPLY) == pytest.approx(-0.8, abs=1e-6)
 
 
-# OFFSET LEFT AFTER TRIM IN LSB
-def test_residual_lsb_divides_the_size_by_the_design_lsb():
-    assert measure.residual_lsb(0.24) == pytest.approx(1.6)
-    assert measure.residual_lsb(-0.24) == pytest.approx(1.6)
-    assert measure.residual_lsb(0.075) == pytest.approx(0.5)
-    assert measure.residual_lsb(0.0) == 0.0
+# OFFSET LEFT AFTER TRIM
+def test_offset_left_is_the_size_in_mv():
+    assert measure.offset_left_mv(0.24) == pytest.approx(0.24)
+    assert measure.offset_left_mv(-0.06) == pytest.approx(0.06)
+    assert measure.offset_left_mv(0.0) == 0.0
 
 
-def test_residual_lsb_fails_on_a_value_that_is_not_finite():
+def test_offset_left_fails_on_a_value_that_is_not_finite():
     with pytest.raises(measure.MeasureError):
-        measure.residual_lsb(float("nan"))
+        measure.offset_left_mv(float("nan"))
+
+
+def test_calibrated_holds_the_offset_left_to_the_calibrated_limit():
+    figures = {"vref_mv": 600.0, "done": 1, "code": 5}
+    assert measure.calibrated(figures, 0.149) == 1
+    assert measure.calibrated(figures, -0.149) == 1
+    assert measure.calibrated(figures, 0.151) == 0
+    assert measure.calibrated(figures, -0.151) == 0
 
 
 def calibration_with_taps(residual_v):
@@ -338,15 +346,15 @@ def calibration_with_taps(residual_v):
     return columns
 
 
-@pytest.mark.parametrize("residual_v, expected", [(0.24e-3, 1.6), (-0.06e-3, 0.4)])
-def test_calibrate_prints_residual_lsb_from_the_end_of_the_run(tmp_path, monkeypatch, capsys, residual_v, expected):
+@pytest.mark.parametrize("residual_v, expected", [(0.24e-3, 0.24), (-0.06e-3, 0.06)])
+def test_calibrate_prints_the_offset_left_from_the_end_of_the_run(tmp_path, monkeypatch, capsys, residual_v, expected):
     write_run(tmp_path / "calibrate.txt", calibration_with_taps(residual_v))
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
     assert measure.main(["measure.py", "calibrate"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["residual_lsb"]) == pytest.approx(expected, rel=1e-3)
+    assert float(printed["offset_left_mv"]) == pytest.approx(expected, rel=1e-3)
     assert float(printed["residual_mv"]) == pytest.approx(1e3 * residual_v, rel=1e-3)
 
 

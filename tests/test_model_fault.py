@@ -47,7 +47,8 @@ def test_the_model_sees_the_inverted_dac_msb(tmp_path):
     lsb, half = dac_step(clean, tmp_path / "run_clean")
     lsb_fault, half_fault = dac_step(faulty, tmp_path / "run_faulty")
 
-    assert 100.0 < lsb < 200.0
+    # the design step is 0.10 mV at the amplifier input (benches/measure.py DESIGN_LSB_MV)
+    assert 70.0 < lsb < 140.0
     assert 0.4 < half / lsb < 0.7
     assert lsb_fault < 0.2 * lsb
     assert half_fault > 5 * half
