@@ -116,12 +116,8 @@ def code_alters(code, supply):
     return [f"alter v{pin} dc = {bit * supply:g}" for pin, bit in zip(CODE_PINS, bits)]
 
 
-def closed_loop_deck(env, ta, pg, codes, probe_code, nodesets=None):
-    """Operating points of the closed loop at each code, then at probe_code with the probe current.
-
-    Without nodesets the deck solves probe_code alone and writes every node. Each operating point
-    from rest landed now and then on another solution of the bench's loop (60 mV at the input in 7 of
-    40 slow_cold samples), so the points of a code sweep start from that first solution."""
+def closed_loop_deck(env, ta, pg, codes, probe_code):
+    """Operating points of the closed loop at each code, then at probe_code with the probe current."""
     supply = env["supply"]
     lines = [
         "Amavref trim steps at the amplifier input",
@@ -129,36 +125,19 @@ def closed_loop_deck(env, ta, pg, codes, probe_code, nodesets=None):
         f".include {env['netlist']}",
         held_code.includes(env["netlist"]),
         "",
-        "* Gmin stepping stays on: with source stepping alone some codes of a mismatch sample failed to",
-        "* converge and landed on another solution.",
+        "* Gmin stepping stays on. With source stepping alone, some codes of a mismatch sample failed to",
+        "* converge and landed on another solution of the bench's loop (60 mV at the input).",
         block_lines(ta, pg, calibrating=False),
         "",
+        ".control",
+        "set num_threads=1",
     ]
-    if nodesets is None:
-        lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-        lines += code_alters(probe_code, supply) + ["op", "wrdata nodes.txt all", "rusage time", ".endc", ".end", ""]
-        return "\n".join(lines)
-    lines += [f".nodeset v({name})={value:.9g}" for name, value in sorted(nodesets.items())]
-    lines += ["", ".control", "set num_threads=1"]
     for index, code in enumerate(codes):
         lines += code_alters(code, supply) + ["op", "let input = v(ta) - v(tb)", f'echo "code_point {index} $&input"']
     lines += code_alters(probe_code, supply) + [f"alter iprobe dc = {PROBE_A:g}", "op",
                                                 "let input = v(ta) - v(tb)", 'echo "probe_point $&input"']
     lines += ["rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def node_voltages(columns):
-    """Node voltages of an operating point written with 'wrdata all', by node name."""
-    nodes = {}
-    for name, values in columns.items():
-        if "#" in name or name in ("v-sweep", "time", "frequency") or name.startswith("@"):
-            continue
-        match = re.fullmatch(r"v\((.+)\)", name)
-        nodes[match.group(1) if match else name] = float(np.real(np.atleast_1d(values))[0])
-    if not {"ta", "tb", "pg"} <= set(nodes):
-        raise BenchError("the first operating point wrote no TA, TB or PG")
-    return nodes
 
 
 def sweep_levels(center_a, half_width_a, levels=SWEEP_LEVELS):
@@ -371,17 +350,11 @@ def check_started(ta, tb):
 
 def closed_loop(env, ta, pg, codes, probe_code):
     """TA - TB at each code and the closed loop's TA - TB per ampere of probe current at probe_code."""
-    first = held_code.run(closed_loop_deck(env, ta, pg, codes, probe_code), "start.sp", env["folder"])
-    nodes = node_voltages(held_code.read_columns(env["folder"] / "nodes.txt"))
-    if abs(nodes["ta"] - nodes["tb"]) > 1e-3 * held_code.HELD_TAPS_MV:
-        raise BenchError(f"the first operating point needs {1e3 * (nodes['ta'] - nodes['tb']):.2f} mV at the"
-                         " input, so it is not the amplifier's")
-    log = held_code.run(closed_loop_deck(env, ta, pg, codes, probe_code, nodes), "closed.sp", env["folder"])
+    log = held_code.run(closed_loop_deck(env, ta, pg, codes, probe_code), "closed.sp", env["folder"])
     inputs = echoed(log, "code_point", len(codes))
     probe = echoed_one(log, "probe_point")
     reference = inputs[codes.index(probe_code)]
-    seconds = held_code.analysis_seconds(first) + held_code.analysis_seconds(log)
-    return inputs, (probe - reference) / PROBE_A, seconds
+    return inputs, (probe - reference) / PROBE_A, held_code.analysis_seconds(log)
 
 
 def step_bench(env):

@@ -168,6 +168,16 @@ XIEQ_P EQD HOLD VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.
 * 150 fF at X2, still shorts the pair in about 10 ns (estimate).
 XSEQ GATE EQD X2 VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSEQR GATE EQD REF VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XSEQ, its twin
+* While the supply ramps, HOLD starts at VSS and EQ is on for about 200 ns. X1 must then be shorted to X2
+* as well, or X2 rises with the tail, the second stage pulls PG to about 0.3 V and VREF peaked at 624 and
+* 796 mV at tt and fast_hot on a 100 ns ramp (fast_ramp bench). That switch takes its gate from a NOR of
+* HOLD and CAL, so it never moves in calibration. Two switches in series, one gated by CALB, left 0.02 to
+* 0.06 mV of offset in calibration through their middle node.
+XIEQP_P1 EQPA HOLD VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NOR of HOLD and CAL, minimum, as the other control gates
+XIEQP_P2 EQP CAL EQPA VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIEQP_N1 EQP HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIEQP_N2 EQP CAL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSEQX X1 EQP X2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; not lvt, whose leakage at fast_hot fed X2 with 0.1 mV of offset in calibration
 XCREF REF VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ about X2's load: 8.7 and 6 um sides left 0.020 and 0.047 mV at fast_hot, 11 um within 0.009 mV at every corner
 
 * WIRE LOADS
@@ -179,6 +189,8 @@ Cw_COMMON COMMON VSS 10f
 Cw_OUT OUT VSS 5f
 Cw_GATE GATE VSS 3f
 Cw_REF REF VSS 2f
+Cw_EQP EQP VSS 2f
+Cw_EQPA EQPA VSS 1f
 Cw_TRACK TRACK VSS 2f
 Cw_TDIODE TDIODE VSS 2f
 Cw_TCOMMON TCOMMON VSS 2f

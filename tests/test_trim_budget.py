@@ -180,16 +180,3 @@ def test_check_started_passes_a_started_core():
 def test_check_started_fails_a_dead_core_wide_taps_or_moving_taps(ta, tb):
     with pytest.raises(held_code.BenchError):
         trim_budget.check_started(ta, tb)
-
-
-# NODESETS
-def test_node_voltages_keep_nodes_and_leave_branches():
-    columns = {"v(ta)": np.array([0.39]), "tb": np.array([0.389]), "pg": np.array([0.48]),
-               "vsupply#branch": np.array([-1e-5]), "xamp.x1": np.array([0.59])}
-    nodes = trim_budget.node_voltages(columns)
-    assert nodes == {"ta": 0.39, "tb": 0.389, "pg": 0.48, "xamp.x1": 0.59}
-
-
-def test_node_voltages_without_the_taps_fail():
-    with pytest.raises(held_code.BenchError):
-        trim_budget.node_voltages({"xamp.x1": np.array([0.59])})
