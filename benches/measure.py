@@ -16,7 +16,7 @@ FINAL_WINDOW_S = 5e-6
 CODE_BITS = ("mag4", "mag3", "mag2", "mag1", "mag0")
 
 
-USAGE = "usage: measure.py calibrate|lowv (a signoff post script, run from the project root)"
+USAGE = "usage: measure.py calibrate|lowv|dropout (a signoff post script, run from the project root)"
 
 
 class MeasureError(RuntimeError):
@@ -141,6 +141,18 @@ def largest_move(time, signal, reference_time, stop):
     return float(np.max(np.abs(values - reference)))
 
 
+def excursion_beyond(time, signal, start, stop, held, settled):
+    """Largest distance of signal outside the span from held to settled over [start, stop]."""
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the run")
+    if stop <= start:
+        raise MeasureError(f"empty window {start:g} to {stop:g}")
+    low, high = min(held, settled), max(held, settled)
+    mask = (time >= start) & (time <= stop)
+    values = np.concatenate(([value_at(time, signal, start)], signal[mask], [value_at(time, signal, stop)]))
+    return float(max(np.max(values - high), np.max(low - values), 0.0))
+
+
 def logic_level(value, supply):
     if value > 0.7 * supply:
         return 1
@@ -193,11 +205,17 @@ def calibrate_figures(columns, supply):
     if cal_fall is None:
         undefined.append("pg_kick_mv and pg_hold_mv, because CAL never completed a pulse")
     else:
-        figures["pg_kick_mv"] = 1e3 * largest_move(time, drive, cal_fall - KICK_LEAD_S, cal_fall + KICK_WINDOW_S)
+        # The loop's own move to its trimmed level is no kick: only what lies beyond the span from
+        # the held drive to the settled one counts.
+        if end - FINAL_WINDOW_S < cal_fall + KICK_WINDOW_S:
+            raise MeasureError("the run ends before the gate drive has settled after CAL falls")
+        held = value_at(time, drive, cal_fall - KICK_LEAD_S)
+        settled = final_value(time, drive)
+        figures["pg_kick_mv"] = 1e3 * excursion_beyond(
+            time, drive, cal_fall - KICK_LEAD_S, cal_fall + KICK_WINDOW_S, held, settled
+        )
+        figures["pg_trim_move_mv"] = 1e3 * (settled - held)
         figures["pg_hold_mv"] = 1e3 * largest_move(time, drive, cal_rise - KICK_LEAD_S, cal_fall - KICK_LEAD_S)
-        # the part of the kick that is the loop's move to its trimmed operating point
-        before = value_at(time, drive, cal_fall - KICK_LEAD_S)
-        figures["pg_trim_move_mv"] = 1e3 * (final_value(time, drive) - before)
     return figures, undefined
 
 
@@ -304,6 +322,22 @@ def split_power_cycle(columns, supply_low):
     return first, second
 
 
+def dropout_figures(columns, supply):
+    """Highest VREF from the dropout on, and the codes of the calibrations before and after it."""
+    first, second = split_power_cycle(columns, supply)
+    figures = {}
+    for label, run in (("first", first), ("second", second)):
+        result, _ = calibrate_figures(run, supply)
+        if not result["done"]:
+            raise MeasureError(f"DONE never rose in the {label} calibration")
+        figures[f"code_{label}"] = result["code"]
+    time, vref = need(columns, "time", "vref")
+    after = time >= first["time"][-1]
+    figures["dropout_peak_mv"] = 1e3 * float(np.max(vref[after]))
+    figures["code_change"] = abs(figures["code_second"] - figures["code_first"])
+    return figures
+
+
 def analysis_seconds(log_text):
     """Analysis times that ngspice reported in a run log, in order."""
     values = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log_text)
@@ -321,7 +355,7 @@ def emit(figures):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("calibrate", "lowv"):
+    if len(argv) != 2 or argv[1] not in ("calibrate", "lowv", "dropout"):
         print(USAGE, file=sys.stderr)
         return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -343,9 +377,11 @@ def main(argv):
         if not times:
             raise MeasureError("run.log reports no analysis time")
         figures["cpu_s"] = times[-1]
-    else:
+    elif argv[1] == "lowv":
         low, nominal = split_power_cycle(load(folder / "lowv.txt"), supply)
         figures = lowv_figures(low, nominal, supply, NOMINAL_SUPPLY)
+    else:
+        figures = dropout_figures(load(folder / "dropout.txt"), supply)
     emit(figures)
     return 0
 

@@ -37,7 +37,7 @@ cload_minus vref_minus 0 2p
 
 .control
 set num_threads=1
-save v(vref) v(vref_plus) v(vref_minus) v(xdut.xanalog.ta) v(xdut.xanalog.tb) v(xplus.ta) v(xplus.tb) v(xminus.ta) v(xminus.tb) @m.xdut.xanalog.xamp.xmb1.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vref) v(vref_plus) v(vref_minus) v(xdut.xanalog.vcore) v(xplus.vcore) v(xminus.vcore) v(xdut.xanalog.ta) v(xdut.xanalog.tb) v(xplus.ta) v(xplus.tb) v(xminus.ta) v(xminus.tb) @m.xdut.xanalog.xamp.xmb1.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 100n 100u
 rusage time
 
@@ -83,6 +83,19 @@ let settle_code_minus31_us = time[last_minus + 1] * 1e6
 let end_plus = outside_plus[length(time) - 1]
 let end_minus = outside_minus[length(time) - 1]
 
+* CORE CURRENT AT THE HELD CODES
+* The core's output node carries M3's current into R3 and has no DC load, so its level against the
+* code-0 instance's is the ratio of the core currents.
+meas tran vcore_zero avg v(xdut.xanalog.vcore) from=95u to=100u
+meas tran vcore_plus avg v(xplus.vcore) from=95u to=100u
+meas tran vcore_minus avg v(xminus.vcore) from=95u to=100u
+let core_current_plus31_pct = 100 * vcore_plus / vcore_zero
+let core_current_minus31_pct = 100 * vcore_minus / vcore_zero
+let core_current_pct = core_current_plus31_pct
+if core_current_minus31_pct < core_current_plus31_pct
+  let core_current_pct = core_current_minus31_pct
+end
+
 let vref_end = v(vref)[length(v(vref)) - 1]
 let vref_mv = vref_end * 1000
 echo "started = $&started"
@@ -90,6 +103,13 @@ echo "started_code_plus31 = $&started_code_plus31"
 echo "started_code_minus31 = $&started_code_minus31"
 echo "vref_mv = $&vref_mv"
 echo "amp_bias_ua = $&amp_bias_ua"
+if vcore_zero > 0.3
+  echo "core_current_plus31_pct = $&core_current_plus31_pct"
+  echo "core_current_minus31_pct = $&core_current_minus31_pct"
+  echo "core_current_pct = $&core_current_pct"
+else
+  echo "startup: the core at code 0 never started, no core current ratio"
+end
 if end_plus = 0
   echo "settle_code_plus31_us = $&settle_code_plus31_us"
 else

@@ -93,19 +93,90 @@ def test_calibrate_known_answers(tmp_path):
     assert figures["idd_ua"] == pytest.approx(26.0, rel=1e-3)
     assert figures["code"] == 5
     assert figures["done"] == 1
-    assert figures["pg_kick_mv"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["pg_kick_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["pg_trim_move_mv"] == pytest.approx(-4.0, rel=1e-3)
     # 0.5% band of an exponential is reached at tau ln 200 = 42.4 us, before DONE at 52 us
     assert figures["settle_us"] == pytest.approx(52.0, abs=0.05)
 
 
 def test_pg_kick_that_starts_before_the_cal_crossing_is_seen(tmp_path):
-    # PG starts to fall 20 ns before CAL crosses VDD/2 and has reached -6.7 mV 80 ns after it
+    # PG starts to fall 20 ns before CAL crosses VDD/2, reaches -6.7 mV 80 ns after it and returns by 52 us
     columns = synthetic_calibration(kick=0.0)
     time = columns["time"]
-    ramp = np.clip((time - 50.98e-6) / 0.1e-6, 0.0, 1.0)
-    columns["v(xdut.xanalog.pg)"] = 0.9 - 0.0067 * ramp
+    dip = np.interp(time, [0, 50.98e-6, 51.08e-6, 52e-6, 200e-6], [0, 0, 1, 0, 0])
+    columns["v(xdut.xanalog.pg)"] = 0.9 - 0.0067 * dip
     figures, _ = measure.calibrate_figures(measure.load(write_run(tmp_path / "run.txt", columns)), SUPPLY)
     assert figures["pg_kick_mv"] == pytest.approx(6.7, rel=1e-3)
+
+
+def calibration_with_drive(step, overshoot=0.0, undershoot=0.0):
+    """Gate drive VDD - PG of 0.9 V that leaves calibration at 51 us for 0.9 V + step.
+
+    It first swings undershoot against the step by 51.3 us, then overshoot beyond it by 51.6 us, and
+    sits at its new level from 52.5 us.
+    """
+    columns = synthetic_calibration(kick=0.0)
+    time = columns["time"]
+    direction = math.copysign(1.0, step)
+    drive = np.interp(
+        time,
+        [0, 51e-6, 51.3e-6, 51.6e-6, 52.5e-6, 200e-6],
+        [0, 0, -direction * undershoot, step + direction * overshoot, step, step],
+    )
+    columns["v(xdut.xanalog.pg)"] = SUPPLY - 0.9 - drive
+    return columns
+
+
+@pytest.mark.parametrize(
+    "step, overshoot, undershoot, kick",
+    [
+        (0.005, 0.0012, 0.0, 1.2),
+        (-0.005, 0.0012, 0.0, 1.2),
+        (0.005, 0.0, 0.0008, 0.8),
+        (-0.005, 0.0, 0.0008, 0.8),
+        (0.005, 0.0012, 0.0008, 1.2),
+        (0.005, 0.0007, 0.0015, 1.5),
+        (-0.0117, 0.00045, 0.0, 0.45),
+    ],
+)
+def test_pg_kick_is_the_excursion_beyond_the_trim_move(tmp_path, step, overshoot, undershoot, kick):
+    columns = calibration_with_drive(step, overshoot, undershoot)
+    figures, _ = measure.calibrate_figures(measure.load(write_run(tmp_path / "run.txt", columns)), SUPPLY)
+    assert figures["pg_kick_mv"] == pytest.approx(kick, rel=1e-3)
+    assert figures["pg_trim_move_mv"] == pytest.approx(1e3 * step, rel=1e-3)
+
+
+@pytest.mark.parametrize("step", [0.005, -0.005, 0.028, -0.028])
+def test_pg_kick_of_the_trim_move_alone_is_zero(tmp_path, step):
+    columns = synthetic_calibration(kick=0.0)
+    time = columns["time"]
+    drive = step * (1 - np.exp(-np.clip(time - 51e-6, 0.0, None) / 0.4e-6))
+    columns["v(xdut.xanalog.pg)"] = SUPPLY - 0.9 - drive
+    figures, _ = measure.calibrate_figures(measure.load(write_run(tmp_path / "run.txt", columns)), SUPPLY)
+    assert figures["pg_kick_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["pg_trim_move_mv"] == pytest.approx(1e3 * step, rel=1e-3)
+
+
+def test_pg_kick_fails_when_the_run_ends_before_the_drive_settles(tmp_path):
+    columns = calibration_with_drive(0.005, 0.0012)
+    keep = columns["time"] <= 55e-6
+    columns = {name: values[keep] for name, values in columns.items()}
+    with pytest.raises(measure.MeasureError):
+        measure.calibrate_figures(measure.load(write_run(tmp_path / "run.txt", columns)), SUPPLY)
+
+
+def test_pg_kick_fails_without_the_gate_drive(tmp_path):
+    columns = calibration_with_drive(0.005, 0.0012)
+    del columns["v(xdut.xanalog.pg)"]
+    with pytest.raises(measure.MeasureError):
+        measure.calibrate_figures(measure.load(write_run(tmp_path / "run.txt", columns)), SUPPLY)
+
+
+def test_pg_kick_fails_on_a_garbled_gate_drive(tmp_path):
+    columns = calibration_with_drive(0.005, 0.0012)
+    columns["v(xdut.xanalog.pg)"][5110] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.calibrate_figures(measure.load(write_run(tmp_path / "run.txt", columns)), SUPPLY)
 
 
 def test_pg_trim_move_is_the_settled_change_with_its_sign(tmp_path):
@@ -342,3 +413,104 @@ def test_calibrate_without_the_taps_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
     with pytest.raises(measure.MeasureError):
         measure.main(["measure.py", "calibrate"])
+
+
+# DROPOUT
+def synthetic_dropout(code_first=(1, (0, 0, 1, 0, 1)), code_second=(1, (0, 0, 1, 0, 0)), peak=0.64, done=(True, True)):
+    """Calibration, a 3 us dropout at 100 us, a fresh ramp to 113.1 us and a second calibration.
+
+    VREF peaks at 0.70 V at 12 us, before the dropout, and at `peak` at 115 us, after it.
+    """
+    us = 1e-6
+    time = np.linspace(0, 180 * us, 18001)
+    supply = np.interp(time, np.array([0, 10, 100, 100.1, 103.1, 113.1, 180]) * us, [0, 1.8, 1.8, 0, 0, 1.8, 1.8])
+    phase = np.interp(time, np.array([0, 10, 10.005, 100, 100.005, 113.1, 113.105, 180]) * us, [0, 0, 1, 1, 0, 0, 1, 1])
+    vref = np.interp(
+        time,
+        np.array([0, 12, 20, 100, 100.1, 103.1, 115, 120, 180]) * us,
+        [0, 0.70, 0.60, 0.60, 0.30, 0.0, peak, 0.60, 0.60],
+    )
+    cal = ((time > 42 * us) & (time < 51 * us)) | ((time > 145.1 * us) & (time < 154.1 * us))
+    first_done = (time > 52 * us) & (time < 100.01 * us)
+    second_done = time > 155.1 * us
+    done_high = (first_done if done[0] else False) | (second_done if done[1] else False)
+    columns = {
+        "time": time,
+        "v(vdd)": supply,
+        "v(rst_n)": supply * phase,
+        "v(vref)": vref,
+        "v(done)": supply * done_high,
+        "i(vsupply)": np.full_like(time, -26e-6),
+        "v(xdut.xanalog.pg)": supply - 0.75,
+        "v(xdut.cal)": supply * cal,
+    }
+    bits = {name: np.zeros_like(time) for name in ("sign",) + measure.CODE_BITS}
+    for start, stop, (sign, magnitude) in ((52 * us, 100.01 * us, code_first), (155.1 * us, 181 * us, code_second)):
+        inside = (time > start) & (time < stop)
+        for name, bit in zip(("sign",) + measure.CODE_BITS, (sign,) + tuple(magnitude)):
+            bits[name][inside] = bit
+    for name, values in bits.items():
+        columns[f"v(xdut.{name})"] = supply * values
+    return columns
+
+
+def test_dropout_known_answers(tmp_path):
+    loaded = measure.load(write_run(tmp_path / "dropout.txt", synthetic_dropout()))
+    figures = measure.dropout_figures(loaded, SUPPLY)
+    assert figures["dropout_peak_mv"] == pytest.approx(640.0, abs=0.01)
+    assert figures["code_first"] == 5
+    assert figures["code_second"] == 4
+    assert figures["code_change"] == 1
+
+
+@pytest.mark.parametrize(
+    "first, second, change",
+    [
+        ((1, (0, 0, 1, 0, 0)), (1, (0, 0, 1, 0, 1)), 1),
+        ((1, (0, 0, 1, 0, 1)), (0, (0, 0, 1, 0, 1)), 10),
+        ((0, (0, 0, 1, 0, 1)), (1, (0, 0, 1, 0, 1)), 10),
+        ((0, (0, 1, 1, 0, 1)), (0, (0, 1, 1, 0, 1)), 0),
+    ],
+)
+def test_dropout_code_change_is_a_size_in_both_orders(tmp_path, first, second, change):
+    columns = synthetic_dropout(code_first=first, code_second=second)
+    figures = measure.dropout_figures(measure.load(write_run(tmp_path / "dropout.txt", columns)), SUPPLY)
+    assert figures["code_change"] == change
+
+
+def test_dropout_peak_is_read_after_the_dropout_only(tmp_path):
+    columns = synthetic_dropout(peak=0.62)
+    figures = measure.dropout_figures(measure.load(write_run(tmp_path / "dropout.txt", columns)), SUPPLY)
+    assert figures["dropout_peak_mv"] == pytest.approx(620.0, abs=0.01)
+
+
+@pytest.mark.parametrize("done", [(False, True), (True, False)])
+def test_dropout_fails_when_done_never_rises(tmp_path, done):
+    columns = synthetic_dropout(done=done)
+    with pytest.raises(measure.MeasureError):
+        measure.dropout_figures(measure.load(write_run(tmp_path / "dropout.txt", columns)), SUPPLY)
+
+
+def test_dropout_fails_without_a_power_down(tmp_path):
+    columns = synthetic_dropout()
+    time = columns["time"]
+    columns["v(vdd)"] = np.interp(time, [0, 10e-6, 180e-6], [0, 1.8, 1.8])
+    with pytest.raises(measure.MeasureError):
+        measure.dropout_figures(measure.load(write_run(tmp_path / "dropout.txt", columns)), SUPPLY)
+
+
+def test_dropout_post_prints_the_figures(tmp_path, monkeypatch, capsys):
+    write_run(tmp_path / "dropout.txt", synthetic_dropout(peak=0.652))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
+    assert measure.main(["measure.py", "dropout"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["dropout_peak_mv"]) == pytest.approx(652.0, abs=0.01)
+    assert printed["code_first"] == "5" and printed["code_second"] == "4"
+
+
+def test_dropout_post_fails_without_its_data(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
+    with pytest.raises(measure.MeasureError):
+        measure.main(["measure.py", "dropout"])
