@@ -98,6 +98,25 @@ amplifier standing in for amavref_amp in the bench only.
   of gate drive per code step at tt (code +8 moved it 7.5 mV in sample 6 of a 6-sample run before
   the switch change). Codes beyond about 10 steps therefore read over the 10 mV of pg_kick_mv even
   with no transient at all.
+- pg_kick_mv now reads the kick alone (review Q4). It is the largest excursion of VDD - PG outside
+  the span from its held value, 0.1 us before CAL falls, to its settled value, the mean of the
+  last 5 us of the run, up to 2.5 us after CAL falls. The move itself is printed as
+  pg_trim_move_mv. The old figure read 12.1 mV in tt sample 9 of the clean-clone run at commit
+  e7b6537, 11.66 mV of it the move to code -13, and the pg_kick rows now ask for 2 mV.
+- At the nominal sample the kick is 0.62 mV at tt, 0.35 mV at slow_cold and 1.00 mV at fast_hot,
+  all at code 0 (`signoff sim signoff/amavref.toml calibrate --corner tt,slow_cold,fast_hot
+  --samples 0`, cell of commit e5dd401). Over the 40 tt samples it is 0.10 to 1.89 mV, the largest
+  in sample 1 at code -4, with trim moves of -6.0 to +10.3 mV (`signoff sim signoff/amavref.toml
+  calibrate --corner tt --samples 40 -j 2` at commit 543a0b9). The kick is a jump of the gate
+  drive within 0.1 us of CAL's fall, up by as much as 1.9 mV or down by as much as 1.0 mV
+  depending on the sample. A trim move in the same direction hides it, so the largest figures come
+  from parts at code 0 or below, and sample 1 comes within 6% of the row's limit.
+- The trim must leave the core well above its low-current region at either end of the range. The
+  startup bench's analog tops at codes +31 and -31 put the core's output node, which carries M3's
+  current into R3 and has no DC load, at 108.7% and 92.7% of the code-0 instance's level at tt,
+  109.3% and 92.3% at slow_cold and 108.4% and 92.9% at fast_hot (`signoff sim
+  signoff/amavref.toml startup --corner tt,slow_cold,fast_hot --samples 0`, commit e5dd401). Row
+  core_current_code31 asks for at least 90% at the lower end.
 
 ## Held-code benches
 - The tc, psrr, loop and noise benches calibrate at 27 C and then hold the code found. A `.temp 27`
@@ -364,12 +383,13 @@ three parts:
   planned, 3.8 mV would be left at slow_cold, above the settle band of 3 mV, and the filter's
   25 to 53 us would then set the settling.
 - A power-up hold. An NMOS with 120 kOhm in series pulls the core's output to half its level, and
-  the pin with it through the closed bypass, while either of two conditions holds. An RC timer from VDD (2 MOhm and 5 pF)
-  covers fast ramps, where the core overshoots before the amplifier catches up. A ratioed gate on PG
-  covers slow ramps, where the amplifier holds PG at VSS until VDD reaches about 1.1 V. The hold
-  needs no reset, because the untrimmed reference must reach the pin with RST_N held. On the 10 us
-  ramp it lets go within about 4 us of the end of the ramp (13 us at slow_cold), and the pin then
-  rises with about 3.5 us to the core's level.
+  the pin with it through the closed bypass, until an RC timer from VDD (2 MOhm and 5 pF) has run
+  out. The timer covers fast ramps, where the core overshoots before the amplifier catches up. A
+  ratioed gate on PG keeps the timer empty while the amplifier holds PG near VSS, as it does on slow
+  ramps until VDD reaches about 1.1 V, and a stored charge empties the timer whenever VDD drops
+  (Power-up hold after a dropout, below). The hold needs no reset, because the untrimmed reference
+  must reach the pin with RST_N held. On the 10 us ramp it lets go at 11.0 us at tt, 13.1 us at
+  slow_cold and 9.7 us at fast_hot, and the pin then rises with about 3.5 us to the core's level.
 
 The hold took four attempts:
 
@@ -458,6 +478,62 @@ ends the same way with the same 100 ns ramp (601.52 mV and -0.10 mV at commit a0
 peaked at 643.9 mV on the way), so this comes from the calibration, not from the filter. We have not
 found its cause. The calibration waits 32 cycles after reset whatever the ramp, so with a 100 ns
 ramp it begins about 10 us sooner after the supply rose.
+
+### Power-up hold after a dropout
+The timer first discharged only through its own 2 MOhm into VDD. After a dropout of VDD to 0 V in
+100 ns, 3 us off and a fresh 10 us ramp, TIMER still held 1.33 V, so only the PG gate could hold
+the pin. PG came up with VDD through the hold capacitor, the hold never came on, and VREF peaked
+at 770.7 mV at tt on the new ramp (the dropout bench below on the cell of commit 4c68f92).
+
+The hold now restarts with the supply and with the core:
+
+- The PG gate no longer sits in series with the timer's inverter. Its output drives an NMOS across
+  the timer capacitor, so the timer stays empty while PG is near VSS and runs only once the core is
+  under control. The hold is the timer's inverter alone. The gate's trip is unchanged, 0.337 V
+  against 0.339 V at slow_cold and 1.4 V (DC sweep of the cell alone).
+- A store node (a diode-connected lvt PMOS from VDD onto 0.2 pF) keeps a charge while the supply
+  is up. When VDD falls below it, a PMOS with its gate on VDD passes that charge to the gate of a
+  second NMOS across the timer capacitor, which empties the timer within 0.14 to 0.31 us of the
+  start of the fall and holds it empty while the supply is off. A weak NMOS with its gate on VDD
+  pulls that gate low again on the next ramp once VDD passes about 0.6 V.
+
+We tried a PMOS from TIMER to VSS with its gate on VDD first. It stops near its own threshold: it
+left 0.28 V on the timer at tt for W = 1, L = 0.5, which leaks 65 nA at fast_hot, and 0.43 V for
+W = 4, L = 4, which leaks under 1 nA. With 0.43 V left the hold let go before the end of the new
+ramp and VREF reached 648.0 mV at tt (trial cell, not committed). The store leaves the timer at
+0 V at every corner, and the new devices add 6 pA of supply current at tt and 21 pA at fast_hot
+(operating point of the cell alone against the cell of commit 4c68f92).
+
+The dropout bench (benches/dropout.sp) calibrates, drops VDD at 100 us, ramps it again from 103.1 to
+113.1 us with RST_N low from the start of the dropout to the end of the new ramp, and calibrates a
+second time. It runs to 180 us, so that a DONE 16 cycles later than today still rises with margin.
+Figures at the nominal sample of each corner (`signoff sim signoff/amavref.toml dropout --corner
+tt,slow_cold,fast_hot --samples 0` at commit 543a0b9, whose cell is that of commit e5dd401; the
+hold's release from the same deck with TIMER and HOLD saved, outside CI):
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| Highest VREF from the dropout on (mV) | 599.87 | 599.91 | 597.88 |
+| Code before and after the dropout | 0, 0 | 0, 0 | 0, 0 |
+| Timer below 50 mV after VDD starts to fall (us) | 0.14 | 0.31 | 0.14 |
+| Hold lets go, first ramp and new ramp (us) | 11.0, 114.5 | 13.1, 124.6 | 9.7, 113.1 |
+| Analysis time of the 180 us transient (s) | 62.3 | 43.3 | 49.6 |
+
+At slow_cold the amplifier pulled PG down to 0.31 V 2 us after the new ramp, which emptied the
+timer again, so the hold let go 11.5 us after the ramp, still well before the second search starts
+at 145 us. The highest VREF there, 599.91 mV, is within 0.1 mV of the first run's. With the new
+cell the calibrate bench still peaks at 599.58, 599.96 and 597.77 mV and settles at 52.0 us at the
+three corners, and every startup row holds (`signoff sim signoff/amavref.toml calibrate` and
+`startup`, `--corner tt,slow_cold,fast_hot --samples 0`, cell of commit e5dd401). Over the 40 tt
+samples VREF peaks at 597.3 to 613.6 mV and settles at 52.0 to 57.5 us (`signoff sim
+signoff/amavref.toml calibrate --corner tt --samples 40 -j 2` at commit 543a0b9). The new devices
+change the mismatch draws, so these samples end at codes -7 to +11, not the -13 of the earlier
+sample 9.
+
+The planted fault store_cap_on_vdd puts the store capacitor on VDD instead of VSS. The store then
+falls with the supply, the timer keeps 1.33 V through the dropout, and VREF reaches 770.6 mV at tt,
+which the dropout_peak row catches (`signoff sim signoff/amavref.toml dropout --corner tt
+--samples 0` on the patched cell of commit 543a0b9).
 
 ## Loop margins after the output cell and the redrawn core
 With the redrawn core, the output cell's PG gate and the comparator repair in place, the gain
