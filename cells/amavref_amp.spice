@@ -17,21 +17,25 @@ XSCAL G2 CAL TA VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2
 * same VSD whatever VDD is. The NMOS are self-cascodes whose lvt tops leave the bottoms 0.16 V.
 * With single devices the drains of MB2 and MB4 followed VDD, the tail rose 16% from 1.4 to 1.95 V
 * at slow_cold, and the trim's input-referred size moved with it (20 mV/V at VREF at code +31).
-XMB1 BP1 BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.24 uA at tt, gm/ID 15 (gm/ID table, pfet_01v8_lvt L=4, tt)
+* The trim's step at the input is the DAC's current over gm1, so the tail's mismatch is the step's.
+* With units of W=4 L=4 (W=2 L=4 for the NMOS) the tail spread by 13% sigma over 40 slow_cold samples
+* and the step by as much; at four times the area it spreads by 6% (trim_step bench). The larger
+* gates slow the bias at power-up, which the sequencer's 48-cycle wait covers.
+XMB1 BP1 BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.24 uA at tt; four times the first W=4 L=4 at the same W/L, for the tail spread (see BETA MULTIPLIER)
 XMBC1 BP VC BP1 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ cascode at twice the bottom's W/L, L=8 for gm/gds
 XRC BP VC VSS sky130_fd_pr__res_high_po_0p35 l=800 $ 0.17 V at slow_cold: bottoms saturated, 0.16 V left for the tail cascode at 1.4 V
-XMB2A MID2 BP RSRC VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four units against XMB1, the multiplier's K of 4
-XMB2B MID2 BP RSRC VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMB2A
-XMB2C MID2 BP RSRC VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMB2A
-XMB2D MID2 BP RSRC VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMB2A
+XMB2A MID2 BP RSRC VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four units against XMB1, the multiplier's K of 4
+XMB2B MID2 BP RSRC VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMB2A
+XMB2C MID2 BP RSRC VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMB2A
+XMB2D MID2 BP RSRC VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMB2A
 XMBC2A BN VC MID2 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XMBC1
 XMBC2B BN VC MID2 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XMBC1
 XMBC2C BN VC MID2 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XMBC1
 XMBC2D BN VC MID2 VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XMBC1
 XRB VDD RSRC VSS sky130_fd_pr__res_high_po_0p35 l=300 $ 300 kOhm, the tail of the first cut at tt (1.93 uA)
-XMB3 BN1 BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1:1 NMOS mirror of the multiplier, long for gm/gds
+XMB3 BN1 BN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1:1 NMOS mirror of the multiplier; 128 um2, since its ratio error enters the bias current over ln 4
 XMBC3 BN BN BN1 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt top at eight times the W/L
-XMB4 MID4 BN VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMB3, its match
+XMB4 MID4 BN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMB3, its match
 XMBC4 VC BN MID4 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMBC3
 
 * BIAS START-UP
@@ -44,14 +48,14 @@ XMS2 KICK BN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.
 XMS3 BP KICK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * TAIL
-XMT1 TAILMID BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight bias units, VDSAT 0.09 V (gm/ID table, pfet_01v8_lvt L=4, slow_cold)
-XMT2 TAILMID BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMT1
-XMT3 TAILMID BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMT1
-XMT4 TAILMID BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMT1
-XMT5 TAILMID BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMT1
-XMT6 TAILMID BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMT1
-XMT7 TAILMID BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMT1
-XMT8 TAILMID BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMT1
+XMT1 TAILMID BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight bias units at XMB1's W/L, VDSAT 0.09 V as at W=4 L=4 (gm/ID table, pfet_01v8_lvt, slow_cold)
+XMT2 TAILMID BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMT1
+XMT3 TAILMID BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMT1
+XMT4 TAILMID BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMT1
+XMT5 TAILMID BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMT1
+XMT6 TAILMID BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMT1
+XMT7 TAILMID BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMT1
+XMT8 TAILMID BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMT1
 XMTC1 COMMON VC TAILMID VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XMBC1
 XMTC2 COMMON VC TAILMID VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XMTC1
 XMTC3 COMMON VC TAILMID VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as XMTC1
@@ -118,7 +122,7 @@ XSGTRACK GATE CAL TRACK VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.
 * stage that CTRACK compensates. Outside calibration the tracker's output is left open and sits
 * wherever the pair's offset sends it, so the follower loop settles in the two cycles after CAL rises
 * (PG held within 0.15 mV over the 40 tt samples, entry included).
-XMTT TCOMMON BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one bias unit, as XMT1
+XMTT TCOMMON BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one bias unit, as XMT1
 XMTP1 TDIODE OUT TCOMMON VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ non-inverting input; 4 um2, a few mV of offset is a few fC at S_hold
 XMTP2 TRACK PG TCOMMON VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMTP1, its match
 XMTN1 TDIODE TDIODE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMB3
@@ -179,6 +183,9 @@ XIEQP_N1 EQP HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=
 XIEQP_N2 EQP CAL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSEQX X1 EQP X2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum; not lvt, whose leakage at fast_hot fed X2 with 0.1 mV of offset in calibration
 XCREF REF VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 $ about X2's load: 8.7 and 6 um sides left 0.020 and 0.047 mV at fast_hot, 11 um within 0.009 mV at every corner
+* Out of calibration REF follows GATE, so that the first equalize of a search does not dump a floating
+* REF's charge onto GATE, which the tracker then passed on to the held PG.
+XSREF GATE CALB REF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, not lvt, as XSEQX
 
 * WIRE LOADS
 Cw_X1 X1 VSS 10f

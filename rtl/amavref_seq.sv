@@ -19,7 +19,9 @@ module amavref_seq (
     FINISHED
   } state_t;
 
-  localparam int WAIT_CYCLES   = 32;
+  // The wait lets the trim DAC's ladder and the amplifier's bias settle before the first decision,
+  // whatever the supply ramp: after a 100 ns ramp 32 cycles left 0.5 LSB of drift at slow_cold.
+  localparam int WAIT_CYCLES   = 48;
   localparam int SETTLE_CYCLES = 2;
   localparam int FILTER_CYCLES = 16;
 
@@ -28,7 +30,7 @@ module amavref_seq (
   logic       calibrating;
   logic       search_over;         // ends CAL, on a falling edge
   state_t     state;
-  logic [4:0] count;               // wait and settle cycles, then bit index
+  logic [5:0] count;               // wait and settle cycles, then bit index
   logic       strobing;
   logic       strobe_rise_toggle;  // negedge side of the strobe pair
   logic       strobe_fall_toggle;  // posedge side of the strobe pair
@@ -54,35 +56,35 @@ module amavref_seq (
     end else if (run) begin
       case (state)
         WAIT:
-          if (count == 5'(WAIT_CYCLES - 1)) begin
+          if (count == 6'(WAIT_CYCLES - 1)) begin
             state       <= SETTLE;
             count       <= '0;
             calibrating <= 1'b1;
           end else begin
-            count <= count + 5'd1;
+            count <= count + 6'd1;
           end
 
         SETTLE:
-          if (count == 5'(SETTLE_CYCLES - 1)) begin
+          if (count == 6'(SETTLE_CYCLES - 1)) begin
             state <= SIGN_TEST;
           end else begin
-            count <= count + 5'd1;
+            count <= count + 6'd1;
           end
 
         SIGN_TEST: begin
           sign  <= cmp;
           mag   <= 5'b10000;
-          count <= 5'd4;
+          count <= 6'd4;
           state <= BIT_TEST;
         end
 
         BIT_TEST: begin
           if (cmp != sign) mag[count[2:0]] <= 1'b0;
-          if (count == 5'd0) begin
+          if (count == 6'd0) begin
             state <= FINISHED;
           end else begin
             mag[count[2:0] - 3'd1] <= 1'b1;
-            count <= count - 5'd1;
+            count <= count - 6'd1;
           end
         end
 

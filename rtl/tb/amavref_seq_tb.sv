@@ -6,12 +6,12 @@ module amavref_seq_tb;
   localparam realtime PERIOD       = 1000.0;
   localparam realtime STEP         = 0.001;   // one time precision step, for points next to an edge
   localparam realtime DECIDE_DELAY = 100.0;   // STROBE rise to CMP
-  localparam int WAIT_EDGES     = 34;         // two synchroniser edges, then the 32-cycle wait
+  localparam int WAIT_EDGES     = 50;         // two synchroniser edges, then the 48-cycle wait
   localparam int STROBES        = 8;          // two settle cycles, the sign, five magnitude bits
   localparam int SETTLE_STROBES = 2;
   localparam int FILTER_CYCLES  = 16;         // rising edges from the end of the search to FILTER
   localparam int HOLD_CYCLES    = 20;
-  localparam int TIMEOUT_CYCLES = 80;
+  localparam int TIMEOUT_CYCLES = 100;
   localparam int STUCK_CASES    = 4;
   localparam int RESET_PHASES   = 8;
   localparam int RELEASE_PHASES = 5;
@@ -496,8 +496,8 @@ module amavref_seq_tb;
     end
 
     // RESET POINTS
-    // Edge 1 after the release is the first synchroniser edge, CAL rises at edge 34 and falls half
-    // a cycle after edge 42, FILTER rises at edge 58 and DONE half a cycle after it, so the points
+    // Edge 1 after the release is the first synchroniser edge, CAL rises at edge 50 and falls half
+    // a cycle after edge 58, FILTER rises at edge 74 and DONE half a cycle after it, so the points
     // cover the wait, the search, the held code, the filter's release and DONE.
     for (int edge_index = 1; edge_index <= reset_edges; edge_index++)
       for (int phase = 0; phase < RESET_PHASES; phase++) begin
