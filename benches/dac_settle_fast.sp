@@ -25,12 +25,13 @@ save v(xtop.ta) v(xtop.tb) v(vref)
 tran 100n 150u
 rusage time
 
-* The calibration decides its bits from 50 to 57 us (ramp 100 ns, wait 48 cycles, settle 2 cycles).
+* The calibration decides its bits from 51 to 63 us (ramp 100 ns, wait 48 cycles, settle 2 cycles, two
+* cycles a trial).
 * The amplifier's input offset at this code must already be where it ends up.
 let taps = v(xtop.ta) - v(xtop.tb)
 meas tran taps_final avg taps from=140u to=150u
 let drift = abs(taps - taps_final)
-meas tran drift_max max drift from=49u to=57u
+meas tran drift_max max drift from=49u to=63u
 let trim_settle_lsb = drift_max / 0.1e-3
 let taps_final_mv = taps_final * 1000
 echo "trim_settle_lsb = $&trim_settle_lsb"

@@ -12,8 +12,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
 CALIBRATION_TEMP = 27.0
-# DONE rises about 84.0 us after the ramp starts at every corner, since the sequence counts clock cycles.
-CALIBRATION_STOP = "88u"
+# DONE rises about 90.0 us after the ramp starts at every corner, since the sequence counts clock cycles.
+CALIBRATION_STOP = "94u"
 LEAVES = ("amavref_core", "amavref_pair", "amavref_startup", "amavref_dac", "amavref_comp", "amavref_out")
 DRAWN = ("amavref_core", "amavref_pair")
 

@@ -7,7 +7,7 @@ Amavref calibration at the low supply, then a power cycle to 1.8 V
 * SUPPLY WITH A POWER CYCLE
 * One transient holds both runs, so the mismatch sample is the same at both supplies. The sequencer
 * runs in a co-simulator that cannot be restarted after an ngspice reset, so alterparam is not used.
-.param rsource=10 run=200u off=20u nominal=1.8
+.param rsource=10 run=150u off=20u nominal=1.8
 vsupply supply_source 0 pwl(0 0 {ramp} {vdd} {run} {vdd} {run + ramp} 0 {run + ramp + off} 0 {run + 2*ramp + off} {nominal})
 rsupply supply_source vdd {rsource}
 
@@ -24,7 +24,7 @@ xdut vdd 0 vref clk rst_n done amavref
 .control
 set num_threads=1
 save v(vdd) v(rst_n) v(vref) v(done) i(vsupply) v(xdut.xanalog.pg) v(xdut.cal) v(xdut.sign) v(xdut.mag4) v(xdut.mag3) v(xdut.mag2) v(xdut.mag1) v(xdut.mag0) v(xdut.xanalog.ta) v(xdut.xanalog.tb)
-tran 100n 430u
+tran 100n 340u
 rusage time
 set wr_singlescale
 set wr_vecnames

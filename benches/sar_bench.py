@@ -28,7 +28,7 @@ class Plan:
     half_lsb_uv: float
     steps_per_lsb: int = 8
     sweep_lsb: int = 36
-    reset_edges: int = 80
+    reset_edges: int = 88
 
     @property
     def cases(self):

@@ -13,11 +13,11 @@ measure = held_code.measure
 
 STEP_V = 0.1
 EDGE_S = 1e-6
-# DONE rises 84 us after the ramp starts at every corner, since the sequence counts clock cycles.
-DONE_BY_S = 88e-6
-RISE_AT_S = 104e-6
-FALL_AT_S = 129e-6
-STOP_S = 154e-6
+# DONE rises 90 us after the ramp starts at every corner, since the sequence counts clock cycles.
+DONE_BY_S = 94e-6
+RISE_AT_S = 110e-6
+FALL_AT_S = 135e-6
+STOP_S = 160e-6
 REFERENCE_S = 2e-6
 RECOVER_BAND = 0.001
 

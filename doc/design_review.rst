@@ -5,7 +5,8 @@ The plan was reviewed before design work by readers who had no part in it. They 
 cases through it by hand and with the kit's model files, and reported only faults they could show.
 A second review of the plan and the specification added the cases R1 to R3, a review of the
 first cut of the whole circuit added C1 to C9, a review of the design that first passed sign-off
-added S1 to S7, and a review of the plan's next steps added P1 to P5. The table keeps each
+added S1 to S7, a review of the plan's next steps added P1 to P5, and a review of the quiet
+reference added Q1 to Q5. The table keeps each
 fault, how the plan was changed, and the test or run that covers it. "Exists" says whether that test
 is in the project now.
 
@@ -287,6 +288,52 @@ is in the project now.
        found.
      - row settle_mismatch over 40 tt samples; the startup bench's settle figures at codes +31
        and -31
+     - yes
+
+   * - Q1
+     - DONE rose 16 clock cycles before FILTER, and FILTER needed the clock, so a clock stopped at
+       DONE kept the output filter bypassed (a 100 mV supply step moved VREF by about 20 mV).
+     - high
+     - DONE follows FILTER on the next falling edge, so nothing changes after DONE and CLK may stop.
+     - supply_step runs the chip through its own calibration with the clock stopped at DONE (row
+       supply_step); sar_bench checks DONE after FILTER
+     - yes
+   * - Q2
+     - The power-up hold's timer discharged only through its 2 MOhm, so after a 3 us dropout the
+       hold stayed off and VREF peaked at 771 mV at tt on the re-ramp.
+     - high
+     - The timer is emptied while VDD is low, from a charge stored at the supply, and while PG sits
+       near VSS.
+     - dropout deck (rows dropout_peak and dropout_code); planted fault store_cap_on_vdd
+     - yes
+   * - Q3
+     - The trim's error budget did not close at 1.4 V, slow, -20 C: half a step of up to 0.105 mV,
+       the comparator's decision error and an offset seen only in calibration added to more than
+       0.15 mV, and one of 40 parts missed lowv_calibrated.
+     - high
+     - X2 and a matched REF are equalized to the second stage's gate, where the closed loop holds
+       X2, and the comparator compares X2 with REF; the step is about 0.1 mV; the bias units are
+       four times larger, so the step spreads less.
+     - trim_budget benches (rows trim_step_max, decision_error, calibration_offset); offset-left rows
+       over 40 samples at 1.4 and 1.8 V slow_cold, tt and fast_hot; model row offset_code_spare;
+       lowv_calibrated
+     - yes
+   * - Q4
+     - pg_kick counted the loop's intended move to its trimmed level (11.66 of 12.1 mV at code -13),
+       so a part with a large code failed a row meant for the kick.
+     - medium
+     - The figure is the excursion of VDD - PG outside the span from its held to its settled value,
+       at most 2 mV; the trim's move is printed beside it.
+     - rows pg_kick and pg_kick_mismatch; unit tests of the figure; row core_current_code31
+     - yes
+   * - Q5
+     - The calibration might depend on the supply ramp: the search began about 10 us sooner after a
+       100 ns ramp, before the ladder had settled.
+     - low
+     - The sequencer waits 48 cycles; with the REF equalize, X1 is shorted to X2 while the supply
+       ramps, which a 100 ns ramp needs to rise without overshoot.
+     - fast_ramp deck (rows fast_ramp_offset_left and fast_ramp_peak); dac_settle_fast (row
+       trim_settle_fast_ramp)
      - yes
 
 Suspected, not shown

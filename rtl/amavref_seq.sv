@@ -31,6 +31,7 @@ module amavref_seq (
   logic       search_over;         // ends CAL, on a falling edge
   state_t     state;
   logic [5:0] count;               // wait and settle cycles, then bit index
+  logic       dwell;               // the first cycle of a trial, whose decision is not read
   logic       strobing;
   logic       strobe_rise_toggle;  // negedge side of the strobe pair
   logic       strobe_fall_toggle;  // posedge side of the strobe pair
@@ -50,6 +51,7 @@ module amavref_seq (
     if (!rst_n) begin
       state <= WAIT;
       count       <= '0;
+      dwell       <= 1'b0;
       calibrating <= 1'b0;
       sign        <= 1'b0;
       mag         <= '0;
@@ -71,22 +73,34 @@ module amavref_seq (
             count <= count + 6'd1;
           end
 
-        SIGN_TEST: begin
-          sign  <= cmp;
-          mag   <= 5'b10000;
-          count <= 6'd4;
-          state <= BIT_TEST;
-        end
-
-        BIT_TEST: begin
-          if (cmp != sign) mag[count[2:0]] <= 1'b0;
-          if (count == 6'd0) begin
-            state <= FINISHED;
+        // Each trial code is held for two cycles and only the second decision is read. A positive
+        // code sinks its current from X1, the diode of the first stage's mirror, which follows a new
+        // code with a time constant of about 135 ns. Read on the first cycle, the MSB trial came out
+        // up to 2 LSB short, and parts near code 16 ended one to two codes high.
+        SIGN_TEST:
+          if (!dwell) begin
+            dwell <= 1'b1;
           end else begin
-            mag[count[2:0] - 3'd1] <= 1'b1;
-            count <= count - 6'd1;
+            dwell <= 1'b0;
+            sign  <= cmp;
+            mag   <= 5'b10000;
+            count <= 6'd4;
+            state <= BIT_TEST;
           end
-        end
+
+        BIT_TEST:
+          if (!dwell) begin
+            dwell <= 1'b1;
+          end else begin
+            dwell <= 1'b0;
+            if (cmp != sign) mag[count[2:0]] <= 1'b0;
+            if (count == 6'd0) begin
+              state <= FINISHED;
+            end else begin
+              mag[count[2:0] - 3'd1] <= 1'b1;
+              count <= count - 6'd1;
+            end
+          end
 
         default: ;
       endcase

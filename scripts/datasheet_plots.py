@@ -183,9 +183,9 @@ def calibration(run, out):
 
 
 # SPREAD
-def sample_values(run, bench, log_name, figure_name):
+def sample_values(run, bench, log_name, figure_name, corner="tt"):
     values = []
-    for path in sorted((run / "spec" / bench).glob("tt_sample_*")):
+    for path in sorted((run / "spec" / bench).glob(f"{corner}_sample_*")):
         log = path / log_name
         if not log.is_file():
             raise PlotError(f"{log} is missing")
@@ -194,8 +194,39 @@ def sample_values(run, bench, log_name, figure_name):
             raise PlotError(f"{log} prints no {figure_name}")
         values.append(float(found[-1]))
     if not values:
-        raise PlotError(f"{run / 'spec' / bench} holds no mismatch samples")
+        raise PlotError(f"{run / 'spec' / bench} holds no mismatch samples at {corner}")
     return np.array(values)
+
+
+# The four sets of 40 parts whose offset left after trim the offset-left rows hold
+OFFSET_SETS = (
+    ("calibrate", "tt", "residual_mv", "tt, 1.8 V, 27 C"),
+    ("calibrate", "fast_hot", "residual_mv", "ff, 1.95 V, 85 C"),
+    ("lowv", "slow_cold", "residual_low_mv", "ss, 1.4 V, -20 C"),
+    ("lowv", "slow_cold", "residual_nominal_mv", "ss, 1.8 V, -20 C"),
+)
+OFFSET_LIMIT_MV = 0.12
+
+
+def offset_left(run, out):
+    """The amplifier offset left after trim of every mismatch part in the four sets, against the 0.12 mV of
+    the offset-left rows and the 0.15 mV that counts as calibrated."""
+    figure, axes = plt.subplots(figsize=SIZE)
+    for row, (bench, corner, name, label) in enumerate(OFFSET_SETS):
+        values = 1e3 * sample_values(run, bench, "post.log", name, corner)
+        jitter = np.linspace(-0.25, 0.25, values.size)
+        axes.plot(values, row + jitter, "o", markersize=3, label=f"{label} ({values.size} parts)")
+    for limit, style in ((OFFSET_LIMIT_MV, "--"), (measure.CALIBRATED_MV, ":")):
+        for sign in (-1, 1):
+            axes.axvline(sign * 1e3 * limit, color="tab:gray", linestyle=style, linewidth=0.8)
+    axes.set_yticks(range(len(OFFSET_SETS)))
+    axes.set_yticklabels([label for *_, label in OFFSET_SETS], fontsize=8)
+    axes.set_xlabel("offset left at the amplifier input (uV)")
+    axes.set_xlim(-160, 160)
+    axes.set_title("Offset left after the power-up trim, 40 mismatch parts a set\n"
+                   "(dashed: 120 uV of the offset-left rows, dotted: 150 uV, calibrated)", fontsize=9)
+    axes.grid(alpha=0.3)
+    save(figure, out, "offset_left.png")
 
 
 def spread(run, out):
@@ -229,6 +260,7 @@ def main(argv):
         calibration(arguments.run, arguments.out)
         supply_step(arguments.run, arguments.out)
         spread(arguments.run, arguments.out)
+        offset_left(arguments.run, arguments.out)
     except (PlotError, held_code.BenchError, measure.MeasureError, KeyError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1

@@ -172,8 +172,26 @@ def lines(run, layout):
     add("VREF peak on power-up", "10 us ramp", "mV", f"calibrate; {EXTRACTED}", row_over_corners(rows, "vref_peak"))
     add("VREF peak on power-up", "10 us ramp, tt, 40 mismatch runs", "mV", f"calibrate; {EXTRACTED}",
         row_range(rows, "vref_peak_mismatch"))
-    add("Offset left after calibration", "fast_hot, 40 mismatch runs, in LSB of 0.15 mV", "LSB",
-        f"calibrate; {EXTRACTED}", row_range(rows, "residual_lsb"))
+    add("Offset left after calibration", "at the amplifier input, tt, 40 mismatch runs", "mV",
+        f"calibrate; {EXTRACTED}", row_range(rows, "offset_left_tt"))
+    add("Offset left after calibration", "fast_hot, 40 mismatch runs", "mV",
+        f"calibrate; {EXTRACTED}", row_range(rows, "offset_left_fast_hot"))
+    add("Offset left after calibration", "1.4 V, slow, -20 C, 40 mismatch runs", "mV",
+        f"lowv; {EXTRACTED}", row_range(rows, "offset_left_lowv"))
+    add("Offset left after calibration", "the same parts at 1.8 V", "mV",
+        f"lowv; {EXTRACTED}", row_range(rows, "offset_left_lowv_nominal"))
+    add("Offset left after calibration", "100 ns supply ramp", "mV", f"fast_ramp; {EXTRACTED}",
+        row_over_corners(rows, "fast_ramp_offset_left"))
+    add("Largest trim step at the amplifier input", "between neighbouring codes, 40 mismatch runs", "mV",
+        f"trim_step; {EXTRACTED}", row_range(rows, "trim_step_max"))
+    add("Decision error of the calibration", "at the amplifier input", "mV", f"decision; {EXTRACTED}",
+        row_over_corners(rows, "decision_error"))
+    add("Offset seen in calibration against the closed loop", "at the amplifier input", "mV",
+        f"decision; {EXTRACTED}", row_over_corners(rows, "calibration_offset"))
+    add("VREF peak on power-up", "100 ns ramp", "mV", f"fast_ramp; {EXTRACTED}",
+        row_over_corners(rows, "fast_ramp_peak"))
+    add("VREF peak after a supply dropout", "3 us at 0 V, then a 10 us ramp", "mV", f"dropout; {EXTRACTED}",
+        row_over_corners(rows, "dropout_peak"))
     add("Area, core", "drawn", "um2", "layout script", (None, area_um2(layout / "amavref_core.gds"), None))
     add("Area, input pair", "drawn", "um2", "layout script", (None, area_um2(layout / "amavref_pair.gds"), None))
     add("Area, sequencer", "placed and routed, sky130hd", "um2", "sar_flow",

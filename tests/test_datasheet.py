@@ -50,3 +50,18 @@ def test_row_range_spans_every_value_in_both_orders():
     assert table.row_range(rows, "peak") == (598.0, None, 612.0)
     with pytest.raises(table.TableError):
         table.row_range(rows, "missing")
+
+
+def test_sample_values_read_one_corner_of_a_bench(tmp_path):
+    import datasheet_plots as plots
+    for corner, values in (("tt", (0.05, -0.02)), ("fast_hot", (0.11,))):
+        for index, value in enumerate(values, start=1):
+            folder = tmp_path / "spec" / "calibrate" / f"{corner}_sample_{index}"
+            folder.mkdir(parents=True)
+            (folder / "post.log").write_text(f"vref_mv = 600\nresidual_mv = {value}\n")
+    assert list(plots.sample_values(tmp_path, "calibrate", "post.log", "residual_mv", "tt")) == [0.05, -0.02]
+    assert list(plots.sample_values(tmp_path, "calibrate", "post.log", "residual_mv", "fast_hot")) == [0.11]
+    with pytest.raises(plots.PlotError):
+        plots.sample_values(tmp_path, "calibrate", "post.log", "residual_mv", "slow_cold")
+    with pytest.raises(plots.PlotError):
+        plots.sample_values(tmp_path, "calibrate", "post.log", "offset_left_mv", "tt")

@@ -50,10 +50,10 @@ def test_held_top_drives_the_code_pins():
 
 # CODE FOUND
 def calibration_columns(sign, bits, done=True):
-    time = np.linspace(0, 88e-6, 881)
+    time = np.linspace(0, 94e-6, 941)
     columns = {
         "time": time,
-        "done": np.where(time > 84e-6, SUPPLY, 0.0) if done else np.zeros_like(time),
+        "done": np.where(time > 90e-6, SUPPLY, 0.0) if done else np.zeros_like(time),
         "sign": np.full_like(time, SUPPLY * sign),
     }
     for name, bit in zip(("mag4", "mag3", "mag2", "mag1", "mag0"), bits):
@@ -86,7 +86,7 @@ def test_calibration_deck_overrides_the_corner_temperature(tmp_path):
     netlist.write_text("* none\n")
     deck = held_code.calibration_deck("/run/header.spice", str(netlist), tmp_path).splitlines()
     assert deck.index(".temp 27") == deck.index(".include /run/header.spice") + 1
-    assert "tran 100n 88u" in deck
+    assert "tran 100n 94u" in deck
     assert any(line.startswith("wrdata calibration.txt v(vref) v(done)") for line in deck)
     assert not any(line.strip() == ".include cells/amavref_analog.spice" for line in deck)
     assert not any(line.split()[:1] in (["meas"], ["echo"]) for line in deck)
@@ -232,7 +232,7 @@ def test_the_sequencer_runs_from_a_folder_with_capitals(tmp_path):
     deck.append(".model bridge_out dac_bridge out_low=0 out_high=1.8")
     deck.append(held_code.linked(folder, '.model amavref_seq_model d_cosim simulation="ivlng" '
                                          'sim_args=["$ROOT/build/amavref_seq"]'))
-    deck += [".control", "set num_threads=1", "tran 10n 82u", "set wr_singlescale", "set wr_vecnames",
+    deck += [".control", "set num_threads=1", "tran 10n 88u", "set wr_singlescale", "set wr_vecnames",
              "wrdata done.txt v(done)", ".endc", ".end", ""]
     (folder / "cosim.sp").write_text("\n".join(deck))
     assert any(character.isupper() for character in str(folder))
@@ -241,7 +241,7 @@ def test_the_sequencer_runs_from_a_folder_with_capitals(tmp_path):
     columns = held_code.read_columns(folder / "done.txt")
     rise = columns["time"][np.argmax(columns["v(done)"] > 0.9)]
     assert columns["v(done)"][-1] > 0.9
-    assert 74e-6 < rise < 78e-6
+    assert 80e-6 < rise < 84e-6
 
 
 def test_linked_path_fails_without_the_target(tmp_path):

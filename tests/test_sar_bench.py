@@ -36,7 +36,7 @@ def output(failed=None, unknown=0, end=True):
 def test_plan_counts_cases_and_checks():
     assert SMALL.cases == 2 + 4 + 8
     assert SMALL.checks == 154
-    assert Plan(150.0, 75.0).cases == 576 + 4 + 640
+    assert Plan(150.0, 75.0).cases == 576 + 4 + 704
     assert "+half_lsb_uv=75.000000" in SMALL.plusargs()
 
 

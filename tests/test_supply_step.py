@@ -92,7 +92,7 @@ def test_a_short_run_fails():
 
 
 def test_the_steps_wait_for_done_and_for_each_other():
-    assert supply_step.RISE_AT_S - 84e-6 >= 15e-6
+    assert supply_step.RISE_AT_S - 90e-6 >= 15e-6
     assert supply_step.DONE_BY_S < supply_step.RISE_AT_S - supply_step.REFERENCE_S
     assert supply_step.FALL_AT_S - supply_step.RISE_AT_S >= 20e-6
     assert supply_step.STOP_S - supply_step.FALL_AT_S >= 20e-6
@@ -126,28 +126,28 @@ def edges_after(clock, after):
 
 
 def test_done_time_is_where_done_rises():
-    assert supply_step.done_time(TIME, done_wave(84.0e-6), SUPPLY) == pytest.approx(84.0e-6, abs=60e-9)
+    assert supply_step.done_time(TIME, done_wave(90.0e-6), SUPPLY) == pytest.approx(90.0e-6, abs=60e-9)
 
 
 @pytest.mark.parametrize("wave, message", [
     (np.zeros_like(TIME), "never rose"),
-    (done_wave(91e-6), "after the 88 us"),
-    (done_wave(84e-6, fall=100e-6), "fell again"),
+    (done_wave(97e-6), "after the 94 us"),
+    (done_wave(90e-6, fall=100e-6), "fell again"),
 ])
 def test_a_done_that_is_missing_late_or_falls_fails(wave, message):
     with pytest.raises(held_code.BenchError, match=message):
         supply_step.done_time(TIME, wave, SUPPLY)
 
 
-# DONE rises 6 ns after the falling edge that ends pulse 74, at 84.0 us.
+# DONE rises 6 ns after the falling edge that ends pulse 80, at 90.0 us.
 @pytest.mark.parametrize("extra, edges", [(0, 0), (1, 2), (3, 6)])
 def test_clock_edges_after_done_are_counted(extra, edges):
-    assert edges_after(clock_wave(74 + extra), 84.006e-6) == edges
+    assert edges_after(clock_wave(80 + extra), 90.006e-6) == edges
 
 
 def test_a_clock_that_runs_on_after_done_fails():
-    edges = edges_after(clock_wave(143), 84.006e-6)
-    assert edges == 2 * (143 - 74)
+    edges = edges_after(clock_wave(149), 90.006e-6)
+    assert edges == 2 * (149 - 80)
     with pytest.raises(held_code.BenchError, match="did not stop"):
         supply_step.check_clock_stopped(edges)
     with pytest.raises(held_code.BenchError, match="did not stop"):
@@ -156,9 +156,9 @@ def test_a_clock_that_runs_on_after_done_fails():
 
 
 def test_an_edge_just_before_done_is_not_counted():
-    clock = clock_wave(74)
-    assert edges_after(clock, 83.999e-6) == 1
-    assert edges_after(clock, 84.004e-6) == 0
+    clock = clock_wave(80)
+    assert edges_after(clock, 89.999e-6) == 1
+    assert edges_after(clock, 90.004e-6) == 0
 
 
 # DECK
@@ -166,12 +166,12 @@ def test_deck_calibrates_then_steps_the_supply(tmp_path):
     env = {"header": "/run/header.spice", "netlist": str(ROOT / "tests/cases/core_devices.spice"), "supply": 1.4}
     deck = supply_step.step_deck(env, tmp_path).splitlines()
     assert deck[1:3] == [".include /run/header.spice", f".include {env['netlist']}"]
-    assert ("vsupply supply_source 0 pwl(0 0 {ramp} {vdd} 0.000104 {vdd} 0.000105 {vdd + 0.1}"
-            " 0.000129 {vdd + 0.1} 0.00013 {vdd})") in deck
+    assert ("vsupply supply_source 0 pwl(0 0 {ramp} {vdd} 0.00011 {vdd} 0.000111 {vdd + 0.1}"
+            " 0.000135 {vdd + 0.1} 0.000136 {vdd})") in deck
     assert "rsupply supply_source vdd {rsource}" in deck
     assert "vreset reset_source 0 pwl(0 0 {ramp} 0 {ramp + tedge} {vdd})" in deck
     assert "xdut vdd 0 vref clk rst_n done amavref" in deck
-    assert "tran 100n 0.000154 0 100n" in deck
+    assert "tran 100n 0.00016 0 100n" in deck
     assert f".include {tmp_path / 'stimulus_stopped.spice'}" in deck
     assert f".include {tmp_path / 'amavref_top.spice'}" in deck
     assert not any(line.startswith(("rfilter", ".temp", "xheld")) for line in deck)
@@ -182,7 +182,7 @@ def test_stopped_clock_gates_the_bench_clock(tmp_path):
     assert "bclock clock_source 0 v = v(vdd) * v(clock_phase) * (1 - v(clock_stop))" in lines
     assert "rclock clock_source clk {rclock}" in lines
     assert any(line.startswith("vclock clock_phase 0 pulse(") and line.endswith(
-        "{tclock} {floor((8.8e-05 - ramp) / tclock)})") for line in lines)
+        "{tclock} {floor((9.4e-05 - ramp) / tclock)})") for line in lines)
     assert any(line.startswith("aclock_stop stop_set") for line in lines)
     assert ".model clock_stop_phase_in adc_bridge in_low=1m in_high=1m" in lines
 

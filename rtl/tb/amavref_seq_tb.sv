@@ -7,11 +7,12 @@ module amavref_seq_tb;
   localparam realtime STEP         = 0.001;   // one time precision step, for points next to an edge
   localparam realtime DECIDE_DELAY = 100.0;   // STROBE rise to CMP
   localparam int WAIT_EDGES     = 50;         // two synchroniser edges, then the 48-cycle wait
-  localparam int STROBES        = 8;          // two settle cycles, the sign, five magnitude bits
   localparam int SETTLE_STROBES = 2;
+  localparam int DWELL          = 2;          // strobes on each trial code, the last one read
+  localparam int STROBES        = SETTLE_STROBES + 6 * DWELL;  // the sign, then five magnitude bits
   localparam int FILTER_CYCLES  = 16;         // rising edges from the end of the search to FILTER
   localparam int HOLD_CYCLES    = 20;
-  localparam int TIMEOUT_CYCLES = 100;
+  localparam int TIMEOUT_CYCLES = 110;
   localparam int STUCK_CASES    = 4;
   localparam int RESET_PHASES   = 8;
   localparam int RELEASE_PHASES = 5;
@@ -67,18 +68,25 @@ module amavref_seq_tb;
     return $isunknown(value);
   endfunction
 
-  function automatic real trim_uv();
+  function automatic real trim_uv(logic code_sign, logic [4:0] code_mag);
     real size;
-    size = mag * lsb_uv + (cal ? 0.0 : half_lsb_uv);
-    return sign ? size : -size;
+    size = code_mag * lsb_uv + (cal ? 0.0 : half_lsb_uv);
+    return code_sign ? size : -size;
   endfunction
 
-  // CMP is the comparator's SR latch, so it holds its last decision between strobes.
+  // CMP is the comparator's SR latch, so it holds its last decision between strobes. The first strobe
+  // after a code change still sees the code before it, as X1 lags a new trial current in the
+  // amplifier, so a sequencer that reads it decides on a stale trial.
+  logic [5:0] seen_code = 6'b0;
+  logic [5:0] previous_strobe_code = 6'b0;
+
   always @(posedge strobe) begin
+    seen_code = ({sign, mag} === previous_strobe_code) ? {sign, mag} : previous_strobe_code;
+    previous_strobe_code = {sign, mag};
     case (comparator)
       STUCK_LOW:  decision = 1'b0;
       STUCK_HIGH: decision = 1'b1;
-      default:    decision = unknown_bits({cal, sign, mag}) ? 1'bx : (offset_uv - trim_uv() > 0.0);
+      default:    decision = unknown_bits({cal, sign, mag}) ? 1'bx : (offset_uv - trim_uv(seen_code[5], seen_code[4:0]) > 0.0);
     endcase
     cmp <= #(DECIDE_DELAY) decision;
   end
@@ -307,6 +315,7 @@ module amavref_seq_tb;
     logic [5:0] expected;
     logic [5:0] found;
     logic       trials_right;
+    string      trials_text;
     logic       strobes_right;
     real        trim;
     real        residual;
@@ -333,14 +342,15 @@ module amavref_seq_tb;
           $sformatf("%0d code changes off a rising edge, %0d outside CAL", code_off_edge, code_outside_cal));
 
     trials_right = 1'b1;
-    for (int pulse = 0; pulse <= SETTLE_STROBES; pulse++)
+    for (int pulse = 0; pulse < SETTLE_STROBES + DWELL; pulse++)
       if (trial[pulse][4:0] !== 5'd0) trials_right = 1'b0;
     for (int bit_index = 4; bit_index >= 0; bit_index--)
-      if (trial[SETTLE_STROBES + 5 - bit_index] !== expected_trial(expected, bit_index)) trials_right = 1'b0;
-    check(index, "trials", trials_right,
-          $sformatf("codes at the strobes %s %s %s %s %s %s %s %s",
-                    code_text(trial[0]), code_text(trial[1]), code_text(trial[2]), code_text(trial[3]),
-                    code_text(trial[4]), code_text(trial[5]), code_text(trial[6]), code_text(trial[7])));
+      for (int repeat_index = 0; repeat_index < DWELL; repeat_index++)
+        if (trial[SETTLE_STROBES + DWELL * (5 - bit_index) + repeat_index] !== expected_trial(expected, bit_index))
+          trials_right = 1'b0;
+    trials_text = "";
+    for (int pulse = 0; pulse < STROBES; pulse++) trials_text = {trials_text, " ", code_text(trial[pulse])};
+    check(index, "trials", trials_right, {"codes at the strobes", trials_text});
 
     check(index, "cal_fall", cal_falls == 1 && cal_fall_on_edge && same_time(cal_fall_time, last_strobe_fall + PERIOD / 2),
           $sformatf("CAL fell %0d times, at %0.3f ns, the last STROBE fell at %0.3f ns",
@@ -364,7 +374,7 @@ module amavref_seq_tb;
           $sformatf("found %s, expected %s", code_text(found), code_text(expected)));
 
     // The worst residual of a rounding search is the larger of the half LSB and its complement.
-    trim = trim_uv();
+    trim = trim_uv(sign, mag);
     residual = offset - trim;
     bound = half_lsb_uv > lsb_uv - half_lsb_uv ? half_lsb_uv : lsb_uv - half_lsb_uv;
     check(index, "trim",
@@ -497,7 +507,7 @@ module amavref_seq_tb;
 
     // RESET POINTS
     // Edge 1 after the release is the first synchroniser edge, CAL rises at edge 50 and falls half
-    // a cycle after edge 58, FILTER rises at edge 74 and DONE half a cycle after it, so the points
+    // a cycle after edge 64, FILTER rises at edge 80 and DONE half a cycle after it, so the points
     // cover the wait, the search, the held code, the filter's release and DONE.
     for (int edge_index = 1; edge_index <= reset_edges; edge_index++)
       for (int phase = 0; phase < RESET_PHASES; phase++) begin

@@ -9,12 +9,16 @@ poly source degeneration, the Banba and Leung divider-tap family ("Design of a s
 voltage reference source integrated in CMOS technology", Carrillo Castellanos, 2006, section 1.3.2).
 An error amplifier holds the two divider taps equal. After reset a SystemVerilog sequencer holds the
 mirror gates on a capacitor, ties both amplifier inputs to one tap, and decides one trim bit per
-clock cycle from a StrongARM comparator on the first-stage outputs. While the gates are held, a
-small tracker keeps the amplifier's output at their level, so the loop closes again without a kick.
-The code then stays static. The VREF pin sits behind a 1 MOhm and 20 pF low-pass outside the loop,
-which rejects supply ripple and noise above the loop's bandwidth. The filter is bypassed from
-power-up until 16 clock cycles after the search, so the step to the trimmed level is not filtered,
-and the pin is held low while the core starts, so VREF rises without overshoot. The core and the
+clock cycle from a StrongARM comparator. While the gates are held, a small tracker keeps the
+amplifier's output at their level, so the loop closes again without a kick, and it holds the second
+stage's gate where the closed loop holds the first-stage output X2. For each decision X2 and a
+matched capacitor are equalized to that gate and the comparator reads X2 against the capacitor, so
+the search nulls the offset the closed loop sees. The code then stays static. The VREF pin sits
+behind a 1 MOhm and 20 pF low-pass outside the loop, which rejects supply ripple and noise above the
+loop's bandwidth. The filter is bypassed from power-up until 16 clock cycles after the search, so
+the step to the trimmed level is not filtered, and DONE rises only once the filter is in, so the
+clock may stop at DONE. The pin is held low while the core starts, after any loss of supply too, so
+VREF rises without overshoot. The core and the
 amplifier's input pair are drawn (doc/layout.md), and every bench simulates their extracted
 netlists.
 
@@ -214,7 +218,9 @@ rtl/amavref_seq.sv runs the power-up search. Its testbench (rtl/tb/amavref_seq_t
 benches/sar_bench.py) wraps it in a model of the trim loop, whose LSB and half LSB come from the
 model's DAC-step block at tt. It sweeps the amplifier offset from -36 to +36 LSB in eighths of an
 LSB, adds comparators stuck at 0 and at 1, and checks the order of CAL, STROBE and the code at
-every edge, the final code, its half LSB and DONE. A reset test asserts RST_N at 48 clock edges,
+every edge, the final code, its half LSB, FILTER and DONE after it. The sequencer waits 48 cycles
+after reset, so the trim DAC and the amplifier's bias have settled whatever the supply ramp, and
+DONE rises half a cycle after FILTER, about 74 cycles after reset. A reset test asserts RST_N at 80 clock edges,
 each at 8 points of the cycle, and counts every unknown or undriven output from the first reset
 on. The stock OpenROAD flow (flow/, benches/sar_flow.py) places and routes the sequencer on
 sky130hd with the slow (ss, 1.40 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, a 1 MHz clock and
@@ -231,6 +237,7 @@ Each is a patch in tests/faults/ that signoff applies to a copy and that must fa
 | divider_wrong_string | one B divider unit wired into the A string in the layout | LVS (amavref_core) |
 | cmp_registered_late | CMP registered one cycle late in the sequencer | logic_bench (amavref) |
 | bypass_gate_on_filter | the output filter's bypass NMOS gated from FILTER instead of its inverse, so the bypass never opens | psrr_min (amavref) |
+| store_cap_on_vdd | the output cell's store capacitor on VDD instead of VSS, so the power-up timer keeps its charge through a dropout | dropout_peak (amavref) |
 
 ## Ports
 
@@ -240,7 +247,7 @@ Each is a patch in tests/faults/ that signoff applies to a copy and that must fa
 | VREF | out | 600 mV, into 2 pF and a MOS gate, no DC load |
 | CLK | in | 1 MHz bench clock |
 | RST_N | in | active low, released at the end of the supply ramp |
-| DONE | out | high once the trim code is static |
+| DONE | out | high once the reference is final: trim code static and output filter in; CLK may stop |
 
 ## Files
 

@@ -4,7 +4,8 @@ Amavref is a 600 mV bandgap reference on SKY130 for the ADC and synthesizer of a
 from 1.4 to 1.95 V over -20 to 85 C and draws about 27 uA. The core sums a CTAT and a PTAT current
 into one res_high_po resistor through lvt PMOS mirrors, so VREF is a current-mode output with no DC
 load allowed. An error amplifier holds two divider taps equal. At every power-up a 6-bit SAR trims
-the amplifier's offset, after which the code stays static and DONE rises. The VREF pin sits behind
+the amplifier's offset, after which the code stays static, the output filter goes in and DONE rises.
+The VREF pin sits behind
 a 1 MOhm and 20 pF low-pass outside the loop, which rejects supply ripple and noise above the
 loop's bandwidth. The filter is bypassed from power-up until the loop has settled at the trimmed
 level, and the pin is held low while the core starts, so VREF rises without overshoot.
@@ -41,7 +42,7 @@ level, and the pin is held low while the core starts, so VREF rises without over
 | VREF | out | 600 mV reference, into a capacitive load of up to 2 pF and MOS gates |
 | CLK | in | 1 MHz calibration clock, digital levels on VDD |
 | RST_N | in | active-low reset, released at the end of the supply ramp |
-| DONE | out | high once the trim code is static |
+| DONE | out | high once the reference is final: trim code static and output filter in; CLK may stop |
 
 ## Operating conditions
 
@@ -61,15 +62,20 @@ moves VREF by the load current times that resistance.
 ## Calibration
 
 RST_N low holds the sequencer in reset with code 0 and the loop closed. After RST_N rises the
-sequencer waits 32 clock cycles for the core to settle, then raises CAL. The mirror gates are held
-on a capacitor, both amplifier inputs move to one tap, and after two settling cycles six decisions
-are made, the sign first and then magnitude bits 4 to 0. CAL falls and DONE rises half a cycle
-after the last decision, about 42 cycles after reset is released. The final code carries half an
-LSB, so the search rounds to the nearest step. The core's output then moves to the trimmed level,
-by about 1.5 mV per code, while the output filter is still bypassed. The sequencer's FILTER output
-rises 16 cycles after the search ends (15.5 us after DONE), and the filter is in from then on. One LSB is 0.13 to 0.14 mV at the amplifier input
-and 1.4 to 1.6 mV at VREF over the corners. A stuck comparator ends the search at code +31 or -31,
-and DONE still rises.
+sequencer waits 48 clock cycles, so that the trim DAC and the amplifier's bias have settled whatever
+the supply ramp, then raises CAL. The mirror gates are held on a capacitor, both amplifier inputs
+move to one tap, and after two settling cycles six decisions are made, the sign first and then
+magnitude bits 4 to 0. For each decision the first stage's output X2 and a matched capacitor are
+equalized to the level at which the closed loop holds X2, and the comparator reads X2 against that
+capacitor after 400 ns of integration, so the search nulls the amplifier's offset as the closed
+loop sees it. CAL falls half a cycle after the last decision, about 58 cycles after reset is
+released. The final code carries half an LSB, so the search rounds to the nearest step. The core's
+output then moves to the trimmed level, by about 1.1 mV per code, while the output filter is still
+bypassed. The sequencer's FILTER output rises 16 cycles after the search ends (15.5 us after CAL
+falls), and DONE rises half a cycle later, about 74 cycles after reset is released (84 us after the
+start of a 10 us ramp). From DONE on nothing changes, so CLK may stop. One LSB is 0.095 to 0.106 mV
+at the amplifier input and about 1 mV at VREF over the corners. A stuck comparator ends the search
+at code +31 or -31, and DONE still rises.
 
 ## Electrical characteristics
 
@@ -127,8 +133,10 @@ Run: the clean-clone .ci/run at commit e7b6537 on 2026-12-26.
 Above the reference loop's bandwidth (0.2 to 0.3 MHz) the loop no longer rejects the supply, and
 the core's output follows it with a gain near one. The output filter takes that to the PSRR floor in
 the table, which is lowest at code +31 between 0.1 and 0.3 MHz. On power-up the output cell holds
-the core's output low until an RC timer from VDD has run out and PG has left VSS, then lets the pin
-follow through the closed bypass, on supply ramps from 100 ns to 1 ms (design notes, Output filter).
+the core's output low until an RC timer has run out, then lets the pin follow through the closed
+bypass, on supply ramps from 100 ns to 1 ms (design notes, Output filter). The timer runs only once
+PG has left VSS and starts afresh whenever VDD drops, so a short loss of supply is followed by the
+same clean start and a new calibration.
 
 ## Curves
 
@@ -147,6 +155,8 @@ The model's spectrum runs from 10 Hz to 1 MHz, the .noise runs from 1 to 100 kHz
 ![Model against circuit](plots/model_agreement.png)
 
 ![Power-up and calibration](plots/calibration.png)
+
+![Offset left after the power-up trim](plots/offset_left.png)
 
 ![Supply step](plots/supply_step.png)
 

@@ -479,6 +479,26 @@ peaked at 643.9 mV on the way), so this comes from the calibration, not from the
 found its cause. The calibration waits 32 cycles after reset whatever the ramp, so with a 100 ns
 ramp it begins about 10 us sooner after the supply rose.
 
+We could not reproduce that figure from a clean deck. benches/fast_ramp.sp (calibrate.sp with the
+bench's ramp parameter at 100 ns, so that RST_N and the clock follow the fast ramp) on the cells of
+commit 08cb964 ends at slow_cold at code 0 with +0.0612 mV left and VREF at 599.74 mV, the same to
+the last digit as the 10 us ramp (signoff sim fast_ramp calibrate --corner slow_cold in a worktree of
+that commit), and at tt and fast_hot as well. The recorded -0.10 mV therefore came from the set-up
+of that run, not from the calibration. The fast ramp did show two faults of the new trim:
+- With X2 equalized to GATE alone (commit 504a335), VREF peaked at 624 mV at tt and 796 mV at fast_hot
+  on the 100 ns ramp. HOLD starts at VSS, so EQ is on for about 200 ns while the supply ramps, and the
+  old equalize to X1 had clamped X2 at the diode's level while the tail came up. X1 is now shorted to
+  X2 by a switch gated from a NOR of HOLD and CAL, which never moves in calibration: 597.99 to 600.18
+  mV. Two switches in series, one gated by CALB, left 0.021 to 0.061 mV of offset in calibration
+  through their middle node, and an lvt switch leaked 0.10 mV into X2 at fast_hot.
+- With the bias units four times larger (Trim budget, below), the bias settles more slowly after the
+  ramp. At the 32-cycle wait, code +3 still drifted by 0.25 LSB of 0.1 mV at slow_cold after a 10 us
+  ramp and by 0.49 LSB after a 100 ns one. The sequencer now waits 48 cycles: 0.047 and 0.051 LSB
+  at the worst corners (rows trim_settle and trim_settle_fast_ramp, signoff sim dac_settle
+  dac_settle_fast at the three corners at commit 0ba0fcc). The search then starts 50 us after a 100
+  ns ramp, later than it did after a 10 us ramp before, and DONE rises 84 us after the start of a
+  10 us ramp.
+
 ## DONE after the output filter
 DONE rose with CAL's fall, while FILTER, which opens the output filter's bypass, followed 15.5
 cycles later and only if the clock kept running. A user who stopped CLK at DONE kept the bypass
@@ -685,6 +705,74 @@ residual offset. lowv_calibrated therefore stands in signoff/pending until the g
   mV/V (the row asks for 4), and the nominal slow_cold part ended with -0.10 mV left against +0.06
   mV. Dropped. A second try would widen the loads with the tail, so that X1 and the second stage
   stay where they are, and move Rz and Cc for the margin at slow_cold.
+
+## Trim budget
+Review Q3 restated the calibration's budget at the amplifier input: half the real step, the decision
+error (the comparator's offset and hysteresis over the integrate gain) and the offset that
+calibration sees against the closed loop's must stay within 0.12 mV in every part. Before this work
+the 40 lowv samples at slow_cold ended with -0.150 to +0.116 mV at 1.4 V (sigma 0.064 mV) and -0.119
+to +0.095 mV at 1.8 V, and sample 9 missed lowv_calibrated (signoff sim lowv --corner slow_cold
+--samples 40 at commit 4c68f92). The trim_budget command bench measures the terms one by one:
+- trim_step holds the analog top's amplifier and DAC in a DC loop of the bench's own at the core's TA
+  and PG and steps through all 64 codes. It prints the real step between neighbouring codes, the
+  largest of them and the half LSB.
+- decision runs the same blocks in calibration, with the comparator, STROBE on the clock and the
+  code at -0, and steps a bench current into X2 by 0.004 mV of input a cycle, up through zero and
+  back. The current's size at the input comes from the closed loop. It prints where X2 integrates to
+  zero against the closed loop's own zero (the calibration-mode offset) and where the comparator's
+  decisions flip going up and going down (the decision error).
+
+### Offset seen in calibration
+- Cause. The search equalized X2 to X1 and nulled the pair's current at X2 = X1, while the closed
+  loop holds X2 where the second stage balances with OUT at PG: X2 - X1 = -2.37, -1.99 and -2.44
+  mV at slow_cold, tt and fast_hot, against a first-stage DC gain of 129, 136 and 118, which is 0.018
+  to 0.021 mV at the input (DC runs of the amplifier block with the DAC removed). The decision bench
+  read 0.0175 mV at slow_cold, and over six slow_cold samples 0.004 to 0.045 mV, since the second
+  stage's replica mismatch moves X2 - X1 too (signoff sim decision at commit 08cb964).
+- Attempt 1, X2 equalized to GATE, which the output tracker holds at the closed loop's X2 level in
+  calibration, and the comparator reading X2 against GATE. 0.023 to 0.026 mV at the three corners:
+  X2 kept about 1 mV of the equalize switch's release and of the preamplifier's kickback, while GATE,
+  driven by the tracker, lost its share. A slower release edge (inverter NMOS at L = 4 and 8) changed
+  nothing. Not committed alone.
+- Attempt 2, a half-size dummy switch on X2 driven by the inverted EQ: +0.004, -0.021 and -0.024 mV.
+  The dummy's charge grows with the supply and the switch's residue does not, so no one size serves
+  the three corners.
+- Attempt 3, kept: REF, a capacitor the size of X2's load behind a switch like X2's, equalized to
+  GATE with X2, and the comparator reads X2 against REF, so the release and the kickback land on both
+  inputs. Sides of 6, 8.66 and 11 um gave up to 0.047, 0.020 and 0.009 mV. With 11 um, and REF
+  following GATE out of calibration (a REF left floating threw the first equalize onto GATE and the
+  held PG moved 0.85 mV at fast_hot), the decision bench reads 0.0077, 0.0002 and 0.0057 mV at
+  slow_cold, tt and fast_hot (row calibration_offset, 0.015 mV).
+
+### Decision error
+With the REF scheme the nominal decision error is 0.0045, 0.0003 and 0.0025 mV at the three corners,
+with no hysteresis the 0.004 mV steps resolve, and the integrate gain is 34, 41 and 47 (row
+decision_error, 0.03 mV). Over six slow_cold samples with X2 equalized to GATE alone, the
+comparator still tripped 0.11 to 1.3 mV from zero at X2, 0.003 to 0.05 mV at the input, the latch's
+own offset over the preamplifier's gain (signoff sim decision --samples 6 on the cells of commit 08cb964
+with attempt 1 in place, not committed). The offset-left rows below hold the whole budget over 40 parts, which the
+decision error of the nominal part cannot.
+
+### Real step
+- The M-2M ladder divides by a little less than two at each node in the kit's models (a ratio of
+  0.975 a stage at every unit size we tried, W/L from 1/8 to 8/8), so the lowest bit is 8% above the
+  mean step and the MSB 14.6 times it. At slow_cold the step was 0.147 mV on average and 0.162 mV at
+  its largest (signoff sim trim_step on the cells of commit 08cb964). A ladder termination on PARK in place of VDD
+  changed nothing. Series units 5% narrower made the ladder binary at slow_cold, but left a step of
+  1.19 LSB at the major carries at fast_hot, and the compression is what keeps those carries small
+  under mismatch, so we kept the ladder.
+- Attempt 1, kept: a fourth reference unit and a copy of a twenty-fourth in place of a
+  twenty-second. The mean step is 0.106, 0.099 and 0.095 mV at slow_cold, tt and fast_hot and the
+  largest, the sign step of twice the half LSB, 0.117, 0.112 and 0.110 mV, with 3.33, 3.12 and
+  2.99 mV of range. The model's 1000 parts need codes -21 to +26, -22 to +27 and -23 to +29 at the
+  three corners (row offset_code_spare). Over 40 slow_cold samples, though, the step ran from 0.083
+  to 0.146 mV on average and 0.095 to 0.163 mV at its largest, 6 samples over 0.13 mV: the
+  amplifier's tail current spread from 1.11 to 2.01 uA between samples, and gm1 with it.
+- Attempt 2, kept: bias units four times larger at the same W/L (the multiplier, the tail and the
+  tracker's tail; the multiplier's NMOS mirror at W = 8, L = 16). The largest step over the 40
+  slow_cold samples is 0.106 to 0.135 mV, 5 samples over 0.13 mV, with the mean step spread to 6%
+  sigma in place of 13% (signoff sim trim_step --corner slow_cold --samples 40 at commit 0ba0fcc).
+  The bias then settled too slowly for the 32-cycle wait (Supply ramps, above).
 
 ## Headroom of the comparator and the input pair
 Review P4 asked for the headroom of the comparator preamplifier's tail at slow_cold and of the input
