@@ -220,7 +220,8 @@ model's DAC-step block at tt. It sweeps the amplifier offset from -36 to +36 LSB
 LSB, adds comparators stuck at 0 and at 1, and checks the order of CAL, STROBE and the code at
 every edge, the final code, its half LSB, FILTER and DONE after it. The sequencer waits 48 cycles
 after reset, so the trim DAC and the amplifier's bias have settled whatever the supply ramp, and
-DONE rises half a cycle after FILTER, about 74 cycles after reset. A reset test asserts RST_N at 80 clock edges,
+each trial code is held for two cycles, of which the second decision is read, and DONE rises half
+a cycle after FILTER, about 80 cycles after reset. A reset test asserts RST_N at 88 clock edges,
 each at 8 points of the cycle, and counts every unknown or undriven output from the first reset
 on. The stock OpenROAD flow (flow/, benches/sar_flow.py) places and routes the sequencer on
 sky130hd with the slow (ss, 1.40 V, -40 C) and fast (ff, 1.95 V, -40 C) Liberty, a 1 MHz clock and

@@ -65,14 +65,14 @@ RST_N low holds the sequencer in reset with code 0 and the loop closed. After RS
 sequencer waits 48 clock cycles, so that the trim DAC and the amplifier's bias have settled whatever
 the supply ramp, then raises CAL. The mirror gates are held on a capacitor, both amplifier inputs
 move to one tap, and after two settling cycles six decisions are made, the sign first and then
-magnitude bits 4 to 0. For each decision the first stage's output X2 and a matched capacitor are
+magnitude bits 4 to 0, each on a trial code held for two cycles. For each decision the first stage's output X2 and a matched capacitor are
 equalized to the level at which the closed loop holds X2, and the comparator reads X2 against that
 capacitor after 400 ns of integration, so the search nulls the amplifier's offset as the closed
-loop sees it. CAL falls half a cycle after the last decision, about 58 cycles after reset is
+loop sees it. CAL falls half a cycle after the last decision, about 64 cycles after reset is
 released. The final code carries half an LSB, so the search rounds to the nearest step. The core's
 output then moves to the trimmed level, by about 1.1 mV per code, while the output filter is still
 bypassed. The sequencer's FILTER output rises 16 cycles after the search ends (15.5 us after CAL
-falls), and DONE rises half a cycle later, about 74 cycles after reset is released (84 us after the
+falls), and DONE rises half a cycle later, about 80 cycles after reset is released (90 us after the
 start of a 10 us ramp). From DONE on nothing changes, so CLK may stop. One LSB is 0.095 to 0.106 mV
 at the amplifier input and about 1 mV at VREF over the corners. A stuck comparator ends the search
 at code +31 or -31, and DONE still rises.

@@ -496,8 +496,8 @@ of that run, not from the calibration. The fast ramp did show two faults of the 
   ramp and by 0.49 LSB after a 100 ns one. The sequencer now waits 48 cycles: 0.047 and 0.051 LSB
   at the worst corners (rows trim_settle and trim_settle_fast_ramp, signoff sim dac_settle
   dac_settle_fast at the three corners at commit 0ba0fcc). The search then starts 50 us after a 100
-  ns ramp, later than it did after a 10 us ramp before, and DONE rises 84 us after the start of a
-  10 us ramp.
+  ns ramp, later than it did after a 10 us ramp before. With the two-cycle trials of the next section,
+  DONE rises 90 us after the start of a 10 us ramp.
 
 ## DONE after the output filter
 DONE rose with CAL's fall, while FILTER, which opens the output filter's bypass, followed 15.5
@@ -773,6 +773,31 @@ decision error of the nominal part cannot.
   slow_cold samples is 0.106 to 0.135 mV, 5 samples over 0.13 mV, with the mean step spread to 6%
   sigma in place of 13% (signoff sim trim_step --corner slow_cold --samples 40 at commit 0ba0fcc).
   The bias then settled too slowly for the 32-cycle wait (Supply ramps, above).
+- Attempt 3, not kept: the copy 3.5% narrower (W = 8.2, with its degeneration scaled). The largest
+  step is 0.105 to 0.134 mV over the 40 slow_cold samples, 3 over 0.13 mV, and the model's parts at
+  fast_hot reach code +30, one code from the end (signoff sim trim_step --corner slow_cold --samples
+  40 and signoff sim model --corner fast_hot in a worktree of commit fe7114e with the copy changed).
+  The row trim_step_max_mismatch stays in signoff/pending. The spread is gm1's, and a step that held
+  0.13 mV in every sample would leave the range short of the model's parts; a DAC current taken from
+  the amplifier's own bias would track gm1 but drift as T (review DR7).
+
+### Positive trials and the slow X1
+The first signoff run with the REF scheme (signoff run signoff/amavref.toml at commit 0ba0fcc) met
+lowv_calibrated in every sample, but one part missed the offset-left rows at every corner: tt sample
+22 ended at code +16 with -0.198 mV left where code +14 was expected, fast_hot sample 22 at +16 with
+-0.133 mV, and the same part at 1.8 V and slow_cold at +14 with -0.121 mV. Its offset, about 1.5 mV,
+lies just under the trim of code +16, and the search kept the MSB. A positive code sinks its current
+from X1, the diode of the first stage's mirror, whose load gates (about 2.7 pF) follow a new current
+with a time constant of about 135 ns. The first decision on a new code, 140 to 500 ns after it was
+applied, integrated about 12% too little of the change, 2 LSB of the MSB's 16. Against X1 as the
+reference, before the REF scheme, part of it had cancelled. The static decision bench cannot see it:
+at code +16 held, calibration and the closed loop agree within 0.008 mV at tt.
+
+The sequencer now holds each trial code for two cycles and reads the second decision, so X1 has
+settled for more than a microsecond (six cycles more, DONE 90 us after the start of a 10 us ramp).
+The sequencer testbench's comparator model decides the first strobe after a code change on the code
+before it, so a sequencer that reads the first decision fails the trials check, and the planted fault
+cmp_registered_late, which then reads the first decision of each trial, is still caught by it.
 
 ## Headroom of the comparator and the input pair
 Review P4 asked for the headroom of the comparator preamplifier's tail at slow_cold and of the input
