@@ -78,8 +78,6 @@ let outside_plus = abs(v(vref_plus) - vref_plus_final) gt 0.005 * vref_plus_fina
 let outside_minus = abs(v(vref_minus) - vref_minus_final) gt 0.005 * vref_minus_final
 let last_plus = vecmax(outside_plus * index)
 let last_minus = vecmax(outside_minus * index)
-let settle_code_plus31_us = time[last_plus + 1] * 1e6
-let settle_code_minus31_us = time[last_minus + 1] * 1e6
 let end_plus = outside_plus[length(time) - 1]
 let end_minus = outside_minus[length(time) - 1]
 
@@ -110,12 +108,16 @@ if vcore_zero > 0.3
 else
   echo "startup: the core at code 0 never started, no core current ratio"
 end
+* The time after the last point outside exists only when VREF ends inside its band, so it is read
+* there alone. Read always, it ran past the end of the run on a core that never started.
 if end_plus = 0
+  let settle_code_plus31_us = time[last_plus + 1] * 1e6
   echo "settle_code_plus31_us = $&settle_code_plus31_us"
 else
   echo "startup: VREF at code +31 is still outside 0.5% at the end of the run, no settling time"
 end
 if end_minus = 0
+  let settle_code_minus31_us = time[last_minus + 1] * 1e6
   echo "settle_code_minus31_us = $&settle_code_minus31_us"
 else
   echo "startup: VREF at code -31 is still outside 0.5% at the end of the run, no settling time"

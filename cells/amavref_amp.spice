@@ -41,7 +41,7 @@ XMBC4 VC BN MID4 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd
 * BIAS START-UP
 * The pull-up is lvt so that it conducts from VDD - BN of about 0.5 V. A pfet_01v8 here needed
 * about 1 V, so the bias started only near 1.75 V at tt and tens of us late at slow_cold. MS2 is four
-* times MB3, which holds KICK low once the bias runs at every corner. The pull-up then draws
+* times MB3's W/L, which holds KICK low once the bias runs at every corner. The pull-up then draws
 * 0.3 uA at tt and 0.7 uA at fast_hot.
 XMS1 KICK BN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMS2 KICK BN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -125,7 +125,7 @@ XSGTRACK GATE CAL TRACK VSS sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 nf=1 ad=0.
 XMTT TCOMMON BP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one bias unit, as XMT1
 XMTP1 TDIODE OUT TCOMMON VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ non-inverting input; 4 um2, a few mV of offset is a few fC at S_hold
 XMTP2 TRACK PG TCOMMON VDD sky130_fd_pr__pfet_01v8_lvt W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMTP1, its match
-XMTN1 TDIODE TDIODE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMB3
+XMTN1 TDIODE TDIODE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 8 um2: its offset only places OUT a few mV from PG in calibration
 XMTN2 TRACK TDIODE VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XMTN1, its match
 XCTRACK GATE OUT sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ about 100 fF, follower bandwidth near 5 MHz against the OUT pole above 100 MHz
 
@@ -166,7 +166,7 @@ XIEQ_P EQD HOLD VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.
 * REF is a capacitor the size of X2's load behind a switch like X2's, so the release's channel charge
 * and the preamplifier's kickback land on both comparator inputs alike. Against GATE directly, X2
 * alone kept about 1 mV of them, 0.023 mV at the input at every corner (decision bench, nominal).
-* Minimum width. At W = 1 the release put X2 2 to 4 mV off X1 (-3.4 mV at slow_cold and 1.4 V, +2.4 mV
+* Minimum width. Equalized to X1 at W = 1, the release put X2 2 to 4 mV off X1 (-3.4 mV at slow_cold and 1.4 V, +2.4 mV
 * at fast_hot and 1.8 V), the mirror returned it only over about 150 ns, and the codes found at 1.8 V
 * came out a third of an LSB low. At W = 0.42 the on-resistance, some tens of kOhm against about
 * 150 fF at X2, still shorts the pair in about 10 ns (estimate).
