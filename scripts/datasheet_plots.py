@@ -212,10 +212,10 @@ def offset_left(run, out):
     """The amplifier offset left after trim of every mismatch part in the four sets, against the 0.12 mV of
     the offset-left rows and the 0.15 mV that counts as calibrated."""
     figure, axes = plt.subplots(figsize=SIZE)
-    for row, (bench, corner, name, label) in enumerate(OFFSET_SETS):
+    for row, (bench, corner, name, _) in enumerate(OFFSET_SETS):
         values = 1e3 * sample_values(run, bench, "post.log", name, corner)
         jitter = np.linspace(-0.25, 0.25, values.size)
-        axes.plot(values, row + jitter, "o", markersize=3, label=f"{label} ({values.size} parts)")
+        axes.plot(values, row + jitter, "o", markersize=3)
     for limit, style in ((OFFSET_LIMIT_MV, "--"), (measure.CALIBRATED_MV, ":")):
         for sign in (-1, 1):
             axes.axvline(sign * 1e3 * limit, color="tab:gray", linestyle=style, linewidth=0.8)

@@ -182,8 +182,10 @@ def lines(run, layout):
         f"lowv; {EXTRACTED}", row_range(rows, "offset_left_lowv_nominal"))
     add("Offset left after calibration", "100 ns supply ramp", "mV", f"fast_ramp; {EXTRACTED}",
         row_over_corners(rows, "fast_ramp_offset_left"))
-    add("Largest trim step at the amplifier input", "between neighbouring codes, 40 mismatch runs", "mV",
-        f"trim_step; {EXTRACTED}", row_range(rows, "trim_step_max"))
+    add("Largest trim step at the amplifier input", "between neighbouring codes", "mV",
+        f"trim_step; {EXTRACTED}", row_over_corners(rows, "trim_step_max"))
+    add("Largest trim step at the amplifier input", "slow_cold, 40 mismatch runs", "mV",
+        f"trim_step; {EXTRACTED}", row_range(rows, "trim_step_max_mismatch"))
     add("Decision error of the calibration", "at the amplifier input", "mV", f"decision; {EXTRACTED}",
         row_over_corners(rows, "decision_error"))
     add("Offset seen in calibration against the closed loop", "at the amplifier input", "mV",

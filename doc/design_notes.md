@@ -223,6 +223,13 @@ point), and the psrr, loop and tc benches once they existed.
   at every corner and at codes 0 and +-31.
 - The same bias fix removed the trim step's drift at slow_cold (-6.3% to -0.8% from -20 to 85 C),
   since the drains of MB2 and MB4 had followed temperature as well as the supply.
+- With the bias units four times larger for the trim step's spread (Trim budget), PSRR at 1 kHz at
+  code +31 and slow_cold rose from 45.0 to 47.5 dB on the extracted core and pair, above the 46 dB
+  we had aimed at before drawing, and the line sensitivity at +31 fell from 3.65 to 2.59 mV/V
+  (clean-clone .ci/run at commit b07cdab). The figures are of the nominal part, so the matching is
+  not the cause; the longer units (L = 8 in place of 4 for the PMOS, 16 in place of 4 for the NMOS
+  mirror) have a higher output resistance, and the tail follows the supply less, which we believe
+  but have not isolated. psrr_code31_design left signoff/pending.
 
 ## Crossings of the ranges
 Each block's shortest bench was run once, outside CI, at the crossings that the specification's
