@@ -621,6 +621,7 @@ Review S6 found 2 of 40 fast_hot samples more than one LSB off after trim. The p
 residual_lsb now holds the offset left after trim, TA - TB at the end of the calibrate run, to one
 LSB over the 40 fast_hot samples. It divides by the design LSB of 0.15 mV at the amplifier input.
 The real step at fast_hot is about 0.135 mV (0.132 to 0.149 mV between the samples of one run).
+The row offset_left_fast_hot, at most 0.12 mV, has since replaced it (Trim budget).
 
 - At the commit before this work (signoff sim calibrate --corner fast_hot --samples 40 at a0c538d,
   stopped after 16 samples), sample 4 ended at code +1 with -0.227 mV (1.51 LSB), where +0 leaves
@@ -712,6 +713,11 @@ residual offset. lowv_calibrated therefore stands in signoff/pending until the g
   mV/V (the row asks for 4), and the nominal slow_cold part ended with -0.10 mV left against +0.06
   mV. Dropped. A second try would widen the loads with the tail, so that X1 and the second stage
   stay where they are, and move Rz and Cc for the margin at slow_cold.
+
+The budget of an integrate gain of 100 was set for an unstored comparator offset of 10 mV. With the
+offset stored, the figure that counts is the decision error at the input, which the decision bench
+now prints at every corner (Trim budget, below), so integrate_gain left signoff/pending. The gain
+itself is 34, 41 and 47 at slow_cold, tt and fast_hot with the REF scheme.
 
 ## Trim budget
 Review Q3 restated the calibration's budget at the amplifier input: half the real step, the decision
