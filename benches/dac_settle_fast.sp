@@ -4,6 +4,7 @@ Amavref trim DAC settling after a 100 ns supply ramp, code held at +3
 .include benches/stimulus.spice
 
 * SUPPLY RAMP
+* This .param comes after the stimulus's own ramp=10u, and ngspice keeps the last definition.
 .param ramp=100n rsource=10
 vsupply supply_source 0 pwl(0 0 {ramp} {vdd})
 rsupply supply_source vdd {rsource}

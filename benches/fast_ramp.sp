@@ -5,7 +5,8 @@ Amavref calibration from a 100 ns supply ramp
 .include benches/stimulus.spice
 
 * SUPPLY RAMP
-* The bench stimulus takes its edges from ramp, so the clock and RST_N follow the fast ramp too.
+* The bench stimulus takes its edges from ramp, so the clock and RST_N follow the fast ramp too. This
+* .param comes after the stimulus's own ramp=10u, and ngspice keeps the last definition.
 .param ramp=100n rsource=10
 vsupply supply_source 0 pwl(0 0 {ramp} {vdd})
 rsupply supply_source vdd {rsource}
