@@ -3,7 +3,7 @@ CONFIG := signoff/amavref.toml
 CORNER ?= tt
 SAMPLES ?= 0
 
-.PHONY: setup build rtl layout pictures gmid test calibrate crossings flow sequencer-picture signoff datasheet clean
+.PHONY: setup build rtl layout pictures gmid test calibrate crossings bias-crossings flow sequencer-picture signoff datasheet clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -65,6 +65,12 @@ calibrate: setup build
 # each block's shortest bench at the crossings of the ranges, once and outside CI
 crossings: setup build
 	$(PYTHON) scripts/crossings.py
+
+# the amplifier's bias start-up at every process, passive, supply and temperature crossing, once and
+# outside CI; PULLUP_SCALE widens the start-up pull-up for its margin
+PULLUP_SCALE ?= 1
+bias-crossings: setup
+	$(PYTHON) scripts/bias_crossings.py --pullup-scale $(PULLUP_SCALE)
 
 # the sequencer through the stock OpenROAD flow, into build/flow
 flow:

@@ -20,11 +20,11 @@ xdut vdd 0 vref clk rst_n done amavref
 
 .control
 set num_threads=1
-save v(vdd) v(vref) v(done) i(vsupply) v(xdut.xanalog.pg) v(xdut.cal) v(xdut.sign) v(xdut.mag4) v(xdut.mag3) v(xdut.mag2) v(xdut.mag1) v(xdut.mag0) v(xdut.xanalog.ta) v(xdut.xanalog.tb) v(xdut.xanalog.vcore) v(xdut.filter)
+save v(vdd) v(vref) v(done) i(vsupply) v(xdut.xanalog.pg) v(xdut.cal) v(xdut.sign) v(xdut.mag4) v(xdut.mag3) v(xdut.mag2) v(xdut.mag1) v(xdut.mag0) v(xdut.xanalog.ta) v(xdut.xanalog.tb) v(xdut.xanalog.vcore) v(xdut.filter) v(xdut.xanalog.xamp.bp)
 tran 100n 140u
 rusage time
 set wr_singlescale
 set wr_vecnames
-wrdata calibrate.txt v(vdd) v(vref) v(done) i(vsupply) v(xdut.xanalog.pg) v(xdut.cal) v(xdut.sign) v(xdut.mag4) v(xdut.mag3) v(xdut.mag2) v(xdut.mag1) v(xdut.mag0) v(xdut.xanalog.ta) v(xdut.xanalog.tb) v(xdut.xanalog.vcore) v(xdut.filter)
+wrdata calibrate.txt v(vdd) v(vref) v(done) i(vsupply) v(xdut.xanalog.pg) v(xdut.cal) v(xdut.sign) v(xdut.mag4) v(xdut.mag3) v(xdut.mag2) v(xdut.mag1) v(xdut.mag0) v(xdut.xanalog.ta) v(xdut.xanalog.tb) v(xdut.xanalog.vcore) v(xdut.filter) v(xdut.xanalog.xamp.bp)
 .endc
 .end

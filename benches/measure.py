@@ -16,6 +16,7 @@ SETTLE_BAND = 0.005
 KICK_LEAD_S = 0.1e-6
 KICK_WINDOW_S = 2.5e-6
 FINAL_WINDOW_S = 5e-6
+BIAS_WINDOW_S = 20e-6
 CODE_BITS = ("mag4", "mag3", "mag2", "mag1", "mag0")
 
 
@@ -222,6 +223,20 @@ def calibrate_figures(columns, supply):
     return figures, undefined
 
 
+def bias_ripple_mv(columns, supply):
+    """Peak-to-peak of the amplifier tail's gate drive VDD - BP from DONE to the end of the run."""
+    time, vdd, bias, done = need(columns, "time", "vdd", "bp", "done")
+    done_time = first_rise(time, done, supply / 2)
+    if done_time is None:
+        raise MeasureError("DONE never rose, so the bias after it is undefined")
+    if time[-1] - done_time < BIAS_WINDOW_S:
+        raise MeasureError(f"the run ends {1e6 * (time[-1] - done_time):.1f} us after DONE, short of the bias window")
+    drive = vdd - bias
+    mask = time >= done_time
+    values = np.concatenate(([value_at(time, drive, done_time)], drive[mask]))
+    return 1e3 * float(np.max(values) - np.min(values))
+
+
 def offset_before_calibration_mv(columns, supply):
     """Amplifier input offset with code 0: TA - TB with the loop closed, over the 5 us before CAL rises."""
     time, tap_a, tap_b, cal = need(columns, "time", "ta", "tb", "cal")
@@ -370,6 +385,7 @@ def main(argv):
         figures["code_expected"] = expected_code(offset)
         figures["residual_mv"] = residual_offset_mv(columns)
         figures["offset_left_mv"] = offset_left_mv(figures["residual_mv"])
+        figures["bias_ripple_mv"] = bias_ripple_mv(columns, supply)
         for reason in undefined:
             print(f"measure: not printed: {reason}", file=sys.stderr)
         log = folder / "run.log"

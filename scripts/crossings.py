@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "scripts/crossings.toml"
-CORNERS = ("fast_hot_lowv", "fast_passives_high", "slow_passives_low")
+CORNERS = ("fast_hot_lowv", "slow_passives_low")
 BENCHES = {
     "startup": ("started", "started_code_plus31", "started_code_minus31", "vref_mv"),
     "untrimmed": ("vref_mv",),

@@ -23,9 +23,12 @@ def header(corner, mismatch=False):
     if corner not in CORNERS:
         raise KeyError(f"unknown corner {corner}")
     spec = CORNERS[corner]
+    return corner_header(spec["process"], spec["rescap"], spec["temp"], spec["vdd"], mismatch)
+
+
+def corner_header(process, rescap, temp, vdd, mismatch=False):
+    """Model lines for any process (tt ss ff sf fs) and passives (low typical high)."""
     base = combined_dir()
-    process = spec["process"]
-    rescap = spec["rescap"]
     res_name = {"typical": "nom", "high": "high", "low": "low"}[rescap]
     lines = [
         f".param MC_MM_SWITCH={1 if mismatch else 0}",
@@ -44,7 +47,7 @@ def header(corner, mismatch=False):
         f".include {base}/corners/{process}/specialized_cells.spice",
         f".include {base}/rescap/res_{rescap}__cap_{rescap}.spice",
         f".include {base}/rescap/res_{rescap}__cap_{rescap}__lin.spice",
-        f".temp {spec['temp']}",
-        f".param vdd={spec['vdd']}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
     ]
     return "\n".join(lines) + "\n"

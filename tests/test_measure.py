@@ -271,6 +271,62 @@ def test_undecided_logic_level_fails():
         measure.logic_level(0.9, SUPPLY)
 
 
+# BIAS AFTER DONE
+def with_bias(columns, amplitude, period=2e-6, start=0.0):
+    """Columns with a tail gate drive of 0.55 V that swings by amplitude peak to peak after start."""
+    time = columns["time"]
+    swing = np.where(time >= start, 0.5 * amplitude * np.sin(2 * np.pi * time / period), 0.0)
+    columns["v(xdut.xanalog.xamp.bp)"] = columns["v(vdd)"] - 0.55 - swing
+    return columns
+
+
+@pytest.mark.parametrize("amplitude", [0.0, 0.004, 0.026])
+def test_bias_ripple_is_the_peak_to_peak_after_done(tmp_path, amplitude):
+    columns = with_bias(synthetic_calibration(), amplitude)
+    loaded = measure.load(write_run(tmp_path / "run.txt", columns))
+    assert measure.bias_ripple_mv(loaded, SUPPLY) == pytest.approx(1e3 * amplitude, abs=0.01)
+
+
+@pytest.mark.parametrize("start, expected", [(30e-6, 0.0), (60e-6, 10.0)])
+def test_bias_ripple_reads_only_after_done(tmp_path, start, expected):
+    columns = synthetic_calibration()
+    columns = with_bias(columns, 0.0)
+    time = columns["time"]
+    # a 10 mV step of the drive before or after DONE at 52 us
+    columns["v(xdut.xanalog.xamp.bp)"] = columns["v(xdut.xanalog.xamp.bp)"] - np.where(time >= start, 0.010, 0.0)
+    loaded = measure.load(write_run(tmp_path / "run.txt", columns))
+    assert measure.bias_ripple_mv(loaded, SUPPLY) == pytest.approx(expected, abs=0.01)
+
+
+def test_bias_ripple_follows_the_drive_not_the_supply_bounce(tmp_path):
+    columns = with_bias(synthetic_calibration(), 0.0)
+    bounce = 0.003 * np.sin(2 * np.pi * columns["time"] / 1e-6)
+    columns["v(vdd)"] = columns["v(vdd)"] + bounce
+    columns["v(xdut.xanalog.xamp.bp)"] = columns["v(xdut.xanalog.xamp.bp)"] + bounce
+    loaded = measure.load(write_run(tmp_path / "run.txt", columns))
+    assert measure.bias_ripple_mv(loaded, SUPPLY) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_bias_ripple_fails_when_done_never_rises(tmp_path):
+    columns = with_bias(synthetic_calibration(), 0.004)
+    columns["v(done)"] = np.zeros_like(columns["time"])
+    with pytest.raises(measure.MeasureError):
+        measure.bias_ripple_mv(measure.load(write_run(tmp_path / "run.txt", columns)), SUPPLY)
+
+
+def test_bias_ripple_fails_when_the_run_ends_soon_after_done(tmp_path):
+    columns = with_bias(synthetic_calibration(), 0.004)
+    columns["v(done)"] = np.where(columns["time"] > 190e-6, SUPPLY, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.bias_ripple_mv(measure.load(write_run(tmp_path / "run.txt", columns)), SUPPLY)
+
+
+def test_bias_ripple_fails_without_the_bias(tmp_path):
+    loaded = measure.load(write_run(tmp_path / "run.txt", synthetic_calibration()))
+    with pytest.raises(measure.MeasureError):
+        measure.bias_ripple_mv(loaded, SUPPLY)
+
+
 # LOW SUPPLY
 def test_shift_is_a_magnitude_in_both_orders():
     assert measure.shift_percent(570.0, 600.0) == pytest.approx(5.0)
@@ -419,7 +475,7 @@ def calibration_with_taps(residual_v):
 
 @pytest.mark.parametrize("residual_v, expected", [(0.24e-3, 0.24), (-0.06e-3, 0.06)])
 def test_calibrate_prints_the_offset_left_from_the_end_of_the_run(tmp_path, monkeypatch, capsys, residual_v, expected):
-    write_run(tmp_path / "calibrate.txt", calibration_with_taps(residual_v))
+    write_run(tmp_path / "calibrate.txt", with_bias(calibration_with_taps(residual_v), 0.002))
     (tmp_path / "run.log").write_text("Total analysis time (seconds) = 12.5\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(SUPPLY))
@@ -427,6 +483,7 @@ def test_calibrate_prints_the_offset_left_from_the_end_of_the_run(tmp_path, monk
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["offset_left_mv"]) == pytest.approx(expected, rel=1e-3)
     assert float(printed["residual_mv"]) == pytest.approx(1e3 * residual_v, rel=1e-3)
+    assert float(printed["bias_ripple_mv"]) == pytest.approx(2.0, abs=0.01)
 
 
 def test_calibrate_without_the_taps_fails(tmp_path, monkeypatch):
