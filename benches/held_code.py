@@ -22,6 +22,10 @@ FOUND_VREF_MV = (570.0, 630.0)
 FOUND_TAPS_MV = 1.0
 HELD_VREF_MV = (500.0, 700.0)
 HELD_TAPS_MV = 7.0
+# Where source stepping fails, ngspice falls back to a transient operating point of 10 us by default.
+# On four held tops at ff with high-value passives, 1.95 V and -20 C that stopped before the amplifier's
+# bias and the core had settled; 300 us lands on the started point, which the checks below still hold.
+OP_FALLBACK = "optran 1 0 1 1u 300u 0"
 
 
 class BenchError(RuntimeError):

@@ -81,6 +81,7 @@ vsupply vdd 0 dc {{vdd}}
 
 .control
 set num_threads=1
+{held_code.OP_FALLBACK}
 set wr_singlescale
 set wr_vecnames
 save {points} {probes}

@@ -33,6 +33,7 @@ iprobe 0 vref_found dc 0 ac 0
 
 .control
 set num_threads=1
+{held_code.OP_FALLBACK}
 set wr_singlescale
 set wr_vecnames
 save v(vdd) {points}

@@ -39,12 +39,15 @@ XMB4 MID4 BN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=16 nf=1 ad=2.32 as=2.32 pd=16
 XMBC4 VC BN MID4 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as XMBC3
 
 * BIAS START-UP
-* The pull-up is lvt so that it conducts from VDD - BN of about 0.5 V. A pfet_01v8 here needed
-* about 1 V, so the bias started only near 1.75 V at tt and tens of us late at slow_cold. MS2 is four
-* times MB3's W/L, which holds KICK low once the bias runs at every corner. The pull-up then draws
-* 0.3 uA at tt and 0.7 uA at fast_hot.
-XMS1 KICK BN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMS2 KICK BN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The pull-up is lvt so that it conducts from VDD - BN of about 0.5 V, where a pfet_01v8 needed about
+* 1 V. Its current grows with VDD - BN, while MS2's follows the bias, which is lowest with fast
+* transistors and high-value resistors at 1.95 V. Two pull-ups in series against MS2 at sixteen times
+* MB3's W/L hold KICK within 6 mV at every crossing of process, passives, supply and temperature, and
+* with the pull-up four times wider. More pull-ups in series start the bias later in the ramp, and it
+* then overshoots further and settles more slowly (design notes, Bias start-up).
+XMS1A KS1 BN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ longest lvt bin; two in series, see above
+XMS1B KICK BN KS1 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS2 KICK BN VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 16 times MB3's W/L
 XMS3 BP KICK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * TAIL
@@ -214,6 +217,7 @@ Cw_TAILMID TAILMID VSS 5f
 Cw_FEED FEED VSS 3f
 Cw_FTOP FTOP VSS 2f
 Cw_KICK KICK VSS 2f
+Cw_KS1 KS1 VSS 1f
 Cw_MILLER MILLER VSS 3f
 Cw_ZERO ZERO VSS 3f
 Cw_CALB CALB VSS 2f

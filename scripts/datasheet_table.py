@@ -10,6 +10,7 @@ import gdstk
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "slow_cold", "fast_hot")
+CROSSINGS = ("fast_passives_high_cold", "fast_passives_high_hot")
 BEGIN = "<!-- BEGIN TABLE: written by scripts/datasheet_table.py from one sign-off run; do not edit by hand -->"
 END = "<!-- END TABLE -->"
 EXTRACTED = "extracted core and pair, other blocks schematic"
@@ -137,6 +138,10 @@ def lines(run, layout):
     add("PSRR at 1 kHz", "code found", "dB", "psrr; extracted core and pair", row_over_corners(rows, "psrr"))
     add("PSRR at 1 kHz", "codes +31 and -31, the worse", "dB", "psrr; extracted core and pair",
         row_over_corners(rows, "psrr_code31"))
+    add("PSRR at 1 kHz", "codes +31 and -31, the worse; ff, high passives, 1.95 V, -20 and 85 C", "dB",
+        "psrr; extracted core and pair", over_corners(run, "psrr", "psrr_code31_db", CROSSINGS))
+    add("Amplifier offset left after trim", "nominal part; ff, high passives, 1.95 V, -20 and 85 C", "mV",
+        f"calibrate; {EXTRACTED}", over_corners(run, "calibrate", "offset_left_mv", CROSSINGS))
     add("PSRR, lowest from 10 Hz to 10 MHz", "code found and +-31, the worst", "dB", "psrr; extracted core and pair",
         row_over_corners(rows, "psrr_min"))
     add("Frequency of the lowest PSRR", "code found and +-31", "kHz", "psrr; extracted core and pair",
