@@ -5,8 +5,8 @@ The plan was reviewed before design work by readers who had no part in it. They 
 cases through it by hand and with the kit's model files, and reported only faults they could show.
 A second review of the plan and the specification added the cases R1 to R3, a review of the
 first cut of the whole circuit added C1 to C9, a review of the design that first passed sign-off
-added S1 to S7, a review of the plan's next steps added P1 to P5, and a review of the quiet
-reference added Q1 to Q5. The table keeps each
+added S1 to S7, a review of the plan's next steps added P1 to P5, a review of the quiet
+reference added Q1 to Q5, and a run at the crossings of the ranges added X1. The table keeps each
 fault, how the plan was changed, and the test or run that covers it. "Exists" says whether that test
 is in the project now.
 
@@ -334,6 +334,13 @@ is in the project now.
        ramps, which a 100 ns ramp needs to rise without overshoot.
      - fast_ramp deck (rows fast_ramp_offset_left and fast_ramp_peak); dac_settle_fast (row
        trim_settle_fast_ramp)
+     - yes
+   * - X1
+     - ff, high passives, 1.95 V: the bias start-up never let go; calibration missed, PSRR 19.5 dB
+       at code +31.
+     - high
+     - Two pull-ups in series, MS2 at sixteen times MB3's W/L.
+     - corners fast_passives_high_cold and _hot; row bias_settled
      - yes
 
 Suspected, not shown

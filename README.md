@@ -200,7 +200,8 @@ make calibrate          # CORNER=slow_cold or SAMPLES=40 to change the run
 make test
 ```
 
-`signoff` is a required tool. It runs every bench at the typical, slow and fast corners, with
+`signoff` is a required tool. It runs every bench at the typical, slow and fast corners and at
+fast transistors with high-value resistors and capacitors at 1.95 V, -20 and 85 C, with
 fixed-seed mismatch where a row asks for it, and holds each figure to the specification
 (`make signoff`, or `signoff run signoff/amavref.toml`). The drawn core and pair have their own
 configurations (signoff/amavref_core.toml and signoff/amavref_pair.toml) with DRC, LVS and one row
@@ -213,6 +214,7 @@ Other targets:
 |---|---|
 | `make flow` | the sequencer through the stock OpenROAD flow into build/flow, timed at the slow and fast corners |
 | `make crossings` | each block's shortest bench at the crossings of the supply, temperature and process ranges, outside CI |
+| `make bias-crossings` | the amplifier's bias start-up alone at every process, passive, supply and temperature corner on both ramps, outside CI (`PULLUP_SCALE=4` for its margin) |
 | `make pictures` | the layout pictures of the core and pair in doc/ |
 | `make sequencer-picture` | the routed sequencer's picture, after `make flow` |
 | `make datasheet RUN_LABEL=...` | the datasheet's table and curves from the sign-off run in build/signoff/amavref |
@@ -280,6 +282,6 @@ Each is a patch in tests/faults/ that signoff applies to a copy and that must fa
 | model/ | the Python model of VREF, its spread and its noise |
 | flow/ | the OpenROAD configuration, constraints and run script of the sequencer |
 | signoff/ | the configurations, the locked limits copy and the pending list |
-| scripts/ | gm/ID table generator, kit corner headers, crossing runs, CPU report, datasheet table and plots |
+| scripts/ | gm/ID table generator, kit corner headers, crossing runs, bias start-up sweep, CPU report, datasheet table and plots |
 | tests/ | unit tests, their inputs (cases/) and the planted faults (faults/) |
 | doc/ | datasheet and its plots, gm/ID tables, design review, design notes, model and layout notes, pictures |

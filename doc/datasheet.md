@@ -81,7 +81,9 @@ at code +31 or -31, and DONE still rises.
 
 Figures are over the three corners of the sign-off (tt at 1.8 V and 27 C, ss with high resistors at
 1.4 V and -20 C, ff with low resistors at 1.95 V and 85 C), and over 40 fixed-seed mismatch runs
-where stated. The core and the amplifier's input pair are simulated from their extracted layouts
+where stated. Two rows hold the crossing of fast transistors with high-value resistors and
+capacitors at 1.95 V, -20 and 85 C, where the amplifier's bias start-up is weakest, and every row
+of the sign-off is also held there. The core and the amplifier's input pair are simulated from their extracted layouts
 (capacitance only), the other analog blocks as schematics with junction areas and estimated wire
 loads (the output cell among them). Typ is the tt figure, or the mean for a spread. Rows marked
 model come from the Python model (doc/model.md), fitted at each corner from block benches of the

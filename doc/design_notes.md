@@ -233,29 +233,70 @@ point), and the psrr, loop and tc benches once they existed.
 
 ## Crossings of the ranges
 Each block's shortest bench was run once, outside CI, at the crossings that the specification's
-ranges allow (`make crossings`, scripts/crossings.toml, at the commit that merged the amplifier's
-bias). The slow and cold crossing (ss, -20 C, 1.4 V) is the slow_cold corner itself. The others are
-fast transistors at 85 C and 1.4 V with fast passives, fast transistors with high resistor and
-capacitor values at 85 C and 1.95 V, and slow transistors with low passives at -20 C and 1.4 V.
-The core and the input pair are extracted, the other blocks schematic. The comparator and the
-sequencer have no bench of their own and are judged in calibrate. Every block worked at every
-crossing, so no case was added as a row.
+ranges allow (`make crossings`, scripts/crossings.toml, on the circuit of commit d74f988). The
+slow and cold crossing (ss, -20 C, 1.4 V) is the slow_cold corner itself. The others
+are fast transistors at 85 C and 1.4 V with low-value passives, and slow transistors with low
+passives at -20 C and 1.4 V. Fast transistors with high-value resistors and capacitors at 1.95 V
+broke the amplifier's bias start-up (Bias start-up, below), so they are now two corners of the
+main configuration, at -20 and 85 C, where every row runs. The core and the input pair are
+extracted, the other blocks schematic. The comparator and the sequencer have no bench of their
+own and are judged in calibrate.
 
-| Bench | Figure | fast_hot_lowv | fast_passives_high | slow_passives_low |
-|---|---|---|---|---|
-| startup | started | 1 | 1 | 1 |
-| startup | started_code_plus31 | 1 | 1 | 1 |
-| startup | started_code_minus31 | 1 | 1 | 1 |
-| startup | vref_mv | 597.82 | 597.85 | 599.39 |
-| untrimmed | vref_mv | 597.82 | 597.85 | 599.39 |
-| dac_settle | trim_settle_lsb | 0.010145 | 0.021999 | 0.0037753 |
-| calibrate | vref_mv | 597.8 | 597.88 | 599.4 |
-| calibrate | done | 1 | 1 | 1 |
-| calibrate | code | 0 | 0 | 0 |
-| calibrate | residual_mv | 0.048515 | 0.062552 | 0.054281 |
-| calibrate | settle_us | 52.007 | 52.006 | 52.008 |
-| calibrate | pg_kick_mv | 0.81288 | 0.96391 | 0.80189 |
-| calibrate | pg_hold_mv | 0.094125 | 0.25273 | 0.1549 |
+| Bench | Figure | fast_hot_lowv | slow_passives_low |
+|---|---|---|---|
+| startup | started | 1 | 1 |
+| startup | started_code_plus31 | 1 | 1 |
+| startup | started_code_minus31 | 1 | 1 |
+| startup | vref_mv | 598.01 | 599.61 |
+| untrimmed | vref_mv | 597.85 | 599.47 |
+| dac_settle | trim_settle_lsb | 0.020487 | 0.0092757 |
+| calibrate | vref_mv | 598.01 | 599.6 |
+| calibrate | done | 1 | 1 |
+| calibrate | code | 0 | 0 |
+| calibrate | residual_mv | 0.029257 | 0.035474 |
+| calibrate | settle_us | 90.007 | 90.008 |
+| calibrate | pg_kick_mv | 0.64997 | 0.59289 |
+| calibrate | pg_hold_mv | 0.11102 | 0.15154 |
+
+## Bias start-up
+- With fast transistors, high-value resistors and capacitors and 1.95 V the amplifier's bias
+  start-up never let go. Its one lvt pull-up (W=0.42 L=20, gate on BN) drew a current that grows
+  with VDD - BN, while MS2, at four times MB3's W/L, sank one that follows the bias, which the
+  high-value resistors make lowest. At -20 C the bias cycled: VDD - BP swung by 24.6 mV peak to
+  peak after DONE, and the nominal part's search ended at code +8 with 0.667 mV of offset left. At
+  85 C the bias rested with MS3 on, the tail followed the supply, and PSRR at 1 kHz at code +31 fell
+  to 19.5 dB (signoff sim of calibrate and psrr at the corners fast_passives_high_cold and
+  fast_passives_high_hot on the circuit of commit c53984e). The sign-off corners hid it, because
+  fast_hot has low-value passives and code 0 carries no trim current.
+- `make bias-crossings` simulates the bias alone at five processes, three passive corners, -20, 27
+  and 85 C, 1.4 and 1.95 V, on 10 us and 100 ns ramps. On the old circuit KICK ended above 50 mV in
+  28 of the 180 runs, up to 651 mV.
+- MS2 four times wider (W=32) with the one pull-up held KICK at 11 mV, but a pull-up four times
+  wider lifted it to 0.5 V again. Four pull-ups in series held it within 3 mV, and within 25 mV
+  with pull-ups eight times wider, but the bias started later in the ramp (9.2 us against 6.6 us)
+  and overshot further, so the trim settled to 0.181 LSB of the 0.2 allowed at fast_passives_high_hot on
+  the 100 ns ramp (dac_settle_fast).
+- We kept two pull-ups in series and MS2 at W=32 L=4, sixteen times MB3's W/L. KICK now stays
+  within 6.0 mV over the 180 runs and within 26 mV with the pull-ups four times wider, VDD - BP
+  moves at most 0.040 mV from 90 to 150 us, and the bias starts by 7.8 us on the 10 us ramp and by
+  0.5 us on the 100 ns ramp (make bias-crossings on the circuit of commit d74f988). With 21 mismatch samples
+  at fast_passives_high_cold every part found the code that its offset asks for within one, with
+  at most 0.061 mV left and VREF at 600.1 mV mean and 1.54 mV sigma (signoff sim calibrate
+  --samples 21 on the same circuit).
+- Over 21 mismatch samples at fast_passives_high_hot, PSRR at 1 kHz at codes +31 and -31 is 52.9
+  to 56.3 dB and at the code found 60.7 to 65.2 dB (signoff sim psrr --samples 21 on the circuit of
+  commit d74f988). That covers 14 samples. The other 7 stop at the bench's check that the code found
+  leaves TA - TB within 1 mV. Each held top in the psrr deck draws its own mismatch, so the code
+  that the chip's calibration found does not null that top's offset (TA - TB of -0.81 to 1.34 mV
+  at the found code over fast_hot samples 1 to 7, with the same 2 of 7 stopped). No CI row runs the
+  psrr bench with mismatch.
+- The bias still overshoots as it starts and returns over some 20 us with high-value passives at
+  85 C, so the trim settles to 0.18 LSB of the 0.2 allowed on the 100 ns ramp at
+  fast_passives_high_hot.
+- At fast_passives_high_cold source stepping fails on the four held tops of the psrr and loop
+  decks, and ngspice's 10 us transient fallback stopped before the bias and the core had settled
+  (TA - TB 17.4 mV at code -31, against 3.07 mV when that top alone converges by source
+  stepping). Those decks set a 300 us fallback, which lands on the started point.
 
 ## Sequencer and chip testbench
 - With two adc_bridge thresholds, every clock edge that fell between two timepoints passed an
