@@ -45,3 +45,8 @@ def test_deck_holds_the_corner_and_the_ramp(monkeypatch):
     deck = bias_crossings.deck("ff", "high", -20, 1.95, "100n", "")
     assert "parameters_fet_ff.spice" in deck and "res_high__cap_high.spice" in deck
     assert ".temp -20" in deck and "pwl(0 0 100n 1.95)" in deck
+
+
+@pytest.mark.parametrize("ramp, points", [("10u", "0 0 10u 1.4"), ("dropout", "0 0 10u 1.4 60u 1.4 60.1u 0 63.1u 0 73.1u 1.4")])
+def test_supply_points_follow_the_ramp(ramp, points):
+    assert bias_crossings.supply_points(ramp, 1.4) == points
