@@ -337,10 +337,10 @@ is in the project now.
      - yes
    * - X1
      - ff, high passives, 1.95 V: the bias start-up never let go; calibration missed, PSRR 19.5 dB
-       at code +31.
+       at +31.
      - high
-     - Two pull-ups in series, MS2 at sixteen times MB3's W/L.
-     - corners fast_passives_high_cold and _hot; row bias_settled
+     - Two pull-ups in series, MS2 at 16 times MB3's W/L, CKICK from VDD.
+     - corners fast_passives_high_cold and _hot, row bias_settled
      - yes
 
 Suspected, not shown

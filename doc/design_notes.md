@@ -269,20 +269,46 @@ own and are judged in calibrate.
   fast_passives_high_hot on the circuit of commit c53984e). The sign-off corners hid it, because
   fast_hot has low-value passives and code 0 carries no trim current.
 - `make bias-crossings` simulates the bias alone at five processes, three passive corners, -20, 27
-  and 85 C, 1.4 and 1.95 V, on 10 us and 100 ns ramps. On the old circuit KICK ended above 50 mV in
-  28 of the 180 runs, up to 651 mV.
+  and 85 C, 1.4 and 1.95 V, on 10 us and 100 ns ramps and through a 3 us dropout. On the old
+  circuit KICK ended above 50 mV in 28 of the 180 runs on the two ramps, up to 651 mV.
 - MS2 four times wider (W=32) with the one pull-up held KICK at 11 mV, but a pull-up four times
   wider lifted it to 0.5 V again. Four pull-ups in series held it within 3 mV, and within 25 mV
   with pull-ups eight times wider, but the bias started later in the ramp (9.2 us against 6.6 us)
-  and overshot further, so the trim settled to 0.181 LSB of the 0.2 allowed at fast_passives_high_hot on
-  the 100 ns ramp (dac_settle_fast).
-- We kept two pull-ups in series and MS2 at W=32 L=4, sixteen times MB3's W/L. KICK now stays
-  within 6.0 mV over the 180 runs and within 26 mV with the pull-ups four times wider, VDD - BP
-  moves at most 0.040 mV from 90 to 150 us, and the bias starts by 7.8 us on the 10 us ramp and by
-  0.5 us on the 100 ns ramp (make bias-crossings on the circuit of commit d74f988). With 21 mismatch samples
-  at fast_passives_high_cold every part found the code that its offset asks for within one, with
-  at most 0.061 mV left and VREF at 600.1 mV mean and 1.54 mV sigma (signoff sim calibrate
-  --samples 21 on the same circuit).
+  and overshot further, so the trim settled to 0.181 LSB of the 0.2 allowed at
+  fast_passives_high_hot on the 100 ns ramp (dac_settle_fast).
+- Two pull-ups in series with MS2 at W=32 L=4, sixteen times MB3's W/L, held KICK within 6.0 mV
+  over the 180 runs, but MS2 then lets go while the bias is still low. After a 3 us dropout the
+  supply's fall leaves BP and VC below VSS, the bias re-ramps partly on, MS2 holds KICK low, and
+  the bias took tens of us to grow. The dropout bench's re-ramp then peaked at 621.3 mV at tt
+  (clean-clone .ci/run at commit d7b4916), against 599.8 mV before.
+- We kept those sizes and added CKICK, 0.5 pF from VDD to KICK, which lifts KICK while the supply
+  ramps. The re-ramp peaks at 599.8 mV at tt again (clean-clone .ci/run at commit c968062). `make
+  bias-crossings` on
+  the circuit of commit c968062 gives KICK within 6.0 mV after the 10 us and 100 ns ramps and
+  within 27.5 mV with the pull-ups four times wider, VDD - BP within 0.041 mV from 90 to 150 us,
+  and the bias started by 6.2 us on the 10 us ramp and by 0.11 us on the 100 ns ramp (6.6 and
+  0.19 us before). Seven us after a dropout's re-ramp the bias is still up to 167 mV of VDD - BP
+  from its final value (ss, low passives, 85 C, 1.4 V), as it was on the circuit of commit c53984e
+  (146 mV).
+- In the clean-clone .ci/run at commit c968062 every row holds at the two new corners. The
+  nominal part finds code 0 there with 0.046 and 0.042 mV left, VDD - BP moves by 0.014 and
+  0.040 mV after DONE, and PSRR at 1 kHz at the worse of codes +31 and -31 is 53.7 and 54.6 dB.
+  Over 21 mismatch samples at fast_passives_high_cold every part found the code that its offset
+  asks for within one, with at most 0.070 mV left, VDD - BP moving by at most 0.018 mV
+  after DONE, and VREF at 600.1 mV mean and 1.54 mV sigma (signoff sim calibrate --samples 21 on
+  the circuit of commit c968062).
+- CKICK also lets the amplifier catch the core on a re-ramp without the output cell's hold. The
+  planted fault store_cap_on_vdd, which keeps the hold's timer charged through a dropout, took
+  VREF to 770.6 mV at tt before (Power-up hold after a dropout, below), and now to 599.8 mV at tt
+  and 629.9 mV at fast_passives_high_hot, under the 630 mV that dropout_peak allowed (the same
+  .ci/run). A dropout can
+  come while the receiver runs, so dropout_peak now holds VREF inside the 2% window of
+  vref_corners (612 mV), where the healthy cell peaks at 598.3 to 601.6 mV.
+- The devices added to the start-up move the mismatch draws, so each 40-sample row now sees other
+  parts. In that run tt sample 32 kicks VDD - PG by 2.65 mV on leaving calibration (row
+  pg_kick_mismatch, at most 2 mV), and with CKICK shrunk to 1 um sides, which keeps the draws, the
+  sample gives 2.653 mV (signoff sim calibrate --samples 40 on that circuit). The tail is the
+  part's own, and the row stands in signoff/pending.
 - Over 21 mismatch samples at fast_passives_high_hot, PSRR at 1 kHz at codes +31 and -31 is 52.9
   to 56.3 dB and at the code found 60.7 to 65.2 dB (signoff sim psrr --samples 21 on the circuit of
   commit d74f988). That covers 14 samples. The other 7 stop at the bench's check that the code found
@@ -291,8 +317,9 @@ own and are judged in calibrate.
   at the found code over fast_hot samples 1 to 7, with the same 2 of 7 stopped). No CI row runs the
   psrr bench with mismatch.
 - The bias still overshoots as it starts and returns over some 20 us with high-value passives at
-  85 C, so the trim settles to 0.18 LSB of the 0.2 allowed on the 100 ns ramp at
-  fast_passives_high_hot.
+  85 C, so the trim settles to 0.180 LSB of the 0.2 allowed on the 100 ns ramp at
+  fast_passives_high_hot (0.093 LSB on the 10 us ramp, and 0.051 LSB or less at the three sign-off
+  corners, the same run).
 - At fast_passives_high_cold source stepping fails on the four held tops of the psrr and loop
   decks, and ngspice's 10 us transient fallback stopped before the bias and the core had settled
   (TA - TB 17.4 mV at code -31, against 3.07 mV when that top alone converges by source
