@@ -46,78 +46,82 @@ netlists.
 ## Results
 
 All figures below come from one run of `.ci/run` (which runs `signoff run` on every configuration
-in signoff/) in a clean clone on 2026-12-26, at commit b07cdab. The datasheet (doc/datasheet.md)
+in signoff/) in a clean clone on 2026-12-26, at commit 366d78a. The datasheet (doc/datasheet.md)
 takes its table and curves from the same run. The drawn leaves amavref_core and amavref_pair ended
-in SIGNOFF PASS. The main configuration ended in SIGNOFF OPEN: one project row, the trim step over
-40 mismatch samples, misses in 5 of them and stands in signoff/pending with its figure and three
-attempts, and every planted fault was caught. Every row of the specification is met, lowv_calibrated
-among them. The core and the amplifier's input pair are simulated from their extracted layouts
-(capacitance only) in every bench. The other blocks (start-up, output cell, trim DAC, comparator,
-the rest of the amplifier and the sequencer's buffers) are schematics with junction areas and
-estimated wire loads. signoff marks a row "met" when every block of its bench is extracted and "met
-on the schematic" when some are still schematics. Mismatch rows use 40 fixed-seed samples. The
-model row, the stretch row tc_mismatch and the codes to spare come from the model bench, and the
-logic rows from the Icarus testbench and the OpenROAD flow. The rows after the locked ones are the
-project's own (signoff/amavref.toml).
+in SIGNOFF PASS. The main configuration ended in SIGNOFF OPEN, and every planted fault was caught.
+Two project rows over 40 mismatch samples miss and stand in signoff/pending with their figures: the
+trim step in 3 of its slow_cold samples (with three attempts in the design notes), and the kick of
+VDD - PG on leaving calibration in one tt sample. Every row of the specification is met,
+lowv_calibrated among them, at the three corners of the sign-off and at fast transistors with
+high-value resistors and capacitors at 1.95 V, -20 and 85 C. The core and the amplifier's input
+pair are simulated from their extracted layouts (capacitance only) in every bench. The other blocks
+(start-up, output cell, trim DAC, comparator, the rest of the amplifier and the sequencer's
+buffers) are schematics with junction areas and estimated wire loads. signoff marks a row "met"
+when every block of its bench is extracted and "met on the schematic" when some are still
+schematics. Mismatch rows use 40 fixed-seed samples. The model row, the stretch row tc_mismatch and
+the codes to spare come from the model bench, and the logic rows from the Icarus testbench and the
+OpenROAD flow. The rows after the locked ones are the project's own (signoff/amavref.toml).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Vref after calibration, typical corner | at least 594, at most 606 | 599.61 | mV | tt | 599.61 | 599.61 | met on the schematic |
-| Vref after calibration, every corner | at least 588, at most 612 | 597.91 | mV | fast_hot | 597.91 | 599.96 | met on the schematic |
-| Vref after calibration, 40 mismatch runs, 1.8 V, 27 C, mean and 3 sigma | at least 588, at most 612 | 605.03 | mV | tt, 3sigma of 40 samples | 595.55 | 605.03 | met on the schematic |
-| Vref before calibration (reset held, code 0), 40 mismatch runs, mean and 3 sigma | no limit | 574.41 | mV | tt, 3sigma of 40 samples | 574.41 | 622.09 | measured on the schematic (stretch) |
-| Temperature coefficient, box method, -20 to 85 C, code found at 27 C (extracted core) | at most 60 | 22.813 | ppm/C | slow_cold | 19.046 | 22.813 | met |
-| Temperature coefficient across mismatch runs (model) | at most 80 | 44.519 | ppm/C | slow_cold | 36.582 | 44.519 | met (stretch) |
+| Vref after calibration, every corner | at least 588, at most 612 | 597.91 | mV | fast_hot | 597.91 | 600.09 | met on the schematic |
+| Vref after calibration, 40 mismatch runs, 1.8 V, 27 C, mean and 3 sigma | at least 588, at most 612 | 604.68 | mV | tt, 3sigma of 40 samples | 595.69 | 604.68 | met on the schematic |
+| Vref before calibration (reset held, code 0), 40 mismatch runs, mean and 3 sigma | no limit | 573.17 | mV | tt, 3sigma of 40 samples | 573.17 | 624.2 | measured on the schematic (stretch) |
+| Temperature coefficient, box method, -20 to 85 C, code found at 27 C (extracted core) | at most 60 | 22.813 | ppm/C | slow_cold | 19.049 | 22.813 | met |
+| Temperature coefficient across mismatch runs (model) | at most 80 | 44.519 | ppm/C | slow_cold | 36.465 | 44.519 | met (stretch) |
 | Start-up and calibration at 1.4 V, slow, -20 C, every one of 40 mismatch runs | at least 1 | 1 |  | slow_cold sample 1 | 1 | 1 | met on the schematic |
-| Vref at 1.4 V against its own value at 1.8 V, slow, -20 C, 40 mismatch runs | at most 1 | 0.23276 | % | slow_cold sample 25 | 0.00081293 | 0.23276 | met on the schematic |
-| PSRR at 1 kHz (extracted core) | at least 40 | 56.672 | dB | slow_cold | 56.672 | 68.846 | met |
-| Supply current after calibration | at most 40 | 27.233 | uA | tt | 27.233 | 27.233 | met on the schematic |
+| Vref at 1.4 V against its own value at 1.8 V, slow, -20 C, 40 mismatch runs | at most 1 | 0.24178 | % | slow_cold sample 23 | 0.00096126 | 0.24178 | met on the schematic |
+| PSRR at 1 kHz (extracted core) | at least 40 | 56.66 | dB | slow_cold | 56.66 | 68.825 | met |
+| Supply current after calibration | at most 40 | 27.063 | uA | tt | 27.063 | 27.063 | met on the schematic |
 | Supply ramp start to Vref within 0.5% with calibration done | at most 150 | 90.008 | us | slow_cold | 90.006 | 90.008 | met on the schematic |
-| Output noise at 10 kHz, estimated from .noise with the code held | at most 1 | 0.69521 | uV/rtHz | fast_hot | 0.50283 | 0.69521 | met (stretch) |
+| Output noise at 10 kHz, estimated from .noise with the code held | at most 1 | 0.69512 | uV/rtHz | fast_hot | 0.47695 | 0.69512 | met (stretch) |
 | Phase margin of the reference loop, code held | at least 45 | 61.738 | deg | fast_hot | 61.738 | 70.359 | met |
-| Gain margin of the reference loop, code held | at least 10 | 13.144 | dB | fast_hot | 13.144 | 13.735 | met |
+| Gain margin of the reference loop, code held | at least 10 | 13.145 | dB | fast_hot | 13.145 | 14.751 | met |
 | The core and its amplifier start from zero on a 10 us supply ramp, reset held | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| Model against the circuit, Vref from -20 to 85 C, largest difference | at most 0.5 | 0.052595 | mV | tt | 0.041135 | 0.052595 | met |
+| Model against the circuit, Vref from -20 to 85 C, largest difference | at most 0.5 | 0.052946 | mV | fast_hot | 0.040298 | 0.052946 | met |
 | SAR sequencer, self-checking bench around the model, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
 | SAR sequencer reset test in Icarus, outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | SAR sequencer through the stock OpenROAD flow, routing and antenna violations | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 95.258 | ns | tt | 95.258 | 95.258 | met |
 | Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1136 | ns | tt | 0.1136 | 0.1136 | met |
-| Change of the amplifier offset at code +3 from the calibration's decisions (59 to 73 us) to 150 us | at most 0.2 | 0.042091 | LSB | slow_cold | 0.015116 | 0.042091 | met on the schematic |
-| The same after a 100 ns supply ramp, from the decisions (49 to 63 us) to 150 us | at most 0.2 | 0.046572 | LSB | tt | 0.039807 | 0.046572 | met on the schematic |
+| Change of the amplifier offset at code +3 from the calibration's decisions (59 to 73 us) to 150 us | at most 0.2 | 0.092688 | LSB | fast_passives_high_hot | 0.018033 | 0.092688 | met on the schematic |
+| The same after a 100 ns supply ramp, from the decisions (49 to 63 us) to 150 us | at most 0.2 | 0.17964 | LSB | fast_passives_high_hot | 0.043293 | 0.17964 | met on the schematic |
 | Highest VREF on a 100 ns power-up ramp | at most 630 | 600.2 | mV | slow_cold | 597.98 | 600.2 | met on the schematic |
 | The analog top starts on the supply ramp with the code held at +31 | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | The analog top starts on the supply ramp with the code held at -31 | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | Core current with the code held at +31 and at -31 against code 0, the lower, read as the level of the core's output node (M3's current into R3, no DC load) against the code-0 instance's, 95 to 100 us | at least 90 | 94.211 | % | slow_cold | 94.211 | 94.683 | met on the schematic |
-| Change of the trim step from -20 to 85 C against its value at 27 C, codes +16 and -16 held | at most 5 | 1.1215 | % | slow_cold | 0.12583 | 1.1215 | met |
-| Temperature coefficient, box method, -20 to 85 C, code held at +16 and -16, the worse | at most 60 | 23.744 | ppm/C | slow_cold | 20.577 | 23.744 | met |
-| DC line sensitivity of VREF from 1.4 to 1.95 V at the code found, code 0 and codes +31 and -31, the worst | at most 4 | 2.5884 | mV/V | slow_cold | 2.3278 | 2.5884 | met |
-| PSRR at 1 kHz with the code held at +31 and -31, the worse | at least 40 | 47.536 | dB | slow_cold | 47.536 | 53.878 | met |
-| Largest excursion of VDD - PG outside the span from its held value before CAL falls to its settled value at the end of the run, up to 2.5 us after CAL falls | at most 2 | 0.90094 | mV | fast_hot | 0.33716 | 0.90094 | met on the schematic |
-| Largest excursion of VDD - PG beyond the span from its held to its settled value on leaving calibration, 40 mismatch runs | at most 2 | 1.5531 | mV | tt sample 13 | 0.088611 | 1.5531 | met on the schematic |
-| Largest change of VDD - PG while CAL is high | at most 1 | 0.33015 | mV | fast_hot | 0.13108 | 0.33015 | met on the schematic |
-| Largest change of VDD - PG while CAL is high, 40 mismatch runs | at most 1 | 0.16556 | mV | tt sample 30 | 0.12316 | 0.16556 | met on the schematic |
-| Largest change of VREF at 27 C under a 1%/mm sheet-resistance gradient along x or y, code 0 held (extracted core) | at most 0.2 | 0.02249 | mV | slow_cold | 0.022469 | 0.02249 | met |
-| Largest change of the -20 to 85 C chord slope of VREF under the same gradients, code 0 held (extracted core) | at most 1 | 0.053997 | ppm/C | tt | 0.051619 | 0.053997 | met |
-| Lowest PSRR from 10 Hz to 10 MHz at the code found and at codes +31 and -31 | at least 20 | 28.739 | dB | tt | 28.739 | 29.279 | met |
-| Largest VREF excursion on a 100 mV supply step with 1 us edges, up and down, after the chip's own calibration with the clock stopped at DONE | at most 6 | 2.802 | mV | slow_cold | 2.5768 | 2.802 | met |
-| Supply ramp start to Vref within 0.5% with calibration done, 40 mismatch runs | at most 150 | 90.007 | us | tt sample 22 | 90.006 | 90.007 | met on the schematic |
+| Peak-to-peak of the amplifier tail's gate drive VDD - BP from DONE to the end of the calibration run | at most 0.1 | 0.040388 | mV | fast_passives_high_hot | 0.0055908 | 0.040388 | met on the schematic |
+| Amplifier offset left after trim, nominal part | at most 0.12 | 0.046118 | mV | fast_passives_high_cold | 0.038202 | 0.046118 | met on the schematic |
+| Change of the trim step from -20 to 85 C against its value at 27 C, codes +16 and -16 held | at most 5 | 1.1214 | % | slow_cold | 0.12766 | 1.1214 | met |
+| Temperature coefficient, box method, -20 to 85 C, code held at +16 and -16, the worse | at most 60 | 23.744 | ppm/C | slow_cold | 20.579 | 23.744 | met |
+| DC line sensitivity of VREF from 1.4 to 1.95 V at the code found, code 0 and codes +31 and -31, the worst | at most 4 | 2.7773 | mV/V | fast_passives_high_cold | 2.1331 | 2.7773 | met |
+| PSRR at 1 kHz with the code held at +31 and -31, the worse | at least 40 | 47.535 | dB | slow_cold | 47.535 | 54.621 | met |
+| Largest excursion of VDD - PG outside the span from its held value before CAL falls to its settled value at the end of the run, up to 2.5 us after CAL falls | at most 2 | 0.89916 | mV | fast_hot | 0.32924 | 0.89916 | met on the schematic |
+| Largest excursion of VDD - PG beyond the span from its held to its settled value on leaving calibration, 40 mismatch runs | at most 2 | 2.6504 | mV | tt sample 32 | 0.098633 | 2.6504 | missed on the schematic |
+| Largest change of VDD - PG while CAL is high | at most 1 | 0.32618 | mV | fast_hot | 0.13066 | 0.32618 | met on the schematic |
+| Largest change of VDD - PG while CAL is high, 40 mismatch runs | at most 1 | 0.16314 | mV | tt sample 15 | 0.10416 | 0.16314 | met on the schematic |
+| Largest change of VREF at 27 C under a 1%/mm sheet-resistance gradient along x or y, code 0 held (extracted core) | at most 0.2 | 0.037112 | mV | tt | 0.022469 | 0.037112 | met |
+| Largest change of the -20 to 85 C chord slope of VREF under the same gradients, code 0 held (extracted core) | at most 1 | 0.054046 | ppm/C | tt | 0.051651 | 0.054046 | met |
+| Lowest PSRR from 10 Hz to 10 MHz at the code found and at codes +31 and -31 | at least 20 | 28.73 | dB | tt | 28.73 | 29.27 | met |
+| Largest VREF excursion on a 100 mV supply step with 1 us edges, up and down, after the chip's own calibration with the clock stopped at DONE | at most 6 | 2.8018 | mV | slow_cold | 2.5782 | 2.8018 | met |
+| Supply ramp start to Vref within 0.5% with calibration done, 40 mismatch runs | at most 150 | 90.007 | us | tt sample 24 | 90.006 | 90.007 | met on the schematic |
 | Highest VREF on the 10 us power-up ramp | at most 630 | 600.2 | mV | slow_cold | 597.98 | 600.2 | met on the schematic |
-| Highest VREF on the 10 us power-up ramp, 40 mismatch runs | at most 630 | 613.84 | mV | tt sample 8 | 597.62 | 613.84 | met on the schematic |
-| Highest VREF from a 3 us dropout of VDD after DONE through a fresh 10 us ramp and the second calibration | at most 630 | 600.2 | mV | slow_cold | 598.26 | 600.2 | met on the schematic |
+| Highest VREF on the 10 us power-up ramp, 40 mismatch runs | at most 630 | 614.81 | mV | tt sample 17 | 597.63 | 614.81 | met on the schematic |
+| Highest VREF from a 3 us dropout of VDD after DONE through a fresh 10 us ramp and the second calibration | at most 612 | 601.59 | mV | fast_passives_high_cold | 598.27 | 601.59 | met on the schematic |
 | Size of the change of the code found between the calibrations before and after the dropout | at most 1 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Amplifier offset left after trim, 40 mismatch runs at the typical corner | at most 0.12 | 0.075397 | mV | tt sample 19 | 0.00055205 | 0.075397 | met on the schematic |
-| Amplifier offset left after trim, 40 mismatch runs at the fast corner, 1.95 V and 85 C | at most 0.12 | 0.098744 | mV | fast_hot sample 6 | 0.00043538 | 0.098744 | met on the schematic |
-| Amplifier offset left after trim at 1.4 V, slow, -20 C, 40 mismatch runs | at most 0.12 | 0.10512 | mV | slow_cold sample 30 | 0.001934 | 0.10512 | met on the schematic |
-| Amplifier offset left after trim of the same parts at 1.8 V, slow, -20 C, 40 mismatch runs | at most 0.12 | 0.079254 | mV | slow_cold sample 30 | 0.0010747 | 0.079254 | met on the schematic |
+| Amplifier offset left after trim, 40 mismatch runs at the typical corner | at most 0.12 | 0.080563 | mV | tt sample 39 | 0.0017629 | 0.080563 | met on the schematic |
+| Amplifier offset left after trim, 40 mismatch runs at the fast corner, 1.95 V and 85 C | at most 0.12 | 0.093515 | mV | fast_hot sample 36 | 0.00050355 | 0.093515 | met on the schematic |
+| Amplifier offset left after trim at 1.4 V, slow, -20 C, 40 mismatch runs | at most 0.12 | 0.10222 | mV | slow_cold sample 23 | 0.0026787 | 0.10222 | met on the schematic |
+| Amplifier offset left after trim of the same parts at 1.8 V, slow, -20 C, 40 mismatch runs | at most 0.12 | 0.10842 | mV | slow_cold sample 36 | 0.0037799 | 0.10842 | met on the schematic |
 | Largest step of the trim between neighbouring codes at the amplifier input | at most 0.13 | 0.1199 | mV | slow_cold | 0.11209 | 0.1199 | met |
-| Largest step of the trim between neighbouring codes at the amplifier input, 40 mismatch runs | at most 0.13 | 0.13894 | mV | slow_cold sample 26 | 0.10887 | 0.13894 | missed |
-| Decision error of the calibration at the amplifier input, the comparator's offset and hysteresis over the integrate gain | at most 0.03 | 0.004587 | mV | slow_cold | 0.00027909 | 0.004587 | met |
-| Offset seen in calibration against the closed-loop offset, at the amplifier input | at most 0.015 | 0.0076164 | mV | slow_cold | 0.00027909 | 0.0076164 | met |
+| Largest step of the trim between neighbouring codes at the amplifier input, 40 mismatch runs | at most 0.13 | 0.13877 | mV | slow_cold sample 1 | 0.10899 | 0.13877 | missed |
+| Decision error of the calibration at the amplifier input, the comparator's offset and hysteresis over the integrate gain | at most 0.03 | 0.0045871 | mV | slow_cold | 0.00024634 | 0.0045871 | met |
+| Offset seen in calibration against the closed-loop offset, at the amplifier input | at most 0.015 | 0.0076163 | mV | slow_cold | 0.00024634 | 0.0076163 | met |
 | Codes to spare at the end of the offset code over the model's 1000 parts, each trimmed by the model's search | at least 1 | 2 |  | fast_hot | 2 | 5 | met |
-| Amplifier offset left after trim from a 100 ns supply ramp | at most 0.12 | 0.042701 | mV | tt | 0.038197 | 0.042701 | met on the schematic |
+| Amplifier offset left after trim from a 100 ns supply ramp | at most 0.12 | 0.046118 | mV | fast_passives_high_cold | 0.038199 | 0.046118 | met on the schematic |
 | VSD - VDSAT of the comparator preamplifier's tails at the operating point with the code held | at least 50 | 119.79 | mV | slow_cold | 119.79 | 119.79 | met |
-| VSD - VDSAT of the amplifier's input pair at the operating point with the code held | at least 50 | 219.44 | mV | fast_hot | 219.44 | 219.44 | met |
+| VSD - VDSAT of the amplifier's input pair at the operating point with the code held | at least 50 | 219.45 | mV | fast_hot | 219.45 | 219.45 | met |
 
 The miss, trim_step_max_mismatch: the largest step between neighbouring codes at the amplifier
 input reaches 0.139 mV in slow_cold sample 26 and exceeds 0.13 mV in 5 of the 40 samples, while the
@@ -139,56 +143,58 @@ The drawn core covers 134,955 um² (428 by 316 um), the pair 3,684 um², and the
 
 The same run printed these figures of the benches (nominal sample at each corner):
 
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| Vref after calibration (mV) | 599.61 | 599.96 | 597.91 |
-| Code found | 0 | 0 | 0 |
-| Amplifier offset left after trim (mV) | 0.043 | 0.041 | 0.038 |
-| Supply current after calibration (uA) | 27.2 | 21.1 | 34.6 |
-| Ramp start to settled and done (us) | 90.01 | 90.01 | 90.01 |
-| Highest VREF on the power-up ramp (mV) | 599.8 | 600.2 | 598.0 |
-| Trim step at the amplifier input, mean / largest (mV) | 0.102 / 0.114 | 0.108 / 0.120 | 0.097 / 0.112 |
-| Decision error / offset seen in calibration against the closed loop (mV) | 0.0003 / -0.0003 | 0.0046 / 0.0076 | 0.0025 / -0.0057 |
-| Integrate gain in calibration | 40.2 | 33.5 | 46.2 |
-| 100 ns ramp: offset left (mV) / highest VREF (mV) | 0.043 / 599.8 | 0.041 / 600.2 | 0.038 / 598.0 |
-| 3 us dropout: highest VREF on the re-ramp (mV), codes before / after | 599.8, 0 / 0 | 600.2, 0 / 0 | 598.3, 0 / 0 |
-| Settling with the code held at +31 / -31 (us) | 35.3 / 31.7 | 41.7 / 37.4 | 31.6 / 28.2 |
-| Core current at code +31 / -31 against code 0 (%) | 106.3 / 94.5 | 106.7 / 94.2 | 106.1 / 94.7 |
-| PG kick beyond the trim's move / trim's move / change while CAL is high (mV) | 0.63 / -0.07 / 0.13 | 0.34 / -0.12 / 0.14 | 0.90 / 0.02 / 0.33 |
-| Box TC at the code found (ppm/C) | 20.9 | 22.8 | 19.0 |
-| Trim step per LSB at VREF (mV), -20 / 27 / 85 C | 1.105 / 1.104 / 1.104 | 1.167 / 1.159 / 1.154 | 1.048 / 1.053 / 1.058 |
-| PSRR at 1 kHz, code found / +31 / -31 (dB) | 66.8 / 53.7 / 56.0 | 56.7 / 47.5 / 58.9 | 68.8 / 53.9 / 56.2 |
-| Lowest PSRR from 10 Hz to 10 MHz, code found / +31 / -31 (dB) | 28.8 / 28.7 / 28.8 | 29.6 / 29.3 / 29.6 | 28.9 / 28.9 / 28.8 |
-| Frequency of the lowest PSRR (kHz) | 224 | 141 | 355 |
-| 100 mV supply step, clock stopped at DONE, VREF up / down (mV), back within 0.1% (us) | +2.66 / -2.76, 4.5 | +2.80 / -2.68, 5.7 | +2.49 / -2.58, 3.6 |
-| DC line sensitivity, code found / +31 / -31 (mV/V) | 0.12 / 2.33 / 1.58 | 0.28 / 2.59 / 1.46 | 0.18 / 2.49 / 1.67 |
-| Output resistance at VREF, 10 Hz (kOhm) | 1118 | 1209 | 1016 |
-| Phase margin, code found / +31 / -31 (deg) | 65.9 / 67.1 / 64.0 | 72.5 / 73.4 / 70.4 | 63.5 / 64.7 / 61.7 |
-| Gain margin, code found / +31 / -31 (dB) | 14.17 / 14.49 / 13.73 | 13.87 / 14.36 / 13.57 | 13.51 / 13.74 / 13.14 |
-| Loop unity gain (MHz) and DC loop gain (dB), code found | 0.25, 70.4 | 0.21, 68.5 | 0.32, 69.1 |
-| Output noise at 10 kHz (uV/rtHz) | 0.590 | 0.503 | 0.695 |
-| Noise power shares at 10 kHz: amplifier load / core resistors / input pair | 0.59 / 0.24 / 0.11 | 0.60 / 0.23 / 0.11 | 0.58 / 0.24 / 0.12 |
-| VSD - VDSAT, comparator preamplifier tails / input pair (mV) | 515 / 366 | 120 / 443 | 601 / 219 |
-| Amplifier bias branch current once started (uA) | 0.254 | 0.206 | 0.331 |
-| Gradient of 1%/mm: largest VREF change (mV) / chord change (ppm/C) | 0.022 / 0.054 | 0.022 / 0.053 | 0.022 / 0.052 |
-| Model against circuit at the 8 unfitted temperatures / at -20, 27 and 85 C (mV) | 0.053 / 0.045 | 0.044 / 0.046 | 0.041 / 0.043 |
-| Model's TC over 1000 draws, mean + 3 sigma / worst (ppm/C) | 39.8 / 49.6 | 44.5 / 53.3 | 36.6 / 47.1 |
-| Model's trimmed VREF over 1000 draws, mean and 3 sigma (mV) | 595.55 to 604.66 | 596.16 to 605.25 | 595.21 to 604.25 |
-| Model's codes over 1000 draws, codes to spare | -22 to 27, 4 | -21 to 26, 5 | -23 to 29, 2 |
-| Model's output noise at 10 kHz (uV/rtHz) | 0.579 | 0.494 | 0.684 |
+| Figure | tt | slow_cold | fast_hot | fast_passives_high_cold | fast_passives_high_hot |
+|---|---|---|---|---|---|
+| Vref after calibration (mV) | 599.61 | 599.96 | 597.91 | 600.09 | 598.08 |
+| Code found | 0 | 0 | 0 | 0 | 0 |
+| Amplifier offset left after trim (mV) | 0.043 | 0.041 | 0.038 | 0.046 | 0.042 |
+| Supply current after calibration (uA) | 27.1 | 21.1 | 34.2 | 23.9 | 25.2 |
+| Ramp start to settled and done (us) | 90.01 | 90.01 | 90.01 | 90.01 | 90.01 |
+| Highest VREF on the power-up ramp (mV) | 599.8 | 600.2 | 598.0 | 600.1 | 598.1 |
+| Amplifier tail gate drive VDD - BP after DONE, peak to peak (mV) | 0.0056 | 0.0062 | 0.0080 | 0.0138 | 0.0404 |
+| Trim step at the amplifier input, mean / largest (mV) | 0.102 / 0.114 | 0.108 / 0.120 | 0.097 / 0.112 | 0.103 / 0.113 | 0.102 / 0.120 |
+| Decision error / offset seen in calibration against the closed loop (mV) | 0.0002 / -0.0002 | 0.0046 / 0.0076 | 0.0025 / -0.0057 | 0.0029 / 0.0070 | 0.0028 / 0.0054 |
+| Integrate gain in calibration | 40.2 | 33.5 | 46.2 | 35.8 | 32.0 |
+| 100 ns ramp: offset left (mV) / highest VREF (mV) | 0.043 / 599.8 | 0.041 / 600.2 | 0.038 / 598.0 | 0.046 / 600.1 | 0.042 / 598.1 |
+| 3 us dropout: highest VREF on the re-ramp (mV), codes before / after | 599.8, 0 / 0 | 600.2, 0 / 0 | 598.4, 0 / 0 | 601.6, 0 / 0 | 598.3, 0 / 0 |
+| Settling with the code held at +31 / -31 (us) | 36.1 / 32.6 | 42.2 / 38.0 | 32.5 / 29.2 | 41.0 / 36.8 | 42.7 / 36.9 |
+| Core current at code +31 / -31 against code 0 (%) | 106.3 / 94.5 | 106.7 / 94.2 | 106.1 / 94.7 | 106.3 / 94.5 | 106.4 / 94.4 |
+| PG kick beyond the trim's move / trim's move / change while CAL is high (mV) | 0.62 / -0.07 / 0.13 | 0.33 / -0.12 / 0.14 | 0.90 / 0.02 / 0.33 | 0.45 / 0.65 / 0.21 | 0.75 / 0.04 / 0.31 |
+| Box TC at the code found (ppm/C) | 20.7 | 22.8 | 19.0 | 19.6 | 19.6 |
+| Trim step per LSB at VREF (mV), -20 / 27 / 85 C | 1.105 / 1.104 / 1.104 | 1.167 / 1.159 / 1.154 | 1.048 / 1.053 / 1.058 | 1.106 / 1.111 / 1.115 | 1.106 / 1.111 / 1.115 |
+| PSRR at 1 kHz, code found / +31 / -31 (dB) | 66.8 / 53.7 / 55.8 | 56.7 / 47.5 / 58.6 | 68.8 / 53.9 / 56.2 | 64.5 / 53.7 / 55.6 | 63.9 / 54.6 / 56.4 |
+| Lowest PSRR from 10 Hz to 10 MHz, code found / +31 / -31 (dB) | 28.8 / 28.7 / 28.8 | 29.6 / 29.3 / 29.6 | 28.9 / 28.9 / 28.8 | 29.2 / 29.0 / 29.2 | 29.3 / 29.1 / 29.3 |
+| Frequency of the lowest PSRR (kHz) | 224 | 141 | 355 | 158 | 141 |
+| 100 mV supply step, clock stopped at DONE, VREF up / down (mV), back within 0.1% (us) | +2.66 / -2.76, 4.5 | +2.80 / -2.68, 5.7 | +2.49 / -2.58, 3.6 | +2.65 / -2.76, 5.8 | +2.66 / -2.75, 6.2 |
+| DC line sensitivity, code found / +31 / -31 (mV/V) | 0.12 / 2.33 / 1.58 | 0.29 / 2.59 / 1.46 | 0.18 / 2.49 / 1.67 | 0.40 / 2.78 / 1.62 | 0.20 / 2.13 / 1.47 |
+| Output resistance at VREF, 10 Hz (kOhm) | 1118 | 1209 | 1016 | 1285 | 1356 |
+| Phase margin, code found / +31 / -31 (deg) | 65.9 / 67.1 / 64.0 | 72.5 / 73.4 / 70.4 | 63.5 / 64.7 / 61.7 | 69.6 / 70.7 / 67.8 | 68.9 / 70.1 / 67.2 |
+| Gain margin, code found / +31 / -31 (dB) | 14.17 / 14.49 / 13.73 | 13.87 / 14.36 / 13.57 | 13.51 / 13.74 / 13.14 | 15.23 / 15.51 / 14.75 | 14.89 / 15.11 / 14.48 |
+| Loop unity gain (MHz) and DC loop gain (dB), code found | 0.25, 70.4 | 0.21, 68.5 | 0.32, 69.1 | 0.20, 70.1 | 0.19, 68.7 |
+| Output noise at 10 kHz (uV/rtHz) | 0.590 | 0.503 | 0.695 | 0.477 | 0.544 |
+| Noise power shares at 10 kHz: amplifier load / core resistors / input pair | 0.59 / 0.24 / 0.11 | 0.60 / 0.23 / 0.11 | 0.58 / 0.24 / 0.12 | 0.58 / 0.24 / 0.11 | 0.56 / 0.26 / 0.13 |
+| VSD - VDSAT, comparator preamplifier tails / input pair (mV) | 515 / 366 | 120 / 443 | 601 / 219 | 603 / 420 | 632 / 229 |
+| Amplifier bias branch current once started (uA) | 0.256 | 0.207 | 0.333 | 0.201 | 0.245 |
+| Gradient of 1%/mm: largest VREF change (mV) / chord change (ppm/C) | 0.037 / 0.054 | 0.022 / 0.053 | 0.022 / 0.052 | 0.022 / 0.053 | 0.022 / 0.053 |
+| Model against circuit at the 8 unfitted temperatures / at -20, 27 and 85 C (mV) | 0.047 / 0.045 | 0.042 / 0.046 | 0.053 / 0.043 | 0.040 / 0.045 | 0.040 / 0.045 |
+| Model's TC over 1000 draws, mean + 3 sigma / worst (ppm/C) | 39.8 / 49.6 | 44.5 / 53.3 | 36.5 / 47.0 | 39.5 / 49.6 | 39.5 / 49.6 |
+| Model's trimmed VREF over 1000 draws, mean and 3 sigma (mV) | 595.55 to 604.66 | 596.16 to 605.25 | 595.21 to 604.25 | 595.54 to 604.62 | 595.54 to 604.62 |
+| Model's codes over 1000 draws, codes to spare | -22 to 27, 4 | -21 to 26, 5 | -23 to 29, 2 | -21 to 27, 4 | -21 to 27, 4 |
+| Model's output noise at 10 kHz (uV/rtHz) | 0.579 | 0.494 | 0.684 | 0.464 | 0.535 |
 
-Across the 40 tt samples the code found spans -10 to +14, VREF peaks at 597.6 to 613.8 mV on the
+Across the 40 tt samples the code found spans -12 to +14, VREF peaks at 597.6 to 614.8 mV on the
 ramp, and the ramp start to settled and done takes 90.01 us in every sample. The offset left after
-trim is at most 0.075 mV over the 40 tt samples, 0.099 mV over the 40 fast_hot samples, and 0.105
-and 0.079 mV over the 40 slow_cold samples at 1.4 and 1.8 V (doc/plots/offset_left.png). The PG
-kick beyond the trim's move is at most 1.55 mV over the 40 tt samples. The sequencer's testbench
-ran 14,124 checks with no failure and no unknown output, with an LSB of 99.6 uV and a half LSB of
-57.1 uV from the model's DAC-step block. The flow routed the sequencer with no violation, and its
-worst slacks with the 5% derate are 95.3 ns for setup (slow corner) and 0.114 ns for hold (fast
-corner). The longest analysis times, taken while up to eight simulations shared the machine's eight
-cores, were 61.4 s for a calibrate transient (tt sample 1), 86.7 s for the startup transient, 69.2 s
-for the dropout transient and 92.9 s for a lowv transient (slow_cold sample 37). The whole .ci/run
-took 25 minutes 47 seconds. The crossings of the ranges are in doc/design_notes.md.
+trim is at most 0.081 mV over the 40 tt samples, 0.094 mV over the 40 fast_hot samples, and 0.102
+and 0.108 mV over the 40 slow_cold samples at 1.4 and 1.8 V (doc/plots/offset_left.png). The kick
+of VDD - PG beyond the trim's move is at most 1.90 mV over the 40 tt samples but one, which reaches
+2.65 mV. The sequencer's testbench ran 14,124 checks with no failure and no unknown output, with an
+LSB of 99.6 uV and a half LSB of 57.1 uV from the model's DAC-step block. The flow routed the
+sequencer with no violation, and its worst slacks with the 5% derate are 95.3 ns for setup (slow
+corner) and 0.114 ns for hold (fast corner). The longest analysis times, taken while up to eight
+simulations shared the machine's eight cores, were 61.9 s for a calibrate transient (fast_hot
+sample 19), 91.9 s for the startup transient, 74.1 s for the dropout transient, 81.4 s for the psrr
+bench at fast_passives_high_cold and 86.3 s for a lowv transient (slow_cold sample 39). The whole
+.ci/run took 30 minutes 57 seconds. The crossings of the ranges are in doc/design_notes.md.
 
 ## Getting started
 

@@ -90,53 +90,55 @@ model come from the Python model (doc/model.md), fitted at each corner from bloc
 same run. Every figure comes from the run named above the table.
 
 <!-- BEGIN TABLE: written by scripts/datasheet_table.py from one sign-off run; do not edit by hand -->
-Run: the clean-clone .ci/run at commit b07cdab on 2026-12-26.
+Run: the clean-clone .ci/run at commit 366d78a on 2026-12-26.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run and netlist |
 |---|---|---|---|---|---|---|
 | VREF after calibration | corners | 597.9 | 599.6 | 600 | mV | calibrate; extracted core and pair, other blocks schematic |
-| VREF after calibration, mean and 3 sigma | tt, 40 mismatch runs | 595.5 | 600.3 | 605 | mV | calibrate; extracted core and pair, other blocks schematic |
+| VREF after calibration, mean and 3 sigma | tt, 40 mismatch runs | 595.7 | 600.2 | 604.7 | mV | calibrate; extracted core and pair, other blocks schematic |
 | VREF after calibration, mean and 3 sigma | 1000 mismatch draws, each trimmed by the model's search | 595.2 | 600.1 | 605.3 | mV | model, fitted from block benches at each corner |
-| VREF before calibration, mean and 3 sigma | tt, reset held, code 0, 40 mismatch runs | 574.4 | 598.3 | 622.1 | mV | untrimmed; extracted core and pair, other blocks schematic |
-| Temperature coefficient, box | -20 to 85 C, code found at 27 C held | 19.05 | 20.9 | 22.81 | ppm/C | tc; extracted core and pair |
-| Temperature coefficient, box, 3 sigma | 1000 mismatch draws, trimmed at 27 C | 36.58 | 39.78 | 44.52 | ppm/C | model |
-| Temperature coefficient, box, worst draw | 1000 mismatch draws, trimmed at 27 C | 47.15 | 49.64 | 53.3 | ppm/C | model |
-| Temperature coefficient, box | codes +16 and -16 held, the worse | 20.58 | 21.17 | 23.74 | ppm/C | tc; extracted core and pair |
-| Trim step drift | -20 to 85 C against 27 C, codes +16 and -16 | 0.1258 | 0.1258 | 1.121 | % | tc; extracted core and pair |
-| Line sensitivity | 1.4 to 1.95 V, code found, 0 and +-31, the worst | 2.328 | 2.328 | 2.588 | mV/V | psrr; extracted core and pair |
-| VREF at 1.4 V against 1.8 V | slow_cold process and temperature, 40 mismatch runs | 0.0008129 |  | 0.2328 | % | lowv; extracted core and pair, other blocks schematic |
-| PSRR at 1 kHz | code found | 56.67 | 66.79 | 68.85 | dB | psrr; extracted core and pair |
-| PSRR at 1 kHz | codes +31 and -31, the worse | 47.54 | 53.66 | 53.88 | dB | psrr; extracted core and pair |
-| PSRR, lowest from 10 Hz to 10 MHz | code found and +-31, the worst | 28.74 | 28.74 | 29.28 | dB | psrr; extracted core and pair |
+| VREF before calibration, mean and 3 sigma | tt, reset held, code 0, 40 mismatch runs | 573.2 | 598.7 | 624.2 | mV | untrimmed; extracted core and pair, other blocks schematic |
+| Temperature coefficient, box | -20 to 85 C, code found at 27 C held | 19.05 | 20.67 | 22.81 | ppm/C | tc; extracted core and pair |
+| Temperature coefficient, box, 3 sigma | 1000 mismatch draws, trimmed at 27 C | 36.47 | 39.78 | 44.52 | ppm/C | model |
+| Temperature coefficient, box, worst draw | 1000 mismatch draws, trimmed at 27 C | 46.99 | 49.64 | 53.3 | ppm/C | model |
+| Temperature coefficient, box | codes +16 and -16 held, the worse | 20.58 | 20.92 | 23.74 | ppm/C | tc; extracted core and pair |
+| Trim step drift | -20 to 85 C against 27 C, codes +16 and -16 | 0.1277 | 0.1277 | 1.121 | % | tc; extracted core and pair |
+| Line sensitivity | 1.4 to 1.95 V, code found, 0 and +-31, the worst | 2.328 | 2.328 | 2.59 | mV/V | psrr; extracted core and pair |
+| VREF at 1.4 V against 1.8 V | slow_cold process and temperature, 40 mismatch runs | 0.0009613 |  | 0.2418 | % | lowv; extracted core and pair, other blocks schematic |
+| PSRR at 1 kHz | code found | 56.66 | 66.76 | 68.83 | dB | psrr; extracted core and pair |
+| PSRR at 1 kHz | codes +31 and -31, the worse | 47.53 | 53.66 | 53.91 | dB | psrr; extracted core and pair |
+| PSRR at 1 kHz | codes +31 and -31, the worse; ff, high passives, 1.95 V, -20 and 85 C | 53.66 |  | 54.62 | dB | psrr; extracted core and pair |
+| Amplifier offset left after trim | nominal part; ff, high passives, 1.95 V, -20 and 85 C | 0.0422 |  | 0.04612 | mV | calibrate; extracted core and pair, other blocks schematic |
+| PSRR, lowest from 10 Hz to 10 MHz | code found and +-31, the worst | 28.73 | 28.73 | 29.27 | dB | psrr; extracted core and pair |
 | Frequency of the lowest PSRR | code found and +-31 | 141.3 | 223.9 | 354.8 | kHz | psrr; extracted core and pair |
-| VREF excursion on a supply step | 100 mV up and down in 1 us, clock stopped at DONE | 2.577 | 2.759 | 2.802 | mV | supply_step; extracted core and pair |
+| VREF excursion on a supply step | 100 mV up and down in 1 us, clock stopped at DONE | 2.578 | 2.761 | 2.802 | mV | supply_step; extracted core and pair |
 | Recovery from a supply step | back within 0.1% | 3.65 | 4.55 | 5.74 | us | supply_step; extracted core and pair |
 | Output resistance at VREF | 10 Hz, code found, filter in | 1,016 | 1,118 | 1,209 | kOhm | psrr; extracted core and pair |
-| Output noise density | 10 kHz, code held | 0.5028 | 0.5897 | 0.6952 | uV/rtHz | .noise in noise; extracted core and pair |
+| Output noise density | 10 kHz, code held | 0.5028 | 0.5897 | 0.6951 | uV/rtHz | .noise in noise; extracted core and pair |
 | Output noise density | 10 Hz, code held | 9.226 | 9.288 | 9.412 | uV/rtHz | model |
 | Output noise density | 10 kHz, code held | 0.494 | 0.5792 | 0.6836 | uV/rtHz | model |
 | Output noise density | 1 MHz, code held, loop roll-off left out | 0.004903 | 0.006189 | 0.007944 | uV/rtHz | model |
-| Model against circuit | VREF from -20 to 85 C, largest difference | 0.04113 | 0.0526 | 0.0526 | mV | model against tc's sweep; extracted core and pair |
+| Model against circuit | VREF from -20 to 85 C, largest difference | 0.04223 | 0.04705 | 0.05295 | mV | model against tc's sweep; extracted core and pair |
 | Trim step at VREF | one LSB at 27 C | 1.053 | 1.104 | 1.159 | mV | tc; extracted core and pair |
 | Trim step at the amplifier input | one LSB at 27 C | 95.09 | 99.73 | 104.7 | uV | model's DAC-step block |
-| Phase margin | reference loop, the worst of code found and +-31 | 61.74 | 63.99 | 70.36 | deg | loop; extracted core and pair |
+| Phase margin | reference loop, the worst of code found and +-31 | 61.74 | 63.98 | 70.36 | deg | loop; extracted core and pair |
 | Gain margin | reference loop, the worst of code found and +-31 | 13.14 | 13.73 | 13.73 | dB | loop; extracted core and pair |
-| Supply current | after calibration | 21.13 | 27.23 | 34.6 | uA | calibrate; extracted core and pair, other blocks schematic |
+| Supply current | after calibration | 21.12 | 27.06 | 34.23 | uA | calibrate; extracted core and pair, other blocks schematic |
 | Ramp start to VREF within 0.5%, DONE high | 10 us ramp | 90.01 | 90.01 | 90.01 | us | calibrate; extracted core and pair, other blocks schematic |
 | Ramp start to VREF within 0.5%, DONE high | 10 us ramp, tt, 40 mismatch runs | 90.01 |  | 90.01 | us | calibrate; extracted core and pair, other blocks schematic |
 | VREF peak on power-up | 10 us ramp | 598 | 599.8 | 600.2 | mV | calibrate; extracted core and pair, other blocks schematic |
-| VREF peak on power-up | 10 us ramp, tt, 40 mismatch runs | 597.6 |  | 613.8 | mV | calibrate; extracted core and pair, other blocks schematic |
-| Offset left after calibration | at the amplifier input, tt, 40 mismatch runs | 0.0005521 |  | 0.0754 | mV | calibrate; extracted core and pair, other blocks schematic |
-| Offset left after calibration | fast_hot, 40 mismatch runs | 0.0004354 |  | 0.09874 | mV | calibrate; extracted core and pair, other blocks schematic |
-| Offset left after calibration | 1.4 V, slow, -20 C, 40 mismatch runs | 0.001934 |  | 0.1051 | mV | lowv; extracted core and pair, other blocks schematic |
-| Offset left after calibration | the same parts at 1.8 V | 0.001075 |  | 0.07925 | mV | lowv; extracted core and pair, other blocks schematic |
+| VREF peak on power-up | 10 us ramp, tt, 40 mismatch runs | 597.6 |  | 614.8 | mV | calibrate; extracted core and pair, other blocks schematic |
+| Offset left after calibration | at the amplifier input, tt, 40 mismatch runs | 0.001763 |  | 0.08056 | mV | calibrate; extracted core and pair, other blocks schematic |
+| Offset left after calibration | fast_hot, 40 mismatch runs | 0.0005035 |  | 0.09351 | mV | calibrate; extracted core and pair, other blocks schematic |
+| Offset left after calibration | 1.4 V, slow, -20 C, 40 mismatch runs | 0.002679 |  | 0.1022 | mV | lowv; extracted core and pair, other blocks schematic |
+| Offset left after calibration | the same parts at 1.8 V | 0.00378 |  | 0.1084 | mV | lowv; extracted core and pair, other blocks schematic |
 | Offset left after calibration | 100 ns supply ramp | 0.0382 | 0.0427 | 0.0427 | mV | fast_ramp; extracted core and pair, other blocks schematic |
 | Largest trim step at the amplifier input | between neighbouring codes | 0.1121 | 0.1144 | 0.1199 | mV | trim_step; extracted core and pair, other blocks schematic |
-| Largest trim step at the amplifier input | slow_cold, 40 mismatch runs | 0.1089 |  | 0.1389 | mV | trim_step; extracted core and pair, other blocks schematic |
-| Decision error of the calibration | at the amplifier input | 0.0002791 | 0.0002791 | 0.004587 | mV | decision; extracted core and pair, other blocks schematic |
-| Offset seen in calibration against the closed loop | at the amplifier input | 0.0002791 | 0.0002791 | 0.007616 | mV | decision; extracted core and pair, other blocks schematic |
+| Largest trim step at the amplifier input | slow_cold, 40 mismatch runs | 0.109 |  | 0.1388 | mV | trim_step; extracted core and pair, other blocks schematic |
+| Decision error of the calibration | at the amplifier input | 0.0002463 | 0.0002463 | 0.004587 | mV | decision; extracted core and pair, other blocks schematic |
+| Offset seen in calibration against the closed loop | at the amplifier input | 0.0002463 | 0.0002463 | 0.007616 | mV | decision; extracted core and pair, other blocks schematic |
 | VREF peak on power-up | 100 ns ramp | 598 | 599.8 | 600.2 | mV | fast_ramp; extracted core and pair, other blocks schematic |
-| VREF peak after a supply dropout | 3 us at 0 V, then a 10 us ramp | 598.3 | 599.8 | 600.2 | mV | dropout; extracted core and pair, other blocks schematic |
+| VREF peak after a supply dropout | 3 us at 0 V, then a 10 us ramp | 598.4 | 599.8 | 600.2 | mV | dropout; extracted core and pair, other blocks schematic |
 | Area, core | drawn |  | 134,955 |  | um2 | layout script |
 | Area, input pair | drawn |  | 3,684 |  | um2 | layout script |
 | Area, sequencer | placed and routed, sky130hd |  | 8,100 |  | um2 | sar_flow |
