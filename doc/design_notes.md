@@ -34,7 +34,8 @@ amplifier standing in for amavref_amp in the bench only.
   output pull-up.
 - The amplifier's bias start-up used a pfet_01v8 pull-up gated by BN, which conducts only once
   VDD - BN exceeds about 1 V. The bias started at 1.76 V at tt and about 29 us into the run at
-  slow_cold. An lvt pull-up and an MS2 four times MB3 start it at 0.65 to 1.0 V.
+  slow_cold. An lvt pull-up and an MS2 four times MB3 start it at 0.65 to 1.0 V. That pull-up
+  later held the bias on with fast transistors and high-value passives (Bias start-up).
 - A start-up criterion read at one instant (40 us) passed an instance in such a cycle. The bench
   now requires VREF within 2% and TA - TB within 7 mV over the last 10 us.
 
