@@ -42,12 +42,12 @@ XMBC4 VC BN MID4 VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd
 * The pull-up is lvt so that it conducts from VDD - BN of about 0.5 V, where a pfet_01v8 needed about
 * 1 V. Its current grows with VDD - BN, while MS2's follows the bias, which is lowest with fast
 * transistors and high-value resistors at 1.95 V. Two pull-ups in series against MS2 at sixteen times
-* MB3's W/L hold KICK within 6 mV at every crossing of process, passives, supply and temperature, and
+* MB3's W/L hold KICK within 7 mV at every crossing of process, passives, supply and temperature, and
 * within 30 mV with the pull-up four times wider. MS2 then lets go while the bias is still low, and
 * after a dropout the bias re-ramps from such a low current, which alone takes tens of us to grow.
 * CKICK lifts KICK while the supply ramps, so the bias is kicked then too (design notes, Bias start-up).
 XMS1A KS1 BN VDD VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ longest lvt bin; two in series, see above
-XMS1B KICK BN KS1 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS1B KICK BN KS1 VDD sky130_fd_pr__pfet_01v8_lvt W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMS1A
 XMS2 KICK BN VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=4 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 16 times MB3's W/L
 XCKICK VDD KICK sky130_fd_pr__cap_mim_m3_1 W=16 L=16 $ 0.5 pF, 90 nA on a 10 us ramp to 1.8 V
 XMS3 BP KICK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

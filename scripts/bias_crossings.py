@@ -30,10 +30,15 @@ def amplifier(scale):
     if scale == 1:
         return text
 
+    # Junction areas follow the width, as in the netlist: 0.29 um of diffusion beyond the gate.
     def wider(match):
-        return f"{match.group(1)}W={float(match.group(2)) * scale:.4g}"
+        width = float(match.group(2)) * scale
+        area, perimeter = 0.29 * width, 2 * (width + 0.29)
+        return (f"{match.group(1)}W={width:.4g}{match.group(3)}"
+                f"ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
 
-    scaled, count = re.subn(r"^(XMS1\w* .*? )W=([0-9.]+)", wider, text, flags=re.MULTILINE)
+    scaled, count = re.subn(r"^(XMS1\w* .*? )W=([0-9.]+)(.*? )ad=\S+ as=\S+ pd=\S+ ps=\S+", wider, text,
+                            flags=re.MULTILINE)
     if count == 0:
         raise RuntimeError("no start-up pull-up (XMS1) found in cells/amavref_amp.spice")
     return scaled

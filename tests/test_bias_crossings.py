@@ -27,6 +27,11 @@ def test_scale_widens_only_the_pullups(monkeypatch, scale):
     assert before and set(before) == set(after)
     for name, width in before.items():
         assert after[name] == pytest.approx(width * scale, rel=1e-3)
+    for match in re.finditer(r"^XMS1\w* .*? W=([0-9.]+) .*?ad=([0-9.]+) as=([0-9.]+) pd=([0-9.]+) ps=([0-9.]+)",
+                             scaled, re.MULTILINE):
+        width, ad, as_, pd, ps = (float(value) for value in match.groups())
+        assert ad == as_ == pytest.approx(0.29 * width, rel=1e-3)
+        assert pd == ps == pytest.approx(2 * (width + 0.29), rel=1e-3)
     # every other line is untouched
     changed = [old for old, new in zip(original.splitlines(), scaled.splitlines()) if old != new]
     assert all(line.startswith("XMS1") for line in changed) and len(changed) == len(before)
